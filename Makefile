@@ -1,14 +1,14 @@
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias_core tvc_source cap_quad ifdd_core ifdd_int phase_gen vco
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists clean
+.PHONY: all netlists sequencer test check lock clean
 
-all: netlists
+all: netlists sequencer
 
 # NETLISTS FROM XSCHEM
 netlists: $(NETLISTS)
@@ -19,6 +19,33 @@ build/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/xschem \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
+
+# SEQUENCER FOR D_COSIM
+sequencer: build/sequencer/sequencer_cosim.so
+
+# vlnggen names the library after the first .v file it is given, so the
+# SystemVerilog sources are passed to Verilator behind a stub of that name.
+build/sequencer/sequencer_cosim.so: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	@mkdir -p build/sequencer
+	printf '`include "%s"\n`include "%s"\n' $(abspath rtl/sequencer.sv) $(abspath rtl/sequencer_cosim.sv) >build/sequencer/sequencer_cosim.v
+	cd build/sequencer && rm -rf sequencer_cosim_obj_dir && ngspice vlnggen -- -sv --top-module sequencer_cosim sequencer_cosim.v >vlnggen.log 2>&1
+	@test -f $@ || { cat build/sequencer/vlnggen.log; exit 1; }
+
+# TESTS
+test:
+	@mkdir -p build/tests
+	tclsh tests/all.tcl | tee build/tests/tcltest.log
+	@awk '/^all.tcl:/ {total=$$3; failed=$$9} END {if (total == "" || total == 0) {print "tcltest: no test ran"; exit 1} print "tcltest: " total - failed " passed, " failed " failed"; exit (failed > 0)}' build/tests/tcltest.log
+
+check: all test
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+# MAIN JOB
+lock: all
+	signoff sim signoff/peatagclock.toml tb_lock --corner tt --samples 0
 
 clean:
 	rm -rf build

@@ -1,0 +1,40 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here clock.tcl]
+source [file join $here run_log.tcl]
+
+set run_folder $env(SIGNOFF_DIR)
+set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
+set waves [::clock_meas::read_waves [file join $run_folder lock_wave.txt]]
+set times [dict get $waves time]
+
+# REFERENCE
+set reference_edges [::clock_meas::rising_edges $times [dict get $waves ref] $threshold]
+if {[llength $reference_edges] < 12} {
+    error "the reference shows [llength $reference_edges] rising edges, fewer than 12"
+}
+set first_edge [lindex $reference_edges 0]
+set last_edge [lindex $reference_edges end]
+set window_start [lindex $reference_edges end-10]
+set reference_period [expr {($last_edge - $window_start) / 10.0}]
+
+# CLOCK
+set clock_edges [::clock_meas::rising_edges $times [dict get $waves clk] $threshold]
+set lock_time [::clock_meas::lock_time $clock_edges $first_edge $last_edge $reference_period 0.01]
+set error_pct [::clock_meas::window_error $clock_edges $window_start $last_edge $reference_period]
+set ripple_pct [::clock_meas::window_ripple $clock_edges $window_start $last_edge $reference_period]
+
+# FUNCTION
+set bias_ok [run_log_figure [file join $run_folder run.log] bias_ok]
+set lock_level [wave_value_at $times [dict get $waves lock] $last_edge]
+set function_ok [expr {$bias_ok >= 1 && $lock_level > $threshold && abs($error_pct) < 1.0 && $lock_time >= 0}]
+
+# A loop that never settles gets the whole reference burst as its lock time.
+if {$lock_time < 0} {
+    set lock_time [expr {$last_edge - $first_edge}]
+    puts "note: the clock is not within 1% at the end of the reference burst"
+}
+puts [format "lock_time_us = %.3f" [expr {$lock_time * 1e6}]]
+puts [format "locked_error_pct = %.4f" [expr {abs($error_pct)}]]
+puts [format "locked_error_signed_pct = %.4f" $error_pct]
+puts [format "ripple_pct = %.4f" $ripple_pct]
+puts "function_ok = $function_ok"

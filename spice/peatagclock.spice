@@ -1,0 +1,48 @@
+* peatagclock top level
+
+.subckt peatagclock vdd vss ref_in rst_n clk_out lock hold
+
+* BIAS
+xbias vdd vss ib_tvc ib_vco ib_int bias_core
+
+* TIME-TO-VOLTAGE CONVERTER AND CAPACITOR QUAD
+xtvc vdd vss ib_tvc itvc tvc_source
+xcore vdd vss itvc c1 c2 c3 c4 chg1 chg1_b chg2 chg2_b dump dump_b share share_b clear12 clear34 ifdd_core
+xquad c1 c2 c3 c4 vss cap_quad
+
+* INTEGRATOR AND HOLD CAPACITOR
+xint vdd vss ib_int c3 c4 window window_b init init_b vh ifdd_int
+
+* VCO
+xvco vdd vss ib_vco vh osc clk_out vco
+
+* PHASE GENERATOR
+xphase vdd vss ref_in osc loop_en ref4 chg1 chg1_b chg2 chg2_b dump dump_b share share_b
++ clear12 clear34 window window_b phase_gen
+
+* SEQUENCER
+xseq vdd vss osc rst_n ref4 init init_b loop_en lock hold sequencer_io
+
+* WIRE LOADS
+* Estimated from the floorplan: the quad and the integrator sit 60 um apart,
+* the VCO and phase generator 100 um from the iFDD.
+xw_vh vh vss cparasitic C=8f
+xw_itvc itvc vss cparasitic C=4f
+xw_c3 c3 vss cparasitic C=4f
+xw_c4 c4 vss cparasitic C=4f
+xw_osc osc vss cparasitic C=10f
+xw_ref ref_in vss cparasitic C=6f
+xw_ib_tvc ib_tvc vss cparasitic C=4f
+xw_ib_vco ib_vco vss cparasitic C=6f
+xw_ib_int ib_int vss cparasitic C=6f
+xw_chg1 chg1 vss cparasitic C=3f
+xw_chg1_b chg1_b vss cparasitic C=3f
+xw_chg2 chg2 vss cparasitic C=3f
+xw_chg2_b chg2_b vss cparasitic C=3f
+xw_share share vss cparasitic C=3f
+xw_share_b share_b vss cparasitic C=3f
+xw_window window vss cparasitic C=5f
+xw_window_b window_b vss cparasitic C=5f
+xw_init init vss cparasitic C=5f
+xw_init_b init_b vss cparasitic C=5f
+.ends peatagclock

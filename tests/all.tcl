@@ -1,0 +1,3 @@
+package require tcltest
+tcltest::configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+tcltest::runAllTests

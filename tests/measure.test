@@ -1,0 +1,243 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas clock.tcl]
+source [file join $root meas run_log.tcl]
+set cases [file join $root tests cases]
+
+# SIGNALS WITH KNOWN ANSWERS
+# A square wave as breakpoints, with 2 ns edges centred on the given rising edges.
+proc square_wave {edges duty high} {
+    set times {0.0}
+    set values {0.0}
+    foreach edge $edges next [concat [lrange $edges 1 end] [expr {[lindex $edges end] + 1e-6}]] {
+        set fall [expr {$edge + $duty * ($next - $edge)}]
+        lappend times [expr {$edge - 1e-9}] [expr {$edge + 1e-9}] [expr {$fall - 1e-9}] [expr {$fall + 1e-9}]
+        lappend values 0.0 $high $high 0.0
+    }
+    return [list $times $values]
+}
+
+# Level of a breakpoint wave at a time, by linear interpolation.
+proc level_at {times values when} {
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time $times value $values {
+        if {$time >= $when} {
+            if {$time == $previous_time} {
+                return $value
+            }
+            return [expr {$previous_value + ($value - $previous_value) * ($when - $previous_time) / ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $previous_value
+}
+
+proc edges_from_periods {start periods} {
+    set edges [list $start]
+    foreach period $periods {
+        lappend edges [expr {[lindex $edges end] + $period}]
+    }
+    return $edges
+}
+
+proc close_to {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+test rising_edges_interpolated {a 1 MHz ramp crosses at known times} -body {
+    set times {0 1e-6 2e-6 3e-6}
+    set values {0 1.2 0 1.2}
+    set edges [::clock_meas::rising_edges $times $values 0.6]
+    list [llength $edges] [close_to [lindex $edges 0] 0.5e-6 1e-12] [close_to [lindex $edges 1] 2.5e-6 1e-12]
+} -result {2 1 1}
+
+test rising_edges_ignore_falling {a 30% duty clock gives its rising edges only} -body {
+    lassign [square_wave {1e-6 2e-6 3e-6 4e-6} 0.3 1.2] times values
+    set edges [::clock_meas::rising_edges $times $values 0.6]
+    set spans [::clock_meas::periods $edges]
+    list [llength $edges] [close_to [lindex $spans 0] 1e-6 1e-9] [close_to [lindex $edges 0] 1e-6 10e-9]
+} -result {4 1 1}
+
+test window_error_factor_two {a clock twice the reference reads +100%} -body {
+    set edges [edges_from_periods 0 [lrepeat 20 0.5e-6]]
+    close_to [::clock_meas::window_error $edges 0 10e-6 1e-6] 100.0 1e-6
+} -result 1
+
+test window_error_sign {a slow clock reads a negative error} -body {
+    set edges [edges_from_periods 0 [lrepeat 10 1.01e-6]]
+    close_to [::clock_meas::window_error $edges 0 20e-6 1e-6] [expr {(1/1.01 - 1) * 100}] 1e-6
+} -result 1
+
+test lock_time_known {periods 10% long for 10 cycles, then exact} -body {
+    set edges [edges_from_periods 20e-6 [concat [lrepeat 10 1.1e-6] [lrepeat 30 1e-6]]]
+    close_to [::clock_meas::lock_time $edges 20e-6 80e-6 1e-6 0.01] 11e-6 1e-12
+} -result 1
+
+test lock_time_not_settled {a last period out of tolerance gives -1} -body {
+    set edges [edges_from_periods 0 [concat [lrepeat 10 1e-6] {1.05e-6}]]
+    ::clock_meas::lock_time $edges 0 20e-6 1e-6 0.01
+} -result -1
+
+test lock_time_late_miss {a miss late in the burst moves the lock time after it} -body {
+    set edges [edges_from_periods 0 [concat [lrepeat 10 1e-6] {1.02e-6} [lrepeat 5 1e-6]]]
+    close_to [::clock_meas::lock_time $edges 0 20e-6 1e-6 0.01] 11.02e-6 1e-12
+} -result 1
+
+test ripple_both_orders {the peak-to-peak spread does not depend on order} -body {
+    set forward [edges_from_periods 0 {1.0e-6 1.02e-6 0.99e-6}]
+    set backward [edges_from_periods 0 {0.99e-6 1.02e-6 1.0e-6}]
+    list [close_to [::clock_meas::window_ripple $forward 0 5e-6 1e-6] 3.0 1e-6] \
+         [close_to [::clock_meas::window_ripple $backward 0 5e-6 1e-6] 3.0 1e-6]
+} -result {1 1}
+
+test worst_error_both_orders {the worst single period wins in either order, with its sign} -body {
+    set forward [edges_from_periods 0 {1.0e-6 0.98e-6 1.01e-6}]
+    set backward [edges_from_periods 0 {1.01e-6 0.98e-6 1.0e-6}]
+    set expected [expr {(1/0.98 - 1) * 100}]
+    list [close_to [::clock_meas::worst_error $forward 0 5e-6 1e-6] $expected 1e-6] \
+         [close_to [::clock_meas::worst_error $backward 0 5e-6 1e-6] $expected 1e-6]
+} -result {1 1}
+
+test worst_error_slow_sign {a slow period reads negative} -body {
+    set edges [edges_from_periods 0 {1.0e-6 1.03e-6}]
+    expr {[::clock_meas::worst_error $edges 0 5e-6 1e-6] < -2.5}
+} -result 1
+
+# GARBLED AND MISSING INPUT
+test read_missing {a missing waveform file fails} -body {
+    ::clock_meas::read_waves [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {*missing*}
+
+test read_garbled_number {a field that is no number fails} -body {
+    ::clock_meas::read_waves [file join $cases garbled_number.txt]
+} -returnCodes error -match glob -result {*no number*}
+
+test read_short_row {a row with a missing field fails} -body {
+    ::clock_meas::read_waves [file join $cases short_row.txt]
+} -returnCodes error -match glob -result {*fields*}
+
+test read_header_only {a file with no data fails} -body {
+    ::clock_meas::read_waves [file join $cases header_only.txt]
+} -returnCodes error -match glob -result {*no data*}
+
+test lock_time_no_edges {a flat clock fails} -body {
+    ::clock_meas::lock_time {} 0 1e-5 1e-6 0.01
+} -returnCodes error -match glob -result {*fewer than two*}
+
+test run_log_garbled {a figure that is no number fails} -body {
+    run_log_figure [file join $cases garbled_log.txt] function_ok
+} -returnCodes error -match glob -result {*no number*}
+
+test run_log_absent {a figure that is not printed fails} -body {
+    run_log_figure [file join $cases garbled_log.txt] bias_ok
+} -returnCodes error -match glob -result {*no number*}
+
+test run_log_known {a printed figure is read} -body {
+    run_log_figure [file join $cases garbled_log.txt] lock_time_us
+} -result 12.5
+
+# WHOLE POST SCRIPTS ON WRITTEN RUNS
+proc write_run {folder clock_edges reference_edges lock_rise {hold_rise {}} {steps {}}} {
+    file mkdir $folder
+    set channel [open [file join $folder run.log] w]
+    puts $channel "bias_ok = 1"
+    close $channel
+    lassign [square_wave $clock_edges 0.5 1.2] clock_times clock
+    lassign [square_wave $reference_edges 0.5 1.2] reference_times reference
+    set marks [concat $lock_rise $hold_rise $steps]
+    foreach mark $marks {
+        lappend extra [expr {$mark - 1e-9}] [expr {$mark + 1e-9}]
+    }
+    set times [lsort -real -unique [concat $clock_times $reference_times $extra]]
+    set rows {}
+    foreach time $times {
+        set value [level_at $clock_times $clock $time]
+        set ref [level_at $reference_times $reference $time]
+        set lock [expr {$time >= $lock_rise ? 1.2 : 0.0}]
+        set hold [expr {$hold_rise ne "" && $time >= $hold_rise ? 1.2 : 0.0}]
+        set supply 1.2
+        foreach {up down} $steps {
+            if {$time >= $up && $time < $down} {
+                set supply 1.23
+            }
+        }
+        lappend rows "$time $value $ref $lock $hold $supply"
+    }
+    foreach name {lock_wave.txt hold_wave.txt} {
+        set channel [open [file join $folder $name] w]
+        puts $channel " time clk ref lock hold supply"
+        puts $channel [join $rows "\n"]
+        close $channel
+    }
+}
+
+proc run_post {script folder} {
+    set env_backup [array get ::env]
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDD) 1.2
+    set code [catch {exec tclsh [file join $::root meas $script] 2>@1} output]
+    array set ::env $env_backup
+    return [list $code $output]
+}
+
+proc figure {output name} {
+    regexp -line "^$name = (\\S+)" $output -> value
+    return $value
+}
+
+test lock_post_known {a clock 5% slow for 8 us, then exact, locks 8.4 us after the first edge} -body {
+    set folder [makeDirectory lock_known]
+    set reference [edges_from_periods 2e-6 [lrepeat 30 1e-6]]
+    set clock [edges_from_periods 2.4e-6 [concat [lrepeat 8 1.05e-6] [lrepeat 25 1e-6]]]
+    write_run $folder $clock $reference 20e-6
+    lassign [run_post lock_figures.tcl $folder] code output
+    list $code [figure $output function_ok] [close_to [figure $output lock_time_us] 8.8 0.02] \
+         [close_to [figure $output locked_error_pct] 0 0.01]
+} -result {0 1 1 1}
+
+test lock_post_slow_clock {a clock 2% slow never locks and fails its function} -body {
+    set folder [makeDirectory lock_slow]
+    set reference [edges_from_periods 2e-6 [lrepeat 30 1e-6]]
+    set clock [edges_from_periods 2.4e-6 [lrepeat 30 1.02e-6]]
+    write_run $folder $clock $reference 20e-6
+    lassign [run_post lock_figures.tcl $folder] code output
+    list $code [figure $output function_ok] [close_to [figure $output locked_error_pct] 1.96 0.02]
+} -result {0 0 1}
+
+test lock_post_missing_wave {a run without its waveform fails} -body {
+    set folder [makeDirectory lock_empty]
+    lindex [run_post lock_figures.tcl $folder] 0
+} -result 1
+
+test hold_post_known {a clock that drifts 0.5% in hold and 0.3% for a supply step} -body {
+    set folder [makeDirectory hold_known]
+    set reference [edges_from_periods 2e-6 [lrepeat 20 1e-6]]
+    set clock [edges_from_periods 2.3e-6 [concat [lrepeat 30 1e-6] [lrepeat 60 1.005e-6] [lrepeat 20 1.003e-6]]]
+    write_run $folder $clock $reference 15e-6 23e-6 {95e-6 105e-6}
+    lassign [run_post hold_figures.tcl $folder] code output
+    list $code [close_to [figure $output hold_error_pct] [expr {(1 - 1/1.005) * 100}] 0.01] \
+         [expr {[figure $output supply_step_pct] >= 0}]
+} -result {0 1 1}
+
+test hold_post_step {a 0.4% period change during a supply step reads 0.4%} -body {
+    set folder [makeDirectory hold_step]
+    set reference [edges_from_periods 2e-6 [lrepeat 20 1e-6]]
+    set clock [edges_from_periods 3e-6 [concat [lrepeat 92 1e-6] [lrepeat 10 1.004e-6] [lrepeat 12 1e-6]]]
+    write_run $folder $clock $reference 15e-6 23e-6 {95e-6 105e-6}
+    lassign [run_post hold_figures.tcl $folder] code output
+    list $code [close_to [figure $output supply_step_pct] 0.4 0.002] [close_to [figure $output hold_error_pct] 0 1e-6]
+} -result {0 1 1}
+
+test hold_post_no_freeze {a run in which hold never rises fails} -body {
+    set folder [makeDirectory hold_none]
+    set reference [edges_from_periods 2e-6 [lrepeat 20 1e-6]]
+    set clock [edges_from_periods 3e-6 [lrepeat 110 1e-6]]
+    write_run $folder $clock $reference 15e-6 {} {95e-6 105e-6}
+    lindex [run_post hold_figures.tcl $folder] 0
+} -result 1
+
+cleanupTests
