@@ -2,15 +2,18 @@ tb_vco: VCO range, gain at lock, supply step and power
 * Tight truncation control. With the default trtol=7 about one run in ten stops with
 * "timestep too small" during a latch transition.
 .options trtol=1
-.param vh_lo=0.25 vh_hi=0.85 iu=100n vstep=30m tstep=16.5u
+.param vh_lo=0.25 vh_hi=0.85 vstep=30m tstep=16.5u
 
 * SUPPLY, CONTROL AND BIAS
-* The ideal sink stands in for bias_core, with a few fF of output capacitance.
+* bias_core feeds the VCO as in the whole circuit, so its corner spread and its
+* supply sensitivity are part of every figure. power_uw includes the bias core.
 vsup vdd0 0 pwl 0 0 1u {vdd}
 vstep vdd vdd0 pulse 0 0 {tstep} 100n 100n 1 2
 vvh vh 0 {vh_lo}
-iu ib 0 pwl 0 0 1u {iu}
-cib ib 0 10f
+xbias vdd 0 ib_tvc ib ib_int bias_core
+xload_tvc ib_tvc ib_tvc vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xload_int ib_int ib_int vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xwire_ib ib 0 cparasitic C=6f
 
 * DEVICE AND LOADS
 xdut vdd 0 ib vh osc clk_out vco

@@ -19,6 +19,23 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 - **Window losing 400 ns.** The tail's PMOS switch left the pair's source node to fall to 0.18 V outside the window, and recharging the gate capacitance of the 20 um2 pair took 0.4 us of the 1 us window. The tail now stays on, and the window is made by the hold switch with the output parked on a guard buffer.
 - **nA leakage from off NMOS switches.** An sg13_lv_nmos of W/L = 1.3 leaks 7 nA at Vgs = 0 at ff, 70 C, and 11 pA at Vgs = -0.2 V. Every NMOS switch on C_H therefore has both ends held near Vh (the guard) or above 0.25 V when off.
 
+## ifdd_int preset
+
+- **Vh reached the preset only after 15 us.** The preset voltage came from a diode stack fed with 80 nA, which could charge the 2 pF of C_H no faster than that. A buffer with a 200 nA tail now drives C_H through the T switch while init is high and is off otherwise. C_H settles within 4 us.
+- **Preset far from the lock point at the corners.** A fixed diode stack gave 0.21 to 0.51 V. The preset is now a replica of the VCO's tuning NMOS and its rppd degeneration, fed with 0.9 of the bias current, which lands within 10 mV of the VCO's 1 MHz point at tt.
+
+## vco
+
+- **Occasional time step too small in latch transitions.** About one 9 us run in ten stopped at the default trtol. tb_vco sets trtol = 1, which gave no failure in 120 runs of the block.
+- **Half-set latch at ff_hot.** The capacitor stopped at the threshold with q at 0.74 V, because the reset switch followed qb and the pull-up followed q. Every switch and pull-up now follows q through a buffer and an inverter.
+- **Supply step read 0.3% instead of 0.06%.** The measure started before the tuning node had settled (its rppd has 0.4 pF of distributed capacitance), and the input-pair wells on vdd kicked the threshold. The wells now sit on the tails and the measure starts 11.5 us after power-up.
+- **1 to 2% frequency error with a 20 ns maximum step.** tb_vco uses a 5 ns maximum step.
+
+## Whole circuit
+
+- **The transient of tb_lock and tb_hold stops with "timestep too small".** It stops between 14 and 32 us, at a node that moves with every change of options: the bias lines, C1, the demodulator's output, a delay-line node of phase_gen. The last run with every node saved shows the stop while an RC delay line of phase_gen trips an inverter into the clock of a flip-flop. None of these removed it: reltol from 1e-4 to 1e-3, abstol and vntol raised, rshunt, gmin, KLU, trapezoidal integration, a 5 ns maximum step, ideal resistors in place of rppd, ideal bias currents, the sequencer replaced by sources, and 10 ns edges on the sequencer's bridges (which did remove the stop at the first frame). The lock and hold rows therefore have no figure yet and stay pending.
+- **A 2 ns bridge edge meeting a reference edge stopped the run.** The sequencer's dac_bridge now has 10 ns edges, and sg13g2 buffers restore sharp edges after it.
+
 ## Flow
 
 - **xschem netlisting the wrong kit.** The machine sets PDK to sky130A, so the Makefile's default was ignored. The Makefile now sets PDK itself.
