@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias_core tvc_source cap_quad ifdd_core ifdd_int phase_gen vco
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists sequencer test check lock clean
+.PHONY: all netlists sequencer test check lock block-benches clean
 
 all: netlists sequencer
 
@@ -46,6 +46,22 @@ check: all test
 # MAIN JOB
 lock: all
 	signoff sim signoff/peatagclock.toml tb_lock --corner tt --samples 0
+
+# BLOCK BENCHES
+# Block benches outside the sign-off configuration, run at one corner (CORNER=tt by default).
+CORNER ?= tt
+BLOCK_BENCHES := tb_tvc tb_ifdd_hold tb_phase_gen tb_sequencer_cosim
+
+block-benches: all
+	@mkdir -p build/blocks
+	@{ echo 'include = "signoff/peatagclock.limits.toml"'; \
+	   sed -n '/^\[library\]/,/^options/p' signoff/peatagclock.toml; \
+	   for bench in $(BLOCK_BENCHES); do \
+	     printf '[[bench]]\nname = "%s"\ndeck = "tb/%s.spice"\n' $$bench $$bench; \
+	   done; } >build/blocks/blocks.toml
+	@for bench in $(BLOCK_BENCHES); do \
+	  signoff sim build/blocks/blocks.toml $$bench --corner $(CORNER) --samples 0 --out build/blocks/$$bench; \
+	done
 
 clean:
 	rm -rf build

@@ -176,11 +176,7 @@ proc write_run {folder clock_edges reference_edges lock_rise {hold_rise {}} {ste
 }
 
 proc run_post {script folder} {
-    set env_backup [array get ::env]
-    set ::env(SIGNOFF_DIR) $folder
-    set ::env(SIGNOFF_VDD) 1.2
-    set code [catch {exec tclsh [file join $::root meas $script] 2>@1} output]
-    array set ::env $env_backup
+    set code [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 tclsh [file join $::root meas $script] 2>@1} output]
     return [list $code $output]
 }
 

@@ -45,7 +45,63 @@ The iFDD compares periods. Toggle flip-flops turn the reference and the VCO cloc
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The table below is signoff's spec/table.md from the `signoff run` that .ci/run made on a clean clone of the design as committed here. Every figure comes from the schematic netlists (xschem, with estimated wire loads), since no block is drawn yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole circuit calibrates at the typical corner (bias up, LOCK asserted, clock within 1% over the last 10 reference cycles), transistors | at least 1 |  |  |  |  |  | not measured |
+| Whole circuit calibrates at every corner, transistors | at least 1 |  |  |  |  |  | not measured |
+| Lock time to within 1% of the reference, from its first edge, transistors | at most 45 |  | us |  |  |  | not measured |
+| Locked frequency error, magnitude of the mean over 10 reference cycles, transistors | at most 0.5 |  | % |  |  |  | not measured |
+| Locked frequency error, worst of a fixed-seed mismatch run at typical, transistors | at most 1 |  | % |  |  |  | not measured |
+| Loop stability: peak-to-peak period deviation over the 10 locked reference cycles, transistors | at most 1 |  | % |  |  |  | not measured |
+| The bias core starts on every supply ramp (100 ns, 10 us, 1 ms), transistors | at least 1 | 1 |  | tt tramp=100n | 1 | 1 | met on the schematic |
+| Lowest VCO frequency over the control range that the integrator can drive, transistors | at most 1 |  | MHz |  |  |  | not measured |
+| Highest VCO frequency over the control range that the integrator can drive, transistors | at least 1 |  | MHz |  |  |  | not measured |
+| Power while locked, 1.2 V, 27 C, typical, transistors | at most 5 |  | uW |  |  |  | not measured |
+| Largest frequency error during the 50 us after the freeze, transistors | at most 1 |  | % |  |  |  | not measured |
+| Frequency change in hold for a 30 mV VDD step, worse of up and down, transistors | at most 1 |  | % |  |  |  | not measured |
+| Lock time of the real-number model against the transistors at the same corner, model | at most 15 |  | % |  |  |  | not measured |
+| Self-checking bench of the start-up sequencer, RTL | at most 0 |  |  |  |  |  | not measured |
+| Outputs still unknown after reset in Icarus, RTL | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed sequencer, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed sequencer, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Violations left by the detailed router on the sequencer | at most 0 |  |  |  |  |  | not measured |
+| Locked frequency error at typical, transistors | at most 0.05 |  | % |  |  |  | not measured (stretch) |
+| Power while locked at typical, transistors | at most 2.5 |  | uW |  |  |  | not measured (stretch) |
+
+The whole-circuit benches do not give figures yet. Their transient stops with "timestep too small" in ngspice between 8 and 32 us at tt and ss_cold, and at 67 us at ff_hot, so every lock and hold row is pending (signoff/pending, doc/failures.md). The benches of the blocks give these figures (schematic, one `signoff sim` at each corner, the tb_vco rows with bias_core from the CI run above):
+
+| Bench | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| tb_bias_start | bias_ok for ramps of 100 ns, 10 us and 1 ms | 1 | 1 | 1 |
+| tb_bias_start | bias current (nA) | 99.0 | 81.3 | 127.5 |
+| tb_vco, ideal 100 nA bias | fmin, fmax (MHz) | 0.634, 1.543 | 0.694, 1.380 | 0.441, 1.674 |
+| tb_vco, ideal 100 nA bias | kV at 1 MHz (MHz/V) | 1.57 | 1.19 | 2.12 |
+| tb_vco, ideal 100 nA bias | df/f for 30 mV (%) | 0.093 | 0.058 | 0.033 |
+| tb_vco, bias_core | fmin, fmax (MHz) | 0.603, 1.624 | stops | 0.824, 1.852 |
+| tb_vco, bias_core | kV at 1 MHz (MHz/V) | 1.67 | stops | 1.73 |
+| tb_tvc | K (V/us) | 0.367 | 0.276 | 0.521 |
+| tb_tvc | vdd - 0.35 V - K Tref (V) | 0.490 | 0.460 | 0.459 |
+| tb_ifdd_hold | preset (V) | 0.599 | 0.604 | 0.615 |
+| tb_ifdd_hold | Vh drift in 50 us with the output parked at a rail (mV) | 0.05 | 0.12 | 0.17 |
+| tb_phase_gen | chg1 - chg2 time against Tref - Tosc (ns) | 0.015 | 0.042 | 0.007 |
+| tb_phase_gen | power at 1 MHz (uW) | 0.95 | 0.63 | 2.31 |
+
+tb_vco now takes its bias from bias_core, and the rows above marked "ideal 100 nA bias" come from its earlier form with an ideal sink. tb_phase_gen stops with "timestep too small" in some of its cases at ss_cold and ff_hot. The sequencer in d_cosim (tb_sequencer_cosim, tt) enters TRACK 4.1 us after the first change of ref4, flags lock 16 us later, enters HOLD 10 us after the last change of ref4 and returns to TRACK when ref4 changes again.
+
+CPU time at tt, one thread each:
+
+| Bench | CPU time | In CI |
+|---|---|---|
+| tb_bias_start | 2 s per ramp | yes |
+| tb_vco | 100 s | yes |
+| tb_ifdd_hold | 3 s | make block-benches |
+| tb_lock, tb_hold | 5 min until the stop near 30 us | yes |
+| tb_tvc | 13 s | make block-benches |
+| tb_phase_gen | 18 min | make block-benches |
+| tb_sequencer_cosim | 3 s | make block-benches |
+
 
 ## Use
 
@@ -57,7 +113,7 @@ and the tests pass with
 
     make check
 
-`make check` runs the tcltest suite of the measurement scripts and then `signoff run` whole on every configuration in signoff/. The project needs these tools on the path: `signoff` (the sign-off command of this machine), ngspice 45, xschem, Verilator with ngspice's vlnggen script, tclsh and make, with the IHP SG13G2 kit under PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+`make block-benches` runs the block benches that sit outside the sign-off configuration (CORNER=ss_cold or ff_hot for the other corners). `make check` runs the tcltest suite of the measurement scripts and then `signoff run` whole on every configuration in signoff/. The project needs these tools on the path: `signoff` (the sign-off command of this machine), ngspice 45, xschem, Verilator with ngspice's vlnggen script, tclsh and make, with the IHP SG13G2 kit under PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
