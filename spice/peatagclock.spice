@@ -1,5 +1,3 @@
-* peatagclock top level
-
 .subckt peatagclock vdd vss ref_in rst_n clk_out lock hold
 
 * BIAS
@@ -24,8 +22,8 @@ xphase vdd vss ref_in osc loop_en ref4 chg1 chg1_b chg2 chg2_b dump dump_b share
 xseq vdd vss osc rst_n ref4 init init_b loop_en lock hold sequencer_io
 
 * WIRE LOADS
-* Estimated from the floorplan: the quad and the integrator sit 60 um apart,
-* the VCO and phase generator 100 um from the iFDD.
+* Estimated for about 60 um between the quad and the integrator and 100 um
+* from the VCO and the phase generator to the iFDD, until the blocks are drawn.
 xw_vh vh vss cparasitic C=8f
 xw_itvc itvc vss cparasitic C=4f
 xw_c3 c3 vss cparasitic C=4f

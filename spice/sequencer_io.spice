@@ -1,5 +1,3 @@
-* Sequencer logic through d_cosim, with its outputs buffered at transistor level
-
 .subckt sequencer_io vdd vss osc rst_n ref4 init init_b loop_en lock hold
 
 * BRIDGES INTO THE LOGIC
