@@ -35,6 +35,7 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 
 - **The transient of tb_lock and tb_hold stops with "timestep too small".** It stops between 14 and 32 us, at a node that moves with every change of options: the bias lines, C1, the demodulator's output, a delay-line node of phase_gen. The last run with every node saved shows the stop while an RC delay line of phase_gen trips an inverter into the clock of a flip-flop. None of these removed it: reltol from 1e-4 to 1e-3, abstol and vntol raised, rshunt, gmin, KLU, trapezoidal integration, a 5 ns maximum step, ideal resistors in place of rppd, ideal bias currents, the sequencer replaced by sources, and 10 ns edges on the sequencer's bridges (which did remove the stop at the first frame). The lock and hold rows therefore have no figure yet and stay pending.
 - **What points at trtol.** The VCO's own bench needs trtol = 1 for its latch (above), and XSPICE devices set trtol to 1 unless xtrtol overrides it. A tt run of the whole circuit at trtol = 1, with the phase_gen and VCO netlists of an earlier stage, ran the full 45 us it was given and settled from 0.906 us to 1.000 us periods by 43 us. It took 18 minutes for those 45 us. The decks still set xtrtol = 7, which stops within 33 us, because eleven tb_lock runs and three tb_hold runs at trtol = 1 would not fit CI's time. Finding the cause of the stops comes first.
+- **The loop locks at tt once the run gets far enough.** A `signoff sim` of tb_lock at tt with the current netlists and the options line set to trtol = 1 ran to 49.7 us before it stopped at C1. Its clock went from 0.973 us periods at the preset to within 1% of 1 us by 32.6 us, 12.6 us after the first reference edge, lock rose at 41.6 us, and the period read 1.0006 us at 46.6 us (schematic). The run took 21.5 minutes of CPU. It stopped 20 us before the locked interval that tb_lock measures, so the rows have no figure from it.
 - **A 2 ns bridge edge meeting a reference edge stopped the run.** The sequencer's dac_bridge now has 10 ns edges, and sg13g2 buffers restore sharp edges after it.
 
 ## Flow
