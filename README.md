@@ -109,7 +109,7 @@ On a fresh machine, the lock at the typical corner runs with its figures printed
 
     make lock
 
-and the tests pass with
+which for now stops before lock (see Results), and the tests pass with
 
     make check
 
