@@ -1,7 +1,7 @@
 package provide peatagclock::clock 1.0
 
 namespace eval ::clock_meas {
-    namespace export read_waves rising_edges periods lock_time window_error window_ripple worst_error mean_period
+    namespace export read_waves rising_edges periods lock_time window_error window_ripple worst_error mean_period periods_from overshoot
 }
 
 # WAVEFORM FILE
@@ -113,20 +113,30 @@ proc ::clock_meas::lock_time {edges start stop reference tolerance} {
 }
 
 # LOCKED FIGURES
-# Frequency error of the mean period, in percent, signed.
-proc ::clock_meas::window_error {edges from to reference} {
-    set mean [mean_period $edges $from $to]
+# Edges that bound a count of whole periods, from the first edge at or after a time.
+proc ::clock_meas::periods_from {edges from count} {
+    set kept {}
+    foreach edge $edges {
+        if {$edge >= $from} {
+            lappend kept $edge
+            if {[llength $kept] == $count + 1} {
+                return $kept
+            }
+        }
+    }
+    error "fewer than $count whole periods after $from"
+}
+
+# Frequency error of the mean over a count of periods, in percent, signed.
+proc ::clock_meas::window_error {edges from count reference} {
+    set kept [periods_from $edges $from $count]
+    set mean [expr {([lindex $kept end] - [lindex $kept 0]) / $count}]
     return [expr {($reference / $mean - 1.0) * 100.0}]
 }
 
-# Peak-to-peak period deviation, in percent of the reference.
-proc ::clock_meas::window_ripple {edges from to reference} {
-    set kept [edges_between $edges $from $to]
-    set spans [periods $kept]
-    if {[llength $spans] < 1} {
-        error "no whole period between $from and $to"
-    }
-    set sorted [lsort -real $spans]
+# Peak-to-peak period deviation over a count of periods, in percent of the reference.
+proc ::clock_meas::window_ripple {edges from count reference} {
+    set sorted [lsort -real [periods [periods_from $edges $from $count]]]
     return [expr {([lindex $sorted end] - [lindex $sorted 0]) / $reference * 100.0}]
 }
 
@@ -145,4 +155,27 @@ proc ::clock_meas::worst_error {edges from to reference} {
         }
     }
     return $worst
+}
+
+# OVERSHOOT
+# Largest frequency error on the far side of the reference from where the clock
+# started, in percent, once a period has crossed over; 0 if none crosses.
+proc ::clock_meas::overshoot {edges from to reference} {
+    set spans [periods [edges_between $edges $from $to]]
+    if {[llength $spans] < 2} {
+        error "fewer than two whole periods between $from and $to"
+    }
+    set start_sign [expr {[lindex $spans 0] < $reference ? 1.0 : -1.0}]
+    set crossed 0
+    set largest 0.0
+    foreach period $spans {
+        set error_pct [expr {($reference / $period - 1.0) * 100.0}]
+        if {$error_pct * $start_sign < 0} {
+            set crossed 1
+        }
+        if {$crossed && -$error_pct * $start_sign > $largest} {
+            set largest [expr {-$error_pct * $start_sign}]
+        }
+    }
+    return $largest
 }

@@ -38,6 +38,9 @@ set step_down [lindex [::clock_meas::rising_edges $times $falling [expr {-($supp
 if {$step_up eq "" || $step_down eq ""} {
     error "the supply shows no 30 mV step up and back down"
 }
+if {$step_up < $hold_end} {
+    error "the supply steps start inside the 50 us of hold"
+}
 set worst_step 0.0
 foreach step [list $step_up $step_down] {
     set before [::clock_meas::mean_period $clock_edges [expr {$step - 5e-6}] $step]

@@ -18,10 +18,18 @@ set window_start [lindex $reference_edges end-10]
 set reference_period [expr {($last_edge - $window_start) / 10.0}]
 
 # CLOCK
+# The locked figures take the 10 clock periods that start at the first clock edge
+# of the last 10 reference cycles.
 set clock_edges [::clock_meas::rising_edges $times [dict get $waves clk] $threshold]
 set lock_time [::clock_meas::lock_time $clock_edges $first_edge $last_edge $reference_period 0.01]
-set error_pct [::clock_meas::window_error $clock_edges $window_start $last_edge $reference_period]
-set ripple_pct [::clock_meas::window_ripple $clock_edges $window_start $last_edge $reference_period]
+set error_pct [::clock_meas::window_error $clock_edges $window_start 10 $reference_period]
+set ripple_pct [::clock_meas::window_ripple $clock_edges $window_start 10 $reference_period]
+
+# START OF THE LOOP
+# The loop is enabled about 4 us after the first reference edge, so the first
+# three periods show the preset alone.
+set first_error_pct [::clock_meas::window_error $clock_edges $first_edge 3 $reference_period]
+set overshoot_pct [::clock_meas::overshoot $clock_edges $first_edge $last_edge $reference_period]
 
 # FUNCTION
 set bias_ok [run_log_figure [file join $run_folder run.log] bias_ok]
@@ -37,4 +45,6 @@ puts [format "lock_time_us = %.3f" [expr {$lock_time * 1e6}]]
 puts [format "locked_error_pct = %.4f" [expr {abs($error_pct)}]]
 puts [format "locked_error_signed_pct = %.4f" $error_pct]
 puts [format "ripple_pct = %.4f" $ripple_pct]
+puts [format "first_error_pct = %.3f" $first_error_pct]
+puts [format "overshoot_pct = %.3f" $overshoot_pct]
 puts "function_ok = $function_ok"

@@ -4,8 +4,10 @@
 xbias vdd vss ib_tvc ib_vco ib_int bias_core
 
 * TIME-TO-VOLTAGE CONVERTER AND CAPACITOR QUAD
+* C3 and C4 are cleared by init alone, so they keep their samples through hold.
 xtvc vdd vss ib_tvc itvc tvc_source
-xcore vdd vss itvc c1 c2 c3 c4 chg1 chg1_b chg2 chg2_b dump dump_b share share_b clear12 clear34 ifdd_core
+xcore vdd vss itvc c1 c2 c3 c4 chg1 chg1_b chg2 chg2_b dump dump_b
++ share1 share1_b share2 share2_b clear1 clear2 init ifdd_core
 xquad c1 c2 c3 c4 vss cap_quad
 
 * INTEGRATOR AND HOLD CAPACITOR
@@ -15,8 +17,8 @@ xint vdd vss ib_int c3 c4 window window_b init init_b vh ifdd_int
 xvco vdd vss ib_vco vh osc clk_out vco
 
 * PHASE GENERATOR
-xphase vdd vss ref_in osc loop_en ref4 chg1 chg1_b chg2 chg2_b dump dump_b share share_b
-+ clear12 clear34 window window_b phase_gen
+xphase vdd vss ref_in osc loop_en ref4 chg1 chg1_b chg2 chg2_b dump dump_b
++ share1 share1_b share2 share2_b clear1 clear2 window window_b phase_gen
 
 * SEQUENCER
 xseq vdd vss osc rst_n ref4 init init_b loop_en lock hold sequencer_io
@@ -37,8 +39,10 @@ xw_chg1 chg1 vss cparasitic C=3f
 xw_chg1_b chg1_b vss cparasitic C=3f
 xw_chg2 chg2 vss cparasitic C=3f
 xw_chg2_b chg2_b vss cparasitic C=3f
-xw_share share vss cparasitic C=3f
-xw_share_b share_b vss cparasitic C=3f
+xw_share1 share1 vss cparasitic C=3f
+xw_share1_b share1_b vss cparasitic C=3f
+xw_share2 share2 vss cparasitic C=3f
+xw_share2_b share2_b vss cparasitic C=3f
 xw_window window vss cparasitic C=5f
 xw_window_b window_b vss cparasitic C=5f
 xw_init init vss cparasitic C=5f

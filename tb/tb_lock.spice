@@ -2,22 +2,23 @@ tb_lock power-up and lock of the whole circuit
 .include $ROOT/spice/peatagclock.spice
 .include $ROOT/spice/sequencer_io.spice
 
-* The whole circuit stops with a time step too small near 25 us at the default
-* abstol and vntol, so they are raised to 10 pA and 10 uV, far below the loop's
-* currents and steps. XSPICE devices cut trtol to 1, which makes the run more than
-* twice as long, so xtrtol restores the default of 7.
-.options abstol=1e-11 vntol=1e-5 xtrtol=7
+* trtol stays at the 1 that the XSPICE devices set: a looser one puts 1.4 to 2.8%
+* of error on the clock period. A 2 ns largest step keeps every trial step shorter
+* than an edge into a flip-flop, where a swallowed edge stops the run.
+* abstol and vntol at 10 pA and 10 uV lie far below the loop's currents and steps.
+.options abstol=1e-11 vntol=1e-5
 
-.param tramp=10u trelease=12u tstart=20u cycles=60
+.param tramp=5u trelease=6u tstart=10u tend=66u
 
 * SUPPLY RAMP
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 vbench bench 0 {vdd}
+vstop reference_stop 0 0
 
 .include $ROOT/tb/tag_stimulus.spice
 
-.csparam tstop={tstart+cycles*1u}
-.csparam tend={tstart+cycles*1u+1u}
+.csparam tend={tend}
+.csparam tlocked={tend-11u}
 .csparam supply={vdd}
 
 .control
@@ -25,20 +26,26 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk_out) v(ref_in) v(lock) v(xdut.vh) v(xdut.ib_int) v(xdut.ib_vco) v(xdut.ib_tvc) i(vsupply)
-tran 10n $&tend uic
+tran 10n $&tend 0 2n uic
 
-* FIGURES
-meas tran bias_drop_int find v(xdut.ib_int) at=tstop
-meas tran bias_drop_vco find v(xdut.ib_vco) at=tstop
-meas tran bias_drop_tvc find v(xdut.ib_tvc) at=tstop
-meas tran supply_current avg i(vsupply) from=tstop-10u to=tstop
+* BIAS AND POWER
+meas tran bias_drop_int find v(xdut.ib_int) at=tlocked
+meas tran bias_drop_vco find v(xdut.ib_vco) at=tlocked
+meas tran bias_drop_tvc find v(xdut.ib_tvc) at=tlocked
+meas tran supply_current avg i(vsupply) from=tlocked to=tend
 let power_uw = -supply_current * supply * 1e6
 * Each consumer's diode drops more than 0.15 V when its bias current flows.
 let bias_ok = ((supply - bias_drop_int) gt 0.15) * ((supply - bias_drop_vco) gt 0.15) * ((supply - bias_drop_tvc) gt 0.15)
 echo "bias_ok = $&bias_ok"
 echo "power_uw = $&power_uw"
-meas tran vh_locked avg v(xdut.vh) from=tstop-10u to=tstop
+meas tran vh_locked avg v(xdut.vh) from=tlocked to=tend
 echo "vh_locked_v = $&vh_locked"
+
+* REFERENCE EDGE AT THE PIN
+meas tran ref_rise_start when v(ref_in)=$&supply*0.1 rise=3
+meas tran ref_rise_end when v(ref_in)=$&supply*0.9 rise=3
+let ref_edge_ns = (ref_rise_end - ref_rise_start) * 1e9
+echo "ref_edge_ns = $&ref_edge_ns"
 
 let clk = v(clk_out)
 let ref = v(ref_in)

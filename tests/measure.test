@@ -64,13 +64,41 @@ test rising_edges_ignore_falling {a 30% duty clock gives its rising edges only} 
 
 test window_error_factor_two {a clock twice the reference reads +100%} -body {
     set edges [edges_from_periods 0 [lrepeat 20 0.5e-6]]
-    close_to [::clock_meas::window_error $edges 0 10e-6 1e-6] 100.0 1e-6
+    close_to [::clock_meas::window_error $edges 0 10 1e-6] 100.0 1e-6
 } -result 1
 
 test window_error_sign {a slow clock reads a negative error} -body {
     set edges [edges_from_periods 0 [lrepeat 10 1.01e-6]]
-    close_to [::clock_meas::window_error $edges 0 20e-6 1e-6] [expr {(1/1.01 - 1) * 100}] 1e-6
+    close_to [::clock_meas::window_error $edges 0 10 1e-6] [expr {(1/1.01 - 1) * 100}] 1e-6
 } -result 1
+
+test window_error_ten_periods {the tenth period counts: nine exact and one 10% long read -0.99%} -body {
+    set edges [edges_from_periods 0 [concat [lrepeat 9 1e-6] {1.1e-6} [lrepeat 5 1e-6]]]
+    close_to [::clock_meas::window_error $edges 0 10 1e-6] [expr {(1/1.01 - 1) * 100}] 1e-9
+} -result 1
+
+test periods_from_short {fewer periods than asked for fail} -body {
+    ::clock_meas::window_error [edges_from_periods 0 [lrepeat 5 1e-6]] 0 10 1e-6
+} -returnCodes error -match glob -result {fewer than 10 whole periods*}
+
+test overshoot_from_slow {a clock 10% slow that swings 2% fast, then settles, overshoots 2%} -body {
+    set edges [edges_from_periods 0 [concat [lrepeat 5 1.1e-6] [lrepeat 3 [expr {1e-6 / 1.02}]] [lrepeat 5 1e-6]]]
+    close_to [::clock_meas::overshoot $edges 0 20e-6 1e-6] 2.0 1e-9
+} -result 1
+
+test overshoot_from_fast {a clock 20% fast that swings 1% then 3% slow overshoots 3%} -body {
+    set edges [edges_from_periods 0 [concat [lrepeat 5 [expr {1e-6 / 1.2}]] [list [expr {1e-6 / 0.99}] [expr {1e-6 / 0.97}]] [lrepeat 5 1e-6]]]
+    close_to [::clock_meas::overshoot $edges 0 20e-6 1e-6] 3.0 1e-9
+} -result 1
+
+test overshoot_none {a clock that settles from one side does not overshoot} -body {
+    set edges [edges_from_periods 0 [concat [lrepeat 5 1.1e-6] [lrepeat 5 1.01e-6] [lrepeat 5 1e-6]]]
+    ::clock_meas::overshoot $edges 0 20e-6 1e-6
+} -result 0.0
+
+test overshoot_no_periods {a flat clock fails} -body {
+    ::clock_meas::overshoot {1e-6} 0 20e-6 1e-6
+} -returnCodes error -match glob -result {fewer than two*}
 
 test lock_time_known {periods 10% long for 10 cycles, then exact} -body {
     set edges [edges_from_periods 20e-6 [concat [lrepeat 10 1.1e-6] [lrepeat 30 1e-6]]]
@@ -90,8 +118,8 @@ test lock_time_late_miss {a miss late in the burst moves the lock time after it}
 test ripple_both_orders {the peak-to-peak spread does not depend on order} -body {
     set forward [edges_from_periods 0 {1.0e-6 1.02e-6 0.99e-6}]
     set backward [edges_from_periods 0 {0.99e-6 1.02e-6 1.0e-6}]
-    list [close_to [::clock_meas::window_ripple $forward 0 5e-6 1e-6] 3.0 1e-6] \
-         [close_to [::clock_meas::window_ripple $backward 0 5e-6 1e-6] 3.0 1e-6]
+    list [close_to [::clock_meas::window_ripple $forward 0 3 1e-6] 3.0 1e-6] \
+         [close_to [::clock_meas::window_ripple $backward 0 3 1e-6] 3.0 1e-6]
 } -result {1 1}
 
 test worst_error_both_orders {the worst single period wins in either order, with its sign} -body {
@@ -227,6 +255,14 @@ test hold_post_step {a 0.4% period change during a supply step reads 0.4%} -body
     lassign [run_post hold_figures.tcl $folder] code output
     list $code [close_to [figure $output supply_step_pct] 0.4 0.002] [close_to [figure $output hold_error_pct] 0 1e-6]
 } -result {0 1 1}
+
+test hold_post_step_in_hold {a supply step inside the 50 us of hold fails} -body {
+    set folder [makeDirectory hold_early_step]
+    set reference [edges_from_periods 2e-6 [lrepeat 20 1e-6]]
+    set clock [edges_from_periods 3e-6 [lrepeat 110 1e-6]]
+    write_run $folder $clock $reference 15e-6 23e-6 {60e-6 70e-6}
+    lindex [run_post hold_figures.tcl $folder] 0
+} -result 1
 
 test hold_post_no_freeze {a run in which hold never rises fails} -body {
     set folder [makeDirectory hold_none]

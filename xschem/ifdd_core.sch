@@ -17,10 +17,13 @@ C {ipin.sym} -400 180 0 0 {name=p9 lab=chg2}
 C {ipin.sym} -400 200 0 0 {name=p10 lab=chg2_b}
 C {ipin.sym} -400 220 0 0 {name=p11 lab=dump}
 C {ipin.sym} -400 240 0 0 {name=p12 lab=dump_b}
-C {ipin.sym} -400 260 0 0 {name=p13 lab=share}
-C {ipin.sym} -400 280 0 0 {name=p14 lab=share_b}
-C {ipin.sym} -400 300 0 0 {name=p15 lab=clear12}
-C {ipin.sym} -400 320 0 0 {name=p16 lab=clear34}
+C {ipin.sym} -400 260 0 0 {name=p13 lab=share1}
+C {ipin.sym} -400 280 0 0 {name=p14 lab=share1_b}
+C {ipin.sym} -400 300 0 0 {name=p15 lab=share2}
+C {ipin.sym} -400 320 0 0 {name=p16 lab=share2_b}
+C {ipin.sym} -400 340 0 0 {name=p17 lab=clear1}
+C {ipin.sym} -400 360 0 0 {name=p18 lab=clear2}
+C {ipin.sym} -400 380 0 0 {name=p19 lab=clear34}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=c1}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=itvc}
@@ -66,61 +69,61 @@ T {diode holds dump near 0.3 V} 1500 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MNS3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1840 -30 0 1 {name=l29 lab=c3}
 C {lab_pin.sym} 1840 30 0 1 {name=l30 lab=c1}
-C {lab_pin.sym} 1800 0 0 0 {name=l31 lab=share}
+C {lab_pin.sym} 1800 0 0 0 {name=l31 lab=share1}
 C {lab_pin.sym} 1840 0 0 1 {name=l32 lab=vss}
 T {share N, minimum for low injection} 1760 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPS3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 190 0 1 {name=l33 lab=c1}
 C {lab_pin.sym} 20 250 0 1 {name=l34 lab=c3}
-C {lab_pin.sym} -20 220 0 0 {name=l35 lab=share_b}
+C {lab_pin.sym} -20 220 0 0 {name=l35 lab=share1_b}
 C {lab_pin.sym} 20 220 0 1 {name=l36 lab=vdd}
 T {share P, cancels N injection} -60 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=MNX3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 280 190 0 1 {name=l37 lab=c3}
 C {lab_pin.sym} 280 250 0 1 {name=l38 lab=c3}
-C {lab_pin.sym} 240 220 0 0 {name=l39 lab=share_b}
+C {lab_pin.sym} 240 220 0 0 {name=l39 lab=share1_b}
 C {lab_pin.sym} 280 220 0 1 {name=l40 lab=vss}
 T {dummy, half of share N} 200 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=MPX3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 190 0 1 {name=l41 lab=c3}
 C {lab_pin.sym} 540 250 0 1 {name=l42 lab=c3}
-C {lab_pin.sym} 500 220 0 0 {name=l43 lab=share}
+C {lab_pin.sym} 500 220 0 0 {name=l43 lab=share1}
 C {lab_pin.sym} 540 220 0 1 {name=l44 lab=vdd}
 T {dummy, half of share P} 460 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 220 0 0 {name=MNS4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 800 190 0 1 {name=l45 lab=c4}
 C {lab_pin.sym} 800 250 0 1 {name=l46 lab=c2}
-C {lab_pin.sym} 760 220 0 0 {name=l47 lab=share}
+C {lab_pin.sym} 760 220 0 0 {name=l47 lab=share2}
 C {lab_pin.sym} 800 220 0 1 {name=l48 lab=vss}
 T {share N, minimum for low injection} 720 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=MPS4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1060 190 0 1 {name=l49 lab=c2}
 C {lab_pin.sym} 1060 250 0 1 {name=l50 lab=c4}
-C {lab_pin.sym} 1020 220 0 0 {name=l51 lab=share_b}
+C {lab_pin.sym} 1020 220 0 0 {name=l51 lab=share2_b}
 C {lab_pin.sym} 1060 220 0 1 {name=l52 lab=vdd}
 T {share P, cancels N injection} 980 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=MNX4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1320 190 0 1 {name=l53 lab=c4}
 C {lab_pin.sym} 1320 250 0 1 {name=l54 lab=c4}
-C {lab_pin.sym} 1280 220 0 0 {name=l55 lab=share_b}
+C {lab_pin.sym} 1280 220 0 0 {name=l55 lab=share2_b}
 C {lab_pin.sym} 1320 220 0 1 {name=l56 lab=vss}
 T {dummy, half of share N} 1240 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 220 0 0 {name=MPX4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 190 0 1 {name=l57 lab=c4}
 C {lab_pin.sym} 1580 250 0 1 {name=l58 lab=c4}
-C {lab_pin.sym} 1540 220 0 0 {name=l59 lab=share}
+C {lab_pin.sym} 1540 220 0 0 {name=l59 lab=share2}
 C {lab_pin.sym} 1580 220 0 1 {name=l60 lab=vdd}
 T {dummy, half of share P} 1500 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 220 0 0 {name=MR1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1840 190 0 1 {name=l61 lab=c1}
 C {lab_pin.sym} 1840 250 0 1 {name=l62 lab=vss}
-C {lab_pin.sym} 1800 220 0 0 {name=l63 lab=clear12}
+C {lab_pin.sym} 1800 220 0 0 {name=l63 lab=clear1}
 C {lab_pin.sym} 1840 220 0 1 {name=l64 lab=vss}
 T {clear, L=0.5u keeps leakage low} 1760 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MR2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 410 0 1 {name=l65 lab=c2}
 C {lab_pin.sym} 20 470 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} -20 440 0 0 {name=l67 lab=clear12}
+C {lab_pin.sym} -20 440 0 0 {name=l67 lab=clear2}
 C {lab_pin.sym} 20 440 0 1 {name=l68 lab=vss}
 T {clear, L=0.5u keeps leakage low} -60 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=MR3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
