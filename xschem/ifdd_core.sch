@@ -30,8 +30,9 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=c1}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=itvc}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=chg1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {steer N, minimum size: while C1 ramps,
-the off MN2 leaks 0.1 nA at ff_hot into C2} -60 45 0 0 0.2 0.2 {}
+T {steer N, minimum size for least leakage: while
+C1 ramps, the off MN2 leaks up to 0.2 nA
+from itvc into C2 at ff_hot} -60 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=itvc}
 C {lab_pin.sym} 320 30 0 1 {name=l6 lab=c1}
@@ -78,7 +79,7 @@ C {lab_pin.sym} 320 190 0 1 {name=l29 lab=c1}
 C {lab_pin.sym} 320 250 0 1 {name=l30 lab=c3}
 C {lab_pin.sym} 280 220 0 0 {name=l31 lab=share1_b}
 C {lab_pin.sym} 320 220 0 1 {name=l32 lab=vdd}
-T {share P, cancels N injection} 240 265 0 0 0.2 0.2 {}
+T {share P, cancels part of the N injection} 240 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=MNX3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 190 0 1 {name=l33 lab=c3}
 C {lab_pin.sym} 620 250 0 1 {name=l34 lab=c3}
@@ -125,8 +126,9 @@ C {lab_pin.sym} -20 440 0 0 {name=l59 lab=clear1}
 C {lab_pin.sym} 20 440 0 1 {name=l60 lab=vss}
 T {stacked pair at L=0.13u: 0.08 nA at 0.56 V
 and ff_hot, against 0.2 nA for one device
-and 2.3 nA at L=0.5u (halo implants raise
-Vt at short L). No supply below vss here} -60 485 0 0 0.2 0.2 {}
+and 2.3 nA for 0.3/0.5u (halo implants
+raise Vt at short L). Holding the gate below
+vss would need a negative supply} -60 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 440 0 0 {name=MR1B l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 410 0 1 {name=l61 lab=clear1_mid}
 C {lab_pin.sym} 320 470 0 1 {name=l62 lab=vss}
