@@ -65,3 +65,24 @@ block-benches: all
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# Magic draws each block into build/layout, where the configurations of kind analog read the GDS.
+DRAWN := cap_quad
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-pictures
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
+	@test -f $@ || { cat build/layout/$*.log; exit 1; }
+
+# Pictures in doc/, remade by hand after a layout changes.
+layout-pictures: layout
+	@for block in $(DRAWN); do \
+	  klayout -zz -r layout/picture.py -rd gds=build/layout/$$block.gds -rd png=doc/$$block.png || exit 1; \
+	done

@@ -42,3 +42,9 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 
 - **xschem netlisting the wrong kit.** The machine sets PDK to sky130A, so the Makefile's default was ignored. The Makefile now sets PDK itself.
 - **Control-section measures could not read .param values.** We pass them with .csparam.
+
+## cap_quad
+
+- **First ramp of tb_cap_quad reading 0.076% low.** With 1 us between ramps, the tvc_source output still carried 0.3% of extra current from the ramp before, which the first ramp never saw. The ramps now start 6 us apart, and the four plates agree to 1e-4% on the schematic.
+- **One ramp of four reading 0.008% off.** The ideal steering switches flipped at the first time point past mid-edge, anywhere within their 1 ns control edge. The control edges are now 1 ps long.
+- **Magic's MIM.e on the dummy straps.** Magic's full rules flag the TopMetal1 straps where they cross the 0.2 um MIM border to reach a dummy plate, though the strap is that plate's own metal. The kit's KLayout deck, which signs off, finds no MIM.e there.
