@@ -68,17 +68,17 @@ clean:
 
 # LAYOUT
 # Magic draws each block into build/layout, where the configurations of kind analog read the GDS.
-DRAWN := cap_quad
+DRAWN := cap_quad tvc_source
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout layout-pictures
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/$*.tcl) </dev/null >$*.log 2>&1
 	@test -f $@ || { cat build/layout/$*.log; exit 1; }
 
 # Pictures in doc/, remade by hand after a layout changes.

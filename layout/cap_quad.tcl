@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] draw.tcl]
+
 # GEOMETRY
 # Units sit on an 18 um pitch in a 4 x 4 array: the inner 2 x 2 are C1 to C4, the outer ring dummies.
 set pitch 18.0
@@ -10,11 +12,6 @@ set frame_outer 76.5
 set strap_half 2.0
 set route_half 1.0
 set route_overhang 2.0
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
 
 proc centre {index} {
     global pitch
@@ -86,17 +83,11 @@ foreach {column row name} {1 2 c1  2 1 c2  2 2 c3  1 1 c4} {
         rect m7 [expr {$x - $route_half}] $low $right_end $high
         set port_x [expr {$right_end - $route_half}]
     }
-    box values ${port_x}um ${y}um ${port_x}um ${y}um
-    label $name c m7
-    port make
+    label_at $name m7 $port_x $y
 }
 
 # VSS PORT
-set port_x [expr {$frame_start + $frame_width / 2.0}]
-set port_y [expr {2 * $pitch}]
-box values ${port_x}um ${port_y}um ${port_x}um ${port_y}um
-label vss c m6
-port make
+label_at vss m6 [expr {$frame_start + $frame_width / 2.0}] [expr {2 * $pitch}]
 
 gds write cap_quad
 quit -noprompt

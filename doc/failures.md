@@ -48,3 +48,8 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 - **First ramp of tb_cap_quad reading 0.076% low.** With 1 us between ramps, the tvc_source output still carried 0.3% of extra current from the ramp before, which the first ramp never saw. The ramps now start 6 us apart, and the four plates agree to 1e-4% on the schematic.
 - **One ramp of four reading 0.008% off.** The ideal steering switches flipped at the first time point past mid-edge, anywhere within their 1 ns control edge. The control edges are now 1 ps long.
 - **Magic's MIM.e on the dummy straps.** Magic's full rules flag the TopMetal1 straps where they cross the 0.2 um MIM border to reach a dummy plate, though the strap is that plate's own metal. The kit's KLayout deck, which signs off, finds no MIM.e there.
+
+## tvc_source layout
+
+- **Cnt.c on the cascode contacts.** Contact strips as long as the 8 um diffusion put their end cuts 0.065 um from the diffusion edge, since Magic sets cuts that far inside a contact area. Every contact strip now stops 0.07 um short of the diffusion's ends.
+- **2 fF between itvc and ib.** The itvc and ib buses first ran side by side, so the ramp on itvc pushed charge into the mirror gates. The itvc bus now runs 1.1 um below the ib bus. What remains is mostly the cascodes' own drain-to-gate metal.
