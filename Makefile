@@ -68,7 +68,7 @@ clean:
 
 # LAYOUT
 # Magic draws each block into build/layout, where the configurations of kind analog read the GDS.
-DRAWN := cap_quad tvc_source
+DRAWN := cap_quad tvc_source ifdd_core
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout layout-pictures

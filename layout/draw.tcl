@@ -22,10 +22,10 @@ proc channel_rect {layer turn x y u1 v1 u2 v2} {
 
 # MOS TRANSISTOR
 # One finger centred on (x, y), kind p or n, with its diffusion contacts 0.07 um from the gate and
-# 0.3 um long. They stop 0.07 um short of the diffusion's ends, since Magic sets its cuts only 0.065 um
-# inside a contact, or widen the diffusion to 0.3 um where w is too narrow for that. The gate pad sits 0.145 um beyond the diffusion
-# on the side given by pad (1 or -1 across the channel). Returns the centres of the source contact
-# (low side), the drain contact (high side) and the gate pad.
+# 0.3 um long. The contacts stop 0.07 um short of the diffusion's ends, since Magic sets its cuts only
+# 0.065 um inside a contact, and a diffusion too narrow for that widens to 0.3 um under them. The gate
+# pad lies on the side given by pad (1 or -1 across the channel). Returns the centres of the source
+# contact (low side), the drain contact (high side) and the gate pad.
 proc mos {kind turn x y w l pad} {
     set diffusion [expr {$kind eq "p" ? "pdiff" : "ndiff"}]
     set contact [expr {$kind eq "p" ? "pdc" : "ndc"}]
@@ -43,16 +43,15 @@ proc mos {kind turn x y w l pad} {
     channel_rect $contact $turn $x $y $inner -$half_contact $outer $half_contact
     channel_rect poly $turn $x $y -$half_l [expr {-$half_w - 0.18}] $half_l [expr {$half_w + 0.18}]
 
-    set pad_near [expr {$half_w + 0.145}]
-    set pad_far [expr {$half_w + 0.445}]
+    # The pad keeps 0.3 um from the diffusion where its metal would otherwise come near the contacts.
+    set gap [expr {$half_l + 0.07 - 0.15 >= 0.18 ? 0.145 : 0.3}]
+    set pad_near [expr {$half_w + $gap}]
+    set pad_far [expr {$pad_near + 0.3}]
     set half_pad [expr {max($half_l, 0.15)}]
-    if {$pad > 0} {
-        channel_rect poly $turn $x $y -$half_pad $half_w $half_pad $pad_far
-        channel_rect pc $turn $x $y -0.15 $pad_near 0.15 $pad_far
-    } else {
-        channel_rect poly $turn $x $y -$half_pad -$pad_far $half_pad -$half_w
-        channel_rect pc $turn $x $y -0.15 -$pad_far 0.15 -$pad_near
-    }
+    set side [expr {$pad > 0 ? 1 : -1}]
+    channel_rect poly $turn $x $y -$half_l [expr {min($side * $half_w, $side * $pad_near)}] $half_l [expr {max($side * $half_w, $side * $pad_near)}]
+    channel_rect poly $turn $x $y -$half_pad [expr {min($side * $pad_near, $side * $pad_far)}] $half_pad [expr {max($side * $pad_near, $side * $pad_far)}]
+    channel_rect pc $turn $x $y -0.15 [expr {min($side * $pad_near, $side * $pad_far)}] 0.15 [expr {max($side * $pad_near, $side * $pad_far)}]
 
     set middle [expr {($inner + $outer) / 2.0}]
     set pad_middle [expr {$pad * ($pad_near + $pad_far) / 2.0}]

@@ -1,11 +1,12 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # PLACEMENT
-# Seven columns on a 4 um pitch, each a mirror device (2/8) above its cascode (8/1). The outer two are
-# dummies. The output (o) and reference (r) units interleave, so both sets share one centroid. The itvc
+# Seven columns on a 4 um pitch, each a mirror device (w/8) above its cascode (8/1). The outer two are
+# dummies as wide as the output units beside them. The output (o) and reference (r) units interleave, so both sets share one centroid. The itvc
 # bus runs 1.1 um below the ib bus, since the ramp on itvc couples into the mirror gates.
 set pitch 4.0
 set columns {dummy o r o r o dummy}
+set mirror_w {dummy 2.15 o 2.15 r 2.0}
 set cascode_y 8.0
 set mirror_y 18.47
 set rail_y 23.6
@@ -35,7 +36,8 @@ rect m1 -1.5 -1.3 [expr {$right - 0.5}] -0.7
 set index 0
 foreach role $columns {
     set x [expr {$index * $pitch}]
-    lassign [mos p 1 $x $mirror_y 2.0 8.0 -1] mirror_drain mirror_source mirror_pad
+    lassign [mos p 1 $x $mirror_y [dict get $mirror_w $role] 8.0 -1] mirror_drain mirror_source mirror_pad
+    set pad_x [lindex $mirror_pad 0]
     lassign [mos p 0 $x $cascode_y 8.0 1.0 -1] cascode_source cascode_drain cascode_pad
     set mid_x [lindex $cascode_source 0]
     set drain_x [lindex $cascode_drain 0]
@@ -47,7 +49,7 @@ foreach role $columns {
     if {$role eq "dummy"} {
         # Gate, source and drain of a dummy all sit on vdd through one metal2 riser.
         rect m1 [expr {$x - 0.87}] [expr {$cascode_y - 4.445}] [expr {$x + 0.87}] [expr {$cascode_y + 4.0}]
-        rect m1 [expr {$x - 1.445}] [expr {$mirror_y - 0.15}] [expr {$mid_x + 0.2}] [expr {$mirror_y + 0.15}]
+        rect m1 [expr {$pad_x - 0.15}] [expr {$mirror_y - 0.15}] [expr {$mid_x + 0.2}] [expr {$mirror_y + 0.15}]
         via_stack $mid_x $cascode_y 1 2
         via_stack $mid_x $mirror_y 1 2
         via_stack $mid_x $rail_y 1 2
@@ -64,6 +66,7 @@ foreach role $columns {
         via_stack $drain_x $drain_bus 2 3
         rect m2 [expr {$drain_x - 0.2}] [expr {$drain_bus - 0.2}] [expr {$drain_x + 0.2}] [expr {$cascode_y + 0.2}]
         lappend mid_taps($role) $mid_x
+        lappend pads $pad_x
         lappend drain_taps($role) $drain_x
     }
     incr index
@@ -72,9 +75,7 @@ foreach role $columns {
 # GATE LINES
 # Every mirror gate pad lies on one metal1 line across the device centres, every cascode pad on a
 # second line below the cascodes. One metal2 drop between the middle columns ties both to ib.
-set first [expr {$pitch - 1.445}]
-set last [expr {5 * $pitch + 1.18}]
-rect m1 $first [expr {$mirror_y - 0.15}] $last [expr {$mirror_y + 0.15}]
+rect m1 [expr {[lindex $pads 0] - 0.15}] [expr {$mirror_y - 0.15}] [expr {[lindex $pads end] + 0.15}] [expr {$mirror_y + 0.15}]
 rect m1 [expr {$pitch - 0.5}] [expr {$gate_line - 0.15}] [expr {5 * $pitch + 0.5}] [expr {$gate_line + 0.15}]
 via_stack $ib_drop $mirror_y 1 2
 via_stack $ib_drop $gate_line 1 2

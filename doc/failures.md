@@ -52,4 +52,9 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 ## tvc_source layout
 
 - **Cnt.c on the cascode contacts.** Contact strips as long as the 8 um diffusion put their end cuts 0.065 um from the diffusion edge, since Magic sets cuts that far inside a contact area. Every contact strip now stops 0.07 um short of the diffusion's ends.
-- **2 fF between itvc and ib.** The itvc and ib buses first ran side by side, so the ramp on itvc pushed charge into the mirror gates. The itvc bus now runs 1.1 um below the ib bus. What remains is mostly the cascodes' own drain-to-gate metal.
+- **3.2 fF between itvc and ib.** The itvc and ib buses first ran side by side, so the ramp on itvc pushed charge into the mirror gates. The itvc bus now runs 1.1 um below the ib bus, which leaves 2.0 fF, mostly the cascodes' own drain metal beside their gates.
+
+## ifdd_core layout
+
+- **C3 and C4 wiring unequal by up to 0.35 fF.** The first extraction gave C3 1.5 fF to itvc against 0.86 fF for C4. The dump NMOS at the left end pulled the itvc track to the left only, the mirrored switches kept their source on the left so their terminals did not mirror, and the centre PMOS puts itvc on one side and vss on the other. Tracks of nets without a twin now span the row symmetrically, a twin swaps source and drain, and the centre device stands 4 um off its neighbours. C3 and C4 now differ by 0.024 fF to itvc and vss.
+- **Metal3 area on single-riser tracks.** A track reached by one riser was 0.3 um square, under the 0.144 um2 of M3.d. Every track is now at least 0.6 um long.
