@@ -1,17 +1,17 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # GEOMETRY
-# Units sit on an 18 um pitch in a 4 x 4 array: the inner 2 x 2 are C1 to C4, the outer ring dummies.
-set pitch 18.0
+# Units sit on a 20.6 um pitch in a 4 x 4 array: the inner 2 x 2 are C1 to C4, the outer ring dummies.
+# A TopMetal1 mesh on vss runs between all units, so neighbouring plates see the mesh, not each other.
+set pitch 20.6
 set mim_half 7.88
 set plate_half 7.68
-set frame_start -4.5
-set frame_width 4.0
-set frame_inner 72.5
-set frame_outer 76.5
+set mesh_half 0.82
+set plate_margin 1.5
 set strap_half 2.0
 set route_half 1.0
 set route_overhang 2.0
+set span [expr {4 * $pitch}]
 
 proc centre {index} {
     global pitch
@@ -34,7 +34,7 @@ snap internal
 
 # BOTTOM PLATE
 # One Metal5 plate under every unit is the vss side of all sixteen.
-rect m5 $frame_start $frame_start $frame_outer $frame_outer
+rect m5 -$plate_margin -$plate_margin [expr {$span + $plate_margin}] [expr {$span + $plate_margin}]
 
 # UNITS
 for {set column 0} {$column < 4} {incr column} {
@@ -43,33 +43,38 @@ for {set column 0} {$column < 4} {incr column} {
     }
 }
 
-# VSS FRAME
-set frame_end [expr {$frame_start + $frame_width}]
-rect m6 $frame_start $frame_start $frame_outer $frame_end
-rect m6 $frame_start $frame_inner $frame_outer $frame_outer
-rect m6 $frame_start $frame_start $frame_end $frame_outer
-rect m6 $frame_inner $frame_start $frame_outer $frame_outer
-rect via5 [expr {$frame_start + 1.0}] [expr {$frame_start + 1.0}] [expr {$frame_outer - 1.0}] [expr {$frame_end - 1.0}]
-rect via5 [expr {$frame_start + 1.0}] [expr {$frame_inner + 1.0}] [expr {$frame_outer - 1.0}] [expr {$frame_outer - 1.0}]
+# VSS MESH
+# The outer lines carry one column of TopVia1 down to the bottom plate, narrow enough for TopMetal1 to
+# enclose each cut by 0.42 um.
+for {set index 0} {$index <= 4} {incr index} {
+    set middle [expr {$index * $pitch}]
+    rect m6 [expr {$middle - $mesh_half}] -$mesh_half [expr {$middle + $mesh_half}] [expr {$span + $mesh_half}]
+    rect m6 -$mesh_half [expr {$middle - $mesh_half}] [expr {$span + $mesh_half}] [expr {$middle + $mesh_half}]
+}
+foreach middle [list 0 $span] {
+    rect via5 [expr {$middle - 0.4}] 1.0 [expr {$middle + 0.4}] [expr {$span - 1.0}]
+    rect via5 1.0 [expr {$middle - 0.4}] [expr {$span - 1.0}] [expr {$middle + 0.4}]
+}
 
 # DUMMY TOP PLATES
-# Every dummy meets the frame by one strap on each outer side, so the four active units see the same ring.
+# Every dummy meets the outer mesh line by one strap on each outer side, so the four active units see
+# the same ring.
 set outer_low [expr {[centre 0] - $plate_half}]
 set outer_high [expr {[centre 3] + $plate_half}]
 for {set index 0} {$index < 4} {incr index} {
     set low [expr {[centre $index] - $strap_half}]
     set high [expr {[centre $index] + $strap_half}]
-    rect m6 $low $frame_end $high $outer_low
-    rect m6 $low $outer_high $high $frame_inner
-    rect m6 $frame_end $low $outer_low $high
-    rect m6 $outer_high $low $frame_inner $high
+    rect m6 $low $mesh_half $high $outer_low
+    rect m6 $low $outer_high $high [expr {$span - $mesh_half}]
+    rect m6 $mesh_half $low $outer_low $high
+    rect m6 $outer_high $low [expr {$span - $mesh_half}] $high
 }
 
 # ACTIVE TOP PLATES
 # C1 and C2 take one diagonal of the core, C3 and C4 the other. Each TopMetal2 route runs from its
 # plate's centre straight out over the dummy beside it, so the four routes are mirror images.
-set left_end [expr {$frame_start - $route_overhang}]
-set right_end [expr {$frame_outer + $route_overhang}]
+set left_end [expr {-$plate_margin - $route_overhang}]
+set right_end [expr {$span + $plate_margin + $route_overhang}]
 foreach {column row name} {1 2 c1  2 1 c2  2 2 c3  1 1 c4} {
     set x [centre $column]
     set y [centre $row]
@@ -87,7 +92,7 @@ foreach {column row name} {1 2 c1  2 1 c2  2 2 c3  1 1 c4} {
 }
 
 # VSS PORT
-label_at vss m6 [expr {$frame_start + $frame_width / 2.0}] [expr {2 * $pitch}]
+label_at vss m6 0 [expr {2 * $pitch}]
 
 gds write cap_quad
 quit -noprompt

@@ -21,20 +21,20 @@ proc channel_rect {layer turn x y u1 v1 u2 v2} {
 }
 
 # MOS TRANSISTOR
-# One finger centred on (x, y), kind p or n, with its diffusion contacts 0.07 um from the gate and
-# 0.3 um long. The contacts stop 0.07 um short of the diffusion's ends, since Magic sets its cuts only
+# One finger centred on (x, y), kind p or n, with its diffusion contacts reach um from the gate
+# (0.07 um unless given) and 0.3 um long. The contacts stop 0.07 um short of the diffusion's ends, since Magic sets its cuts only
 # 0.065 um inside a contact, and a diffusion too narrow for that widens to 0.3 um under them. The gate
 # pad lies on the side given by pad (1 or -1 across the channel). Returns the centres of the source
 # contact (low side), the drain contact (high side) and the gate pad.
-proc mos {kind turn x y w l pad} {
+proc mos {kind turn x y w l pad {reach 0.07}} {
     set diffusion [expr {$kind eq "p" ? "pdiff" : "ndiff"}]
     set contact [expr {$kind eq "p" ? "pdc" : "ndc"}]
     set half_l [expr {$l / 2.0}]
     set half_w [expr {$w / 2.0}]
     set half_contact [expr {max($half_w - 0.07, 0.15)}]
     set half_end [expr {max($half_w, $half_contact)}]
-    set inner [expr {$half_l + 0.07}]
-    set outer [expr {$half_l + 0.37}]
+    set inner [expr {$half_l + $reach}]
+    set outer [expr {$inner + 0.3}]
 
     channel_rect $diffusion $turn $x $y -$outer -$half_w $outer $half_w
     channel_rect $diffusion $turn $x $y -$outer -$half_end -$inner $half_end

@@ -47,6 +47,7 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 
 - **First ramp of tb_cap_quad reading 0.076% low.** With 1 us between ramps, the tvc_source output still carried 0.3% of extra current from the ramp before, which the first ramp never saw. The ramps now start 6 us apart, and the four plates agree to 1e-4% on the schematic.
 - **One ramp of four reading 0.008% off.** The ideal steering switches flipped at the first time point past mid-edge, anywhere within their 1 ns control edge. The control edges are now 1 ps long.
+- **0.84 fF between neighbouring plates.** Adjacent TopMetal1 plates 2.6 um apart coupled C1 to C3 and C4 and C2 to both. The sequence charges C1 and C2 at different times, so this moved V3 - V4 in tb_ifdd_core by 0.4 mV at ramps of 0.5 us. A TopMetal1 mesh on vss now runs between all units on a 20.6 um pitch, and the plates no longer couple.
 - **Magic's MIM.e on the dummy straps.** Magic's full rules flag the TopMetal1 straps where they cross the 0.2 um MIM border to reach a dummy plate, though the strap is that plate's own metal. The kit's KLayout deck, which signs off, finds no MIM.e there.
 
 ## tvc_source layout
@@ -56,5 +57,7 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 
 ## ifdd_core layout
 
-- **C3 and C4 wiring unequal by up to 0.35 fF.** The first extraction gave C3 1.5 fF to itvc against 0.86 fF for C4. The dump NMOS at the left end pulled the itvc track to the left only, the mirrored switches kept their source on the left so their terminals did not mirror, and the centre PMOS puts itvc on one side and vss on the other. Tracks of nets without a twin now span the row symmetrically, a twin swaps source and drain, and the centre device stands 4 um off its neighbours. C3 and C4 now differ by 0.024 fF to itvc and vss.
+- **core_offset of 0.78% in tb_ifdd_core.** The first drawn core gave V3 - V4 = 2.9 mV at ramps of 0.9 us (extracted, tt), against 0.002% with every block from its schematic. Runs with parts of the extraction taken out traced all of it to the wiring between C1 and C3 (0.47 fF, 0.33 mV) and between C1 and itvc (0.46 fF, 0.39 mV). While C1 ramps in the integration window it pulls C3 along, and while C2 ramps during C1's share, itvc pulls C1 and C3. The quad's plate-to-plate coupling added 0.4 mV at 0.5 us. We separated C3 and C4 from the rest: they leave the row upwards on metal4, C1 and C2 go down on metal2, itvc down on metal4 to a metal5 track at the bottom. The share and steering switches keep their contacts 0.6 um off the gate, neighbours face each other with the same net, and the quad got its vss mesh. The core now couples C1 to C3 with 0.14 fF and C1 to itvc with 0.22 fF, and tb_ifdd_core reads 0.077% at tt.
+- **Junction of a dummy switch on one side only.** Magic gives the whole junction of a net to the first device it meets whose source and drain both lie on that net. In a mirrored row that was the PMOS dummy on C3 and the NMOS dummy on C4. The row is now two equal periods in the same order, so C3 and C4 get the same devices' junctions.
+- **C3 and C4 wiring unequal by up to 0.64 fF.** In the mirrored row the dump NMOS at one end pulled the itvc track to one side. Tracks of nets without a twin now span the whole row.
 - **Metal3 area on single-riser tracks.** A track reached by one riser was 0.3 um square, under the 0.144 um2 of M3.d. Every track is now at least 0.6 um long.
