@@ -50,7 +50,7 @@ Extracted netlists, one `signoff run` of each configuration:
 | quad_match (%) | at most 0.1 | 0.000079 | 0.000104 | 0.000074 |
 | tvc_headroom (V) | at least 0 | 0.469 | 0.443 | 0.431 |
 
-DRC and LVS pass for all three blocks. The extraction gives 118.7 fF of wiring in cap_quad, 36.3 fF in tvc_source and 47.7 fF in ifdd_core. quad_match runs without mismatch, as its row asks. With the kit's cap_cmim mismatch (8 fixed-seed samples at tt) it read 0.038% to 0.18%, which is the spread that a 248 um2 unit gives.
+DRC and LVS pass for all three blocks. The extraction gives 118.7 fF of wiring in cap_quad, 36.3 fF in tvc_source and 47.7 fF in ifdd_core. quad_match runs without mismatch, as its row asks. With the kit's cap_cmim mismatch (8 fixed-seed samples at tt) it read 0.039% to 0.135%, the spread that the kit gives a 248 um2 unit.
 
 ## Special cases
 
