@@ -6,9 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias_core tvc_source cap_quad ifdd_core ifdd_int phase_gen vco
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists sequencer test check lock block-benches clean
+.PHONY: all netlists sequencer test check lock block-benches crossings clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 # NETLISTS FROM XSCHEM
 netlists: $(NETLISTS)
@@ -62,6 +62,23 @@ block-benches: all
 	@for bench in $(BLOCK_BENCHES); do \
 	  signoff sim build/blocks/blocks.toml $$bench --corner $(CORNER) --samples 0 --out build/blocks/$$bench; \
 	done
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the supply, temperature and
+# passive ranges, outside CI. The figures land in build/crossings/run/spec/table.md.
+CROSSING_BENCHES := tb_bias_start tb_tvc tb_ifdd_core tb_ifdd_int_dc tb_phase_gen tb_vco
+CROSSING_CORNERS := ff_low_hot,ss_high_cold,ss_bcs,ff_wcs
+JOBS ?= 4
+
+crossings: all
+	@mkdir -p build/crossings
+	@{ cat tb/crossings.toml; echo; \
+	   sed -n '/^\[library\]/,/^options/p' signoff/peatagclock.toml; \
+	   for bench in $(CROSSING_BENCHES); do \
+	     printf '[[bench]]\nname = "%s"\ndeck = "tb/%s.spice"\n' $$bench $$bench; \
+	   done; } >build/crossings/crossings.toml
+	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --samples 0 -j $(JOBS) --out build/crossings/run
 
 clean:
 	rm -rf build

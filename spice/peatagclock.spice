@@ -25,9 +25,9 @@ xseq vdd vss osc rst_n ref4 init init_b loop_en lock hold sequencer_io
 
 * WIRE LOADS
 * Estimated for about 60 um between the quad and the integrator and 100 um
-* from the VCO and the phase generator to the iFDD, until the blocks are drawn.
+* from the VCO and the phase generator to the iFDD. tvc_source abuts ifdd_core,
+* and the wiring inside the drawn blocks comes from their extracted layouts.
 xw_vh vh vss cparasitic C=8f
-xw_itvc itvc vss cparasitic C=4f
 xw_c3 c3 vss cparasitic C=4f
 xw_c4 c4 vss cparasitic C=4f
 xw_osc osc vss cparasitic C=10f

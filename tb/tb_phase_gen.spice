@@ -82,8 +82,8 @@ meas tran c1 integ on1 from=a1 to=b1
 meas tran c2 integ on2 from=a2 to=b2
 meas tran share1_width trig v(share1) val=half rise=3 targ v(share1) val=half fall=3
 meas tran share2_width trig v(share2) val=half rise=3 targ v(share2) val=half fall=3
-meas tran clear1_width trig v(clear1) val=half rise=3 targ v(clear1) val=half fall=3
-meas tran clear2_width trig v(clear2) val=half rise=3 targ v(clear2) val=half fall=3
+meas tran clear1_width trig v(clear1) val=half rise=3 targ v(clear1) val=half fall=4
+meas tran clear2_width trig v(clear2) val=half rise=3 targ v(clear2) val=half fall=4
 meas tran gap1 trig v(share1) val=half fall=3 targ v(clear1) val=half rise=3
 meas tran gap2 trig v(share2) val=half fall=3 targ v(clear2) val=half rise=3
 meas tran window_width trig v(window) val=half rise=2 targ v(window) val=half fall=2
@@ -132,8 +132,8 @@ meas tran c1 integ on1 from=a1 to=b1
 meas tran c2 integ on2 from=a2 to=b2
 meas tran share1_width trig v(share1) val=half rise=3 targ v(share1) val=half fall=3
 meas tran share2_width trig v(share2) val=half rise=3 targ v(share2) val=half fall=3
-meas tran clear1_width trig v(clear1) val=half rise=3 targ v(clear1) val=half fall=3
-meas tran clear2_width trig v(clear2) val=half rise=3 targ v(clear2) val=half fall=3
+meas tran clear1_width trig v(clear1) val=half rise=3 targ v(clear1) val=half fall=4
+meas tran clear2_width trig v(clear2) val=half rise=3 targ v(clear2) val=half fall=4
 meas tran gap1 trig v(share1) val=half fall=3 targ v(clear1) val=half rise=3
 meas tran gap2 trig v(share2) val=half fall=3 targ v(clear2) val=half rise=3
 meas tran open_time integ open from=4u to=14u

@@ -4,8 +4,8 @@ peatagclock is the self-calibrating 1 MHz system clock of a passive UHF RFID tag
 
 ```
  ref_in ──► phase_gen ──┬── chg1, chg2, dump ──► ifdd_core ◄── itvc ── tvc_source
-            T-FFs,      ├── share, clear ─────►  + cap_quad                ▲
-            frame logic │                          │ V3, V4                │
+            T-FFs,      ├── share1,2 clear1,2►  + cap_quad                ▲
+            delay cells │                          │ V3, V4                │
  osc ──────►            └── window ─────────────► ifdd_int ── Vh ──► vco ──┼──► clk_out
    ▲        ref4 │                                C_H 2 pF                 │      osc
    │             ▼                                   ▲                     │
@@ -15,7 +15,9 @@ peatagclock is the self-calibrating 1 MHz system clock of a passive UHF RFID tag
  vdd ──► bias_core (beta multiplier, rppd, start-up) ── ib_tvc, ib_vco, ib_int
 ```
 
-The iFDD compares periods. Toggle flip-flops turn the reference and the VCO clock into pulses of one full period each, and one current source charges C1 over the reference period and C2 over the oscillator period. After both pulses end, C1 and C2 share their charge with C3 and C4, and a folded-cascode transconductor integrates V3 - V4 onto the hold capacitor during the reference pulse of the next frame. The VCO's tuning slope is negative, so a slow clock raises V4 and pulls Vh down, which speeds the clock up.
+The iFDD compares periods. Toggle flip-flops turn the reference and the VCO clock into REFD and OSCD, whose high phases last exactly one period of their clock, and one current source charges C1 while REFD is high and OSCD low and C2 while OSCD is high and REFD low. V1 - V2 is then K (Tref - Tosc) for any overlap of the two pulses. Each path shares its capacitor with C3 or C4 in the high half of its clock's next period and clears it in the low half, on its own clock's edges, and a folded-cascode transconductor integrates V3 - V4 onto the hold capacitor during the next reference pulse. The VCO's tuning slope is negative, so a slow clock raises V4 and pulls Vh down, which speeds the clock up.
+
+Neither path waits for the other. No share or clear is timed by a resistor or a starved gate, so every flip-flop clock and switch gate inside the IP has an edge of a few ns, and C1 is shared right after its own ramp instead of waiting for C2. OSCD is held low until the first reference pulse after loop_en rises, so the first oscillator pulse starts inside it, and the integrator's window opens only after the first share of C1. C3 and C4 are cleared by init alone, so they keep their samples through hold.
 
 ## Blocks
 

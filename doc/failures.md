@@ -24,6 +24,12 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 - **Vh reached the preset only after 15 us.** The preset voltage came from a diode stack fed with 80 nA, which could charge the 2 pF of C_H no faster than that. A buffer with a 200 nA tail now drives C_H through the T switch while init is high and is off otherwise. C_H settles within 4 us.
 - **Preset far from the lock point at the corners.** A fixed diode stack gave 0.21 to 0.51 V. The preset is now a replica of the VCO's tuning NMOS and its rppd degeneration, fed with 0.9 of the bias current, which lands within 10 mV of the VCO's 1 MHz point at tt.
 
+## phase_gen
+
+- **First cut timed share and clear with rppd lines.** Twelve 200 um rppd segments read by an inverter starved through rppd clocked two flip-flops, so their edges moved with corner and supply and the whole-circuit transient stopped there. phase_gen now runs each path on its own clock's edges and has no resistor.
+- **Windows opened on empty samples.** In the first version of the rebuilt phase_gen, OSCD ran free while the loop was off, so the first oscillator pulse could begin up to two periods after the first reference pulse, C3 got one more sample than C4, and the tt lock run pushed Vh 28 mV the wrong way at start-up (24 us debug run, schematic). OSCD is now held low until the first reference pulse begins, and the window waits for the first share of C1.
+- **tb_phase_gen stopped at 8.5 us.** The bench still fed 5 ns pulse edges at the default trtol, and a step swallowed a reference edge at refn. Its sources now have a point every 0.5 ns through each edge and trtol is 1.
+
 ## vco
 
 - **Occasional time step too small in latch transitions.** About one 9 us run in ten stopped at the default trtol. tb_vco sets trtol = 1, which gave no failure in 120 runs of the block.
