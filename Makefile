@@ -65,3 +65,69 @@ block-benches: all
 
 clean:
 	rm -rf build
+
+# IFDD BENCHES
+# The iFDD benches outside the sign-off configuration, at one corner (CORNER as above), the integrator's
+# offset over fixed seeds at tt, and known-answer runs of the measures of tb_ifdd_core and tb_ifdd_int_dc.
+IFDD_BENCHES := tb_tvc tb_ifdd_core tb_ifdd_int_dc tb_ifdd_hold
+OFFSET_SAMPLES := 40
+
+.PHONY: ifdd-benches int-offset core-offset-test int-dc-test
+
+build/ifdd/ifdd.toml: signoff/peatagclock.toml Makefile
+	@mkdir -p build/ifdd
+	@{ echo 'include = "signoff/peatagclock.limits.toml"'; \
+	   sed -n '/^\[library\]/,/^options/p' signoff/peatagclock.toml; \
+	   for bench in $(IFDD_BENCHES); do \
+	     printf '[[bench]]\nname = "%s"\ndeck = "tb/%s.spice"\n' $$bench $$bench; \
+	   done; \
+	   for bench in tb_ifdd_core_skewed tb_ifdd_core_short tb_ifdd_int_dc_up tb_ifdd_int_dc_down; do \
+	     printf '[[bench]]\nname = "%s"\ndeck = "build/ifdd/%s.spice"\n' $$bench $$bench; \
+	   done; } >$@
+
+ifdd-benches: netlists build/ifdd/ifdd.toml
+	@for bench in $(IFDD_BENCHES); do \
+	  signoff sim build/ifdd/ifdd.toml $$bench --corner $(CORNER) --samples 0 --out build/ifdd/$$bench-$(CORNER) || exit 1; \
+	done
+
+int-offset: netlists build/ifdd/ifdd.toml
+	signoff sim build/ifdd/ifdd.toml tb_ifdd_int_dc --corner tt --samples $(OFFSET_SAMPLES) -j 2 --out build/ifdd/int-offset
+	tclsh meas/offset_sigma.tcl build/ifdd/int-offset/spec/tb_ifdd_int_dc offset_mv $(OFFSET_SAMPLES) build/ifdd/int_offset_sigma.txt
+
+# C2 charges for less time than C1 by 1% of the ramp, so the three cases read +0.1, +0.5 and +0.9% and the
+# worst is the last. Then C2 charges longer by 1% of the rest of the period, so they read -0.9, -0.5 and
+# -0.1% and the worst is the first. A run that ends before the measured window must print no offset.
+core-offset-test: netlists build/ifdd/ifdd.toml
+	sed 's/^\.param skew_ramp=0 skew_rest=0/.param skew_ramp=0.01 skew_rest=0/' tb/tb_ifdd_core.spice >build/ifdd/tb_ifdd_core_skewed.spice
+	signoff sim build/ifdd/ifdd.toml tb_ifdd_core_skewed --corner tt --samples 0 --out build/ifdd/core-skewed-ramp
+	sed 's/^\.param skew_ramp=0 skew_rest=0/.param skew_ramp=0 skew_rest=-0.01/' tb/tb_ifdd_core.spice >build/ifdd/tb_ifdd_core_skewed.spice
+	signoff sim build/ifdd/ifdd.toml tb_ifdd_core_skewed --corner tt --samples 0 --out build/ifdd/core-skewed-rest
+	sed 's/^\.param tstop=.*/.param tstop={tf + 2u * frames + 2.5u}/' tb/tb_ifdd_core.spice >build/ifdd/tb_ifdd_core_short.spice
+	-signoff sim build/ifdd/ifdd.toml tb_ifdd_core_short --corner tt --samples 0 --out build/ifdd/core-short
+	@log() { echo build/ifdd/$$1/spec/$$2/tt/run.log; }; \
+	figure() { sed -n "s/^$$2 = //p" $$1 | tail -1; }; \
+	ramp=$$(log core-skewed-ramp tb_ifdd_core_skewed); rest=$$(log core-skewed-rest tb_ifdd_core_skewed); \
+	short=$$(log core-short tb_ifdd_core_short); \
+	awk -v a="$$(figure $$ramp offset_pct_100ns)" -v b="$$(figure $$ramp offset_pct_500ns)" \
+	    -v c="$$(figure $$ramp offset_pct_900ns)" -v w="$$(figure $$ramp offset_pct)" \
+	    -v d="$$(figure $$rest offset_pct_100ns)" -v e="$$(figure $$rest offset_pct_900ns)" \
+	    -v x="$$(figure $$rest offset_pct)" -v s="$$(figure $$short offset_pct)" \
+	    'function near(v, t) { return v != "" && v - t < 0.03 && t - v < 0.03 } \
+	     BEGIN { ok = near(a, 0.1) && near(b, 0.5) && near(c, 0.9) && near(w, 0.9) && \
+	                  near(d, -0.9) && near(e, -0.1) && near(x, -0.9) && s == ""; \
+	             printf "skewed ramp %s %s %s worst %s, skewed rest %s .. %s worst %s, short run \"%s\"\n", a, b, c, w, d, e, x, s; \
+	             print (ok ? "core-offset-test: passed" : "core-offset-test: FAILED"); exit !ok }'
+
+# A 2 mV step on V3 at the input of tb_ifdd_int_dc's first copy must move offset_mv by +2 mV, and -2 mV by -2 mV.
+int-dc-test: netlists build/ifdd/ifdd.toml
+	sed 's/^\.param input_shift=0/.param input_shift=0.002/' tb/tb_ifdd_int_dc.spice >build/ifdd/tb_ifdd_int_dc_up.spice
+	sed 's/^\.param input_shift=0/.param input_shift=-0.002/' tb/tb_ifdd_int_dc.spice >build/ifdd/tb_ifdd_int_dc_down.spice
+	signoff sim build/ifdd/ifdd.toml tb_ifdd_int_dc --corner tt --samples 0 --out build/ifdd/int-dc-base
+	signoff sim build/ifdd/ifdd.toml tb_ifdd_int_dc_up --corner tt --samples 0 --out build/ifdd/int-dc-up
+	signoff sim build/ifdd/ifdd.toml tb_ifdd_int_dc_down --corner tt --samples 0 --out build/ifdd/int-dc-down
+	@figure() { sed -n "s/^offset_mv = //p" build/ifdd/$$1/spec/$$2/tt/run.log | tail -1; }; \
+	awk -v b="$$(figure int-dc-base tb_ifdd_int_dc)" -v u="$$(figure int-dc-up tb_ifdd_int_dc_up)" \
+	    -v d="$$(figure int-dc-down tb_ifdd_int_dc_down)" \
+	    'BEGIN { ok = b != "" && u != "" && d != "" && (u - b - 2) ^ 2 < 0.01 && (d - b + 2) ^ 2 < 0.01; \
+	             printf "offset_mv %s, with V3 up 2 mV %s, down 2 mV %s\n", b, u, d; \
+	             print (ok ? "int-dc-test: passed" : "int-dc-test: FAILED"); exit !ok }'

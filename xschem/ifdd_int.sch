@@ -44,28 +44,29 @@ C {lab_pin.sym} 1060 30 0 1 {name=l18 lab=pre}
 C {lab_pin.sym} 1020 0 0 0 {name=l19 lab=ib}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=vdd}
 T {90 nA, near the tuning current of the VCO at 1 MHz} 980 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MNB0 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MNB0 l=80u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=nb}
 C {lab_pin.sym} 1320 30 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=nb}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vss}
-T {diode, strong inversion for low gm of the sinks} 1240 45 0 0 0.2 0.2 {}
+T {diode for the sinks alone, at their W/L} 1240 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MNCB l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 -30 0 1 {name=l25 lab=ncas}
 C {lab_pin.sym} 1580 30 0 1 {name=l26 lab=ncb}
 C {lab_pin.sym} 1540 0 0 0 {name=l27 lab=ncas}
 C {lab_pin.sym} 1580 0 0 1 {name=l28 lab=vss}
 T {cascode bias, same density as the cascodes} 1500 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MNCD l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MNCD l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1840 -30 0 1 {name=l29 lab=ncb}
 C {lab_pin.sym} 1840 30 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 1800 0 0 0 {name=l31 lab=ncb}
 C {lab_pin.sym} 1840 0 0 1 {name=l32 lab=vss}
-T {sets the sinks Vds near 0.15 V} 1760 45 0 0 0.2 0.2 {}
+T {sets the sinks Vds near 0.2 V at
+ff_hot and 0.33 V at ss_cold} 1760 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MNPB l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 190 0 1 {name=l33 lab=pcas}
 C {lab_pin.sym} 20 250 0 1 {name=l34 lab=vss}
-C {lab_pin.sym} -20 220 0 0 {name=l35 lab=nb}
+C {lab_pin.sym} -20 220 0 0 {name=l35 lab=nba}
 C {lab_pin.sym} 20 220 0 1 {name=l36 lab=vss}
 T {25 nA for the PMOS cascode bias} -60 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MPCB l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -80,37 +81,43 @@ C {lab_pin.sym} 540 250 0 1 {name=l42 lab=pcb}
 C {lab_pin.sym} 500 220 0 0 {name=l43 lab=pcb}
 C {lab_pin.sym} 540 220 0 1 {name=l44 lab=vdd}
 T {gives the mirror 0.2 V of Vsd} 460 265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=M1 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=M1 l=2.45u w=12.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.148p ad=4.148p ps=25.08u pd=25.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 800 190 0 1 {name=l45 lab=tp}
 C {lab_pin.sym} 800 250 0 1 {name=l46 lab=n1}
 C {lab_pin.sym} 760 220 0 0 {name=l47 lab=v3}
-C {lab_pin.sym} 800 220 0 1 {name=l48 lab=tp}
-T {input, 20 um2 for 0.8 mV offset} 720 265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=M2 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 800 220 0 1 {name=l48 lab=vdd}
+T {input, 30 um2 at W/L 5: 0.57 mV of offset
+sigma from the pair alone. Well on vdd raises
+Vsg 0.13 V, so at 0 V inputs the pair stays
+saturated above the sinks} 720 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=M2 l=2.45u w=12.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.148p ad=4.148p ps=25.08u pd=25.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1060 190 0 1 {name=l49 lab=tp}
 C {lab_pin.sym} 1060 250 0 1 {name=l50 lab=n2}
 C {lab_pin.sym} 1020 220 0 0 {name=l51 lab=v4}
-C {lab_pin.sym} 1060 220 0 1 {name=l52 lab=tp}
+C {lab_pin.sym} 1060 220 0 1 {name=l52 lab=vdd}
 T {input, matched to M1} 980 265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=MNB1 l=10u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=MNB1 l=80u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.632p ad=1.632p ps=10.28u pd=10.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1320 190 0 1 {name=l53 lab=n1}
 C {lab_pin.sym} 1320 250 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 1280 220 0 0 {name=l55 lab=nb}
 C {lab_pin.sym} 1320 220 0 1 {name=l56 lab=vss}
-T {sink 120 nA, strong inversion} 1240 265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 0 {name=MNB2 l=10u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {sink 120 nA in moderate inversion, its gm
+1.2 times the pair's: 384 um2 at W/L 0.06
+keep it to 0.35 mV of the offset sigma} 1240 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 0 {name=MNB2 l=80u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.632p ad=1.632p ps=10.28u pd=10.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 190 0 1 {name=l57 lab=n2}
 C {lab_pin.sym} 1580 250 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 1540 220 0 0 {name=l59 lab=nb}
 C {lab_pin.sym} 1580 220 0 1 {name=l60 lab=vss}
 T {sink 120 nA, matched to MNB1} 1500 265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 220 0 0 {name=MNC1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 220 0 0 {name=MNC1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1840 190 0 1 {name=l61 lab=fl}
 C {lab_pin.sym} 1840 250 0 1 {name=l62 lab=n1}
 C {lab_pin.sym} 1800 220 0 0 {name=l63 lab=ncas}
 C {lab_pin.sym} 1840 220 0 1 {name=l64 lab=vss}
-T {NMOS cascode} 1760 265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MNC2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {NMOS cascode, L=4u: its gm/gds
+of about 40 sets the gain} 1760 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MNC2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 410 0 1 {name=l65 lab=ota}
 C {lab_pin.sym} 20 470 0 1 {name=l66 lab=n2}
 C {lab_pin.sym} -20 440 0 0 {name=l67 lab=ncas}
@@ -128,13 +135,14 @@ C {lab_pin.sym} 540 470 0 1 {name=l74 lab=ota}
 C {lab_pin.sym} 500 440 0 0 {name=l75 lab=pcas}
 C {lab_pin.sym} 540 440 0 1 {name=l76 lab=vdd}
 T {PMOS cascode} 460 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 440 0 0 {name=MPM1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 440 0 0 {name=MPM1 l=22.4u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.476p ad=0.476p ps=3.48u pd=3.48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 800 410 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 800 470 0 1 {name=l78 lab=m1}
 C {lab_pin.sym} 760 440 0 0 {name=l79 lab=fl}
 C {lab_pin.sym} 800 440 0 1 {name=l80 lab=vdd}
-T {wide-swing mirror, long for matching} 720 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 440 0 0 {name=MPM2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {wide-swing mirror, 31 um2 at W/L 1/16:
+about 0.4 mV of the offset sigma} 720 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 440 0 0 {name=MPM2 l=22.4u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.476p ad=0.476p ps=3.48u pd=3.48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1060 410 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1060 470 0 1 {name=l82 lab=m2}
 C {lab_pin.sym} 1020 440 0 0 {name=l83 lab=fl}
@@ -167,7 +175,7 @@ T {park switch P half} -60 705 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 660 0 0 {name=MGT l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 280 630 0 1 {name=l101 lab=gt}
 C {lab_pin.sym} 280 690 0 1 {name=l102 lab=vss}
-C {lab_pin.sym} 240 660 0 0 {name=l103 lab=nb}
+C {lab_pin.sym} 240 660 0 0 {name=l103 lab=nba}
 C {lab_pin.sym} 280 660 0 1 {name=l104 lab=vss}
 T {guard tail 30 nA} 200 705 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=MG1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -206,7 +214,7 @@ C {lab_pin.sym} 1820 690 0 1 {name=l126 lab=vss}
 T {replica of the VCO degeneration RS} 1760 705 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MSE1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 850 0 1 {name=l127 lab=nbp}
-C {lab_pin.sym} 20 910 0 1 {name=l128 lab=nb}
+C {lab_pin.sym} 20 910 0 1 {name=l128 lab=nba}
 C {lab_pin.sym} -20 880 0 0 {name=l129 lab=init}
 C {lab_pin.sym} 20 880 0 1 {name=l130 lab=vss}
 T {passes the sink bias in init} -60 925 0 0 0.2 0.2 {}
@@ -280,3 +288,18 @@ C {sg13g2_pr/cap_cmim.sym} 1040 1100 0 0 {name=CH model=cap_cmim w=36.5e-6 l=36.
 C {lab_pin.sym} 1040 1070 0 1 {name=l175 lab=vh}
 C {lab_pin.sym} 1040 1130 0 1 {name=l176 lab=vss}
 T {C_H 2 pF, 50 mV per window at 100 nA} 980 1145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1100 0 0 {name=MPNA l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1320 1070 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 1320 1130 0 1 {name=l178 lab=nba}
+C {lab_pin.sym} 1280 1100 0 0 {name=l179 lab=ib}
+C {lab_pin.sym} 1320 1100 0 1 {name=l180 lab=vdd}
+T {50 nA for the bias diode of the
+small mirrors, so the large sink
+gates do not slow the preset} 1240 1145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1100 0 0 {name=MNBA l=10u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 1070 0 1 {name=l181 lab=nba}
+C {lab_pin.sym} 1580 1130 0 1 {name=l182 lab=vss}
+C {lab_pin.sym} 1540 1100 0 0 {name=l183 lab=nba}
+C {lab_pin.sym} 1580 1100 0 1 {name=l184 lab=vss}
+T {diode at the L of MNPB, MGT
+and the preset tail MBT} 1500 1145 0 0 0.2 0.2 {}
