@@ -12,12 +12,21 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 ## tvc_source
 
 - **Output resistance read 3% off.** On the capacitor ramp the nonlinear drain capacitance of the source took part of the current. tb_tvc now sweeps the drain of a second copy slowly and takes rout_pct from it.
+- **Eight output units lowered K.** To bring K from 0.37 to 0.4 V/us at tt we first tried 5 reference and 8 output units. The static current rose to 156 nA, but K fell to 0.356 V/us (tb_tvc, tt), because eight cascode drains of about 7 fF each on itvc took 22 nA of the ramp current. Three output units of W = 2.15 um now give 157 nA and K = 0.390 V/us in tb_tvc (0.397 V/us in tb_ifdd_core) at tt.
+
+## ifdd_core
+
+- **C3 and C4 leak at ff_hot, so V3 - V4 depends on when it is read.** tb_ifdd_core at ff_hot reads V3 - V4 = -0.29 to -0.37 mV, -0.05 to -0.07% of the period (tt: under 0.01 mV). Each of C3 and C4 loses about 0.14 nA at 0.48 V, 0.075 nA through its off clear34 stack and 0.06 nA through its off share switch into C1 or C2 while these are cleared. C3 is shared a ramp's length before C4, so it has leaked longer when both are read. Stacking the share and steering switches as well moved the ff_hot figures by 0.01 to 0.04 mV only and made tt worse (-0.047 mV instead of under 0.01 mV), because charge left on the stacks' middle nodes enters C3 and C4 at the next share. We kept single share and steering switches.
+- **One clear switch at L = 0.13 um is at the leakage limit.** A single 0.15/0.13 NMOS leaks 0.20 nA at 0.56 V at ff_hot, against 2.3 nA for the 0.3/0.5 switch (halo implants raise Vt at short L, so a longer switch leaks more). The stacked pair leaks 0.077 nA, a stack of three 0.047 nA. Every clear is a stacked pair.
 
 ## ifdd_int
 
 - **Integrator offset of 6 mV.** With the tail steered off outside the window, the PMOS mirror of the folded cascode sat at 0.12 V of Vsd and left saturation. We gave the PMOS cascode a stacked-diode bias, which leaves the mirror 0.2 V.
 - **Window losing 400 ns.** The tail's PMOS switch left the pair's source node to fall to 0.18 V outside the window, and recharging the gate capacitance of the 20 um2 pair took 0.4 us of the 1 us window. The tail now stays on, and the window is made by the hold switch with the output parked on a guard buffer.
 - **nA leakage from off NMOS switches.** An sg13_lv_nmos of W/L = 1.3 leaks 7 nA at Vgs = 0 at ff, 70 C, and 11 pA at Vgs = -0.2 V. Every NMOS switch on C_H therefore has both ends held near Vh (the guard) or above 0.25 V when off.
+- **Gain of 39.6 dB at 0 V input common mode at ff_hot.** tb_ifdd_int_dc on the first cut read 47.9 dB at 0.2 V and 39.6 dB at 0 V at ff_hot (tt: 61.6 and 50.1 dB). At 0 V the pair's source sits only 0.04 V above the sinks' drains, so the pair is in triode, and raising the NMOS cascode bias alone would push it further in. The pair's well now sits on vdd, which raises its Vsg by 0.13 V, the NMOS cascodes are 4/4 (their gm/gds is about 40 and nearly the same at L = 1 um, so L does not buy much), and a 0.3/6 diode raises the cascode bias by 0.06 to 0.07 V. The lowest gain is now 61.8 dB, at ff_hot and 0 V.
+- **Offset sigma of 1.07 mV with the sinks at 16 times and the mirror at 4 times the first cut's area.** 40 seeds at tt, tb_ifdd_int_dc. The pair alone gave 0.59 mV, the sinks 0.52 mV and the mirror 0.38 mV (30 seeds each, mismatch on that group only); every other device together gave 0.02 mV. The sinks carry 120 nA in moderate inversion, so their gm is 1.2 times the pair's, and the 1 um wide mirror adds 0.3 mV through its width error. The sinks are now 384 um2, the mirror 31 um2 and the pair 30 um2, and the sigma is 0.74 mV.
+- **Large sink gates slowed the preset.** With 384 um2 sinks on the bias diode that also fed the preset buffer's tail, C_H reached only 0.40 V by 12 us at ff_hot (tb_ifdd_hold), because 100 nA charges the sink gates in about 25 us. The small mirrors and the preset tail now have their own diode, fed with 50 nA, and the preset settles as before (2.1 mV between 12 and 19 us at ff_hot). The sink gates are still 5 mV below their final voltage 19 us after power-up at ff_hot.
 
 ## ifdd_int preset
 
