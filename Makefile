@@ -102,7 +102,7 @@ core-offset-test: netlists build/ifdd/ifdd.toml
 	signoff sim build/ifdd/ifdd.toml tb_ifdd_core_skewed --corner tt --samples 0 --out build/ifdd/core-skewed-ramp
 	sed 's/^\.param skew_ramp=0 skew_rest=0/.param skew_ramp=0 skew_rest=-0.01/' tb/tb_ifdd_core.spice >build/ifdd/tb_ifdd_core_skewed.spice
 	signoff sim build/ifdd/ifdd.toml tb_ifdd_core_skewed --corner tt --samples 0 --out build/ifdd/core-skewed-rest
-	sed 's/^\.param tstop=.*/.param tstop={tf + 2u * frames + 2.5u}/' tb/tb_ifdd_core.spice >build/ifdd/tb_ifdd_core_short.spice
+	sed 's/^\.param tstop=.*/.param tstop={tf + 2u * frames + 0.7u}/' tb/tb_ifdd_core.spice >build/ifdd/tb_ifdd_core_short.spice
 	-signoff sim build/ifdd/ifdd.toml tb_ifdd_core_short --corner tt --samples 0 --out build/ifdd/core-short
 	@log() { echo build/ifdd/$$1/spec/$$2/tt/run.log; }; \
 	figure() { sed -n "s/^$$2 = //p" $$1 | tail -1; }; \

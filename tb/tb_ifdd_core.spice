@@ -98,7 +98,10 @@ while case < 3
   let v34 = v(c3) - v(c4)
   meas tran difference avg v34 from=$&window_start to=$&window_end
   let k_case = (v_high - v_low) / (0.8 * ramp_now * 1e6)
-  if (abs(v_low) < 10) & (abs(v_high) < 10) & (abs(difference) < 10) & (k_case > 0.1)
+
+  * A run that ends early would leave avg a part of the window, so the end time is checked too.
+  let t_end = time[length(time) - 1]
+  if (abs(v_low) < 10) & (abs(v_high) < 10) & (abs(difference) < 10) & (k_case > 0.1) & (t_end >= window_end)
     let valid[case] = 1
     let offsets[case] = difference
     if case = 2
