@@ -147,9 +147,9 @@ core-offset-test: netlists build/ifdd/ifdd.toml
 	ramp=$$(log core-skewed-ramp tb_ifdd_core_skewed); rest=$$(log core-skewed-rest tb_ifdd_core_skewed); \
 	short=$$(log core-short tb_ifdd_core_short); \
 	awk -v a="$$(figure $$ramp offset_pct_100ns)" -v b="$$(figure $$ramp offset_pct_500ns)" \
-	    -v c="$$(figure $$ramp offset_pct_900ns)" -v w="$$(figure $$ramp offset_pct)" \
+	    -v c="$$(figure $$ramp offset_pct_900ns)" -v w="$$(figure $$ramp offset_signed_pct)" \
 	    -v d="$$(figure $$rest offset_pct_100ns)" -v e="$$(figure $$rest offset_pct_900ns)" \
-	    -v x="$$(figure $$rest offset_pct)" -v s="$$(figure $$short offset_pct)" \
+	    -v x="$$(figure $$rest offset_signed_pct)" -v s="$$(figure $$short offset_pct)" \
 	    'function near(v, t) { return v != "" && v - t < 0.03 && t - v < 0.03 } \
 	     BEGIN { ok = near(a, 0.1) && near(b, 0.5) && near(c, 0.9) && near(w, 0.9) && \
 	                  near(d, -0.9) && near(e, -0.1) && near(x, -0.9) && s == ""; \

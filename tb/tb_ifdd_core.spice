@@ -118,13 +118,14 @@ if (valid[0] = 1) & (valid[1] = 1) & (valid[2] = 1) & (k_v_per_us > 0.1)
   let pct_100ns = pct[0]
   let pct_500ns = pct[1]
   let pct_900ns = pct[2]
-  let offset_pct = pct[0]
-  if abs(pct[1]) > abs(offset_pct)
-    let offset_pct = pct[1]
+  let offset_signed_pct = pct[0]
+  if abs(pct[1]) > abs(offset_signed_pct)
+    let offset_signed_pct = pct[1]
   end
-  if abs(pct[2]) > abs(offset_pct)
-    let offset_pct = pct[2]
+  if abs(pct[2]) > abs(offset_signed_pct)
+    let offset_signed_pct = pct[2]
   end
+  let offset_pct = abs(offset_signed_pct)
   let v34_100ns_mv = offsets[0] * 1000
   let v34_500ns_mv = offsets[1] * 1000
   let v34_900ns_mv = offsets[2] * 1000
@@ -135,6 +136,7 @@ if (valid[0] = 1) & (valid[1] = 1) & (valid[2] = 1) & (k_v_per_us > 0.1)
   echo "offset_pct_100ns = $&pct_100ns"
   echo "offset_pct_500ns = $&pct_500ns"
   echo "offset_pct_900ns = $&pct_900ns"
+  echo "offset_signed_pct = $&offset_signed_pct"
   echo "offset_pct = $&offset_pct"
 else
   echo "tb_ifdd_core: a measure failed, no offset printed"

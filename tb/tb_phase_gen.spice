@@ -173,6 +173,7 @@ meas tran p1 when v(share1)=half rise=2
 meas tran p3 when v(share1)=half rise=4
 meas tran supply avg vdd#branch from=p1 to=p3
 meas tran ref4_period trig v(ref4) val=half rise=2 targ v(ref4) val=half rise=3
+meas tran stop_window find v(window) at=15.9u
 meas tran off_clear1 find v(clear1) at=17.4u
 meas tran off_clear2 find v(clear2) at=17.4u
 meas tran off_window find v(window) at=17.4u
@@ -185,6 +186,7 @@ let ref4_period_us = ref4_period * 1e6
 echo "power_uw = $&power_uw"
 echo "cycle_us = $&cycle_us"
 echo "ref4_period_us = $&ref4_period_us"
+echo "stop_window_v = $&stop_window"
 echo "off_clear1_v = $&off_clear1"
 echo "off_clear2_v = $&off_clear2"
 echo "off_window_v = $&off_window"

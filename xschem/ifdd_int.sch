@@ -224,12 +224,12 @@ C {lab_pin.sym} 280 910 0 1 {name=l132 lab=vss}
 C {lab_pin.sym} 240 880 0 0 {name=l133 lab=init_b}
 C {lab_pin.sym} 280 880 0 1 {name=l134 lab=vss}
 T {turns the tail off after init} 200 925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 880 0 0 {name=MBT l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 880 0 0 {name=MBT l=10u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 850 0 1 {name=l135 lab=bt}
 C {lab_pin.sym} 540 910 0 1 {name=l136 lab=vss}
 C {lab_pin.sym} 500 880 0 0 {name=l137 lab=nbp}
 C {lab_pin.sym} 540 880 0 1 {name=l138 lab=vss}
-T {tail 200 nA, presets C_H in 6 us} 460 925 0 0 0.2 0.2 {}
+T {tail 1 uA while init is high, presets C_H in about 2 us} 460 925 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 880 0 0 {name=MB1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 800 850 0 1 {name=l139 lab=bm}
 C {lab_pin.sym} 800 910 0 1 {name=l140 lab=bt}

@@ -186,12 +186,53 @@ C {lab_pin.sym} 2940 180 0 0 {name=l_xvalidn_A sig_type=std_logic lab=en}
 C {lab_pin.sym} 2940 220 0 0 {name=l_xvalidn_B sig_type=std_logic lab=valid}
 C {lab_pin.sym} 3060 200 0 1 {name=l_xvalidn_Y sig_type=std_logic lab=valid_n}
 T {nand2_1: latch, cleared while the loop is off} 2910 275 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3000 400 0 0 {name=xwindowb VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2940 380 0 0 {name=l_xwindowb_A sig_type=std_logic lab=refd}
-C {lab_pin.sym} 2940 420 0 0 {name=l_xwindowb_B sig_type=std_logic lab=valid}
-C {lab_pin.sym} 3060 400 0 1 {name=l_xwindowb_Y sig_type=std_logic lab=window_b}
-T {nand2_1: the integrator's window is a reference pulse after the first share} 2910 475 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 3000 600 0 0 {name=xwindow VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2960 600 0 0 {name=l_xwindow_A sig_type=std_logic lab=window_b}
-C {lab_pin.sym} 3040 600 0 1 {name=l_xwindow_Y sig_type=std_logic lab=window}
-T {inv_1: drives the window switch} 2910 675 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3000 400 0 0 {name=xcharged VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2940 380 0 0 {name=l_xcharged_A sig_type=std_logic lab=chg1_b}
+C {lab_pin.sym} 2940 420 0 0 {name=l_xcharged_B sig_type=std_logic lab=charged_n}
+C {lab_pin.sym} 3060 400 0 1 {name=l_xcharged_Y sig_type=std_logic lab=charged}
+T {nand2_1: latch, C1 has charged in this reference pulse} 2910 475 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3000 600 0 0 {name=xchargedn VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2940 580 0 0 {name=l_xchargedn_A sig_type=std_logic lab=refd}
+C {lab_pin.sym} 2940 620 0 0 {name=l_xchargedn_B sig_type=std_logic lab=charged}
+C {lab_pin.sym} 3060 600 0 1 {name=l_xchargedn_Y sig_type=std_logic lab=charged_n}
+T {nand2_1: latch, cleared while REFD is low} 2910 675 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3000 800 0 0 {name=xoscinset VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2940 780 0 0 {name=l_xoscinset_A sig_type=std_logic lab=charged}
+C {lab_pin.sym} 2940 820 0 0 {name=l_xoscinset_B sig_type=std_logic lab=oscd}
+C {lab_pin.sym} 3060 800 0 1 {name=l_xoscinset_Y sig_type=std_logic lab=oscin_set_b}
+T {nand2_1: an oscillator pulse began after C1 charged} 2910 875 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3000 1000 0 0 {name=xoscin VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2940 980 0 0 {name=l_xoscin_A sig_type=std_logic lab=oscin_set_b}
+C {lab_pin.sym} 2940 1020 0 0 {name=l_xoscin_B sig_type=std_logic lab=oscin_n}
+C {lab_pin.sym} 3060 1000 0 1 {name=l_xoscin_Y sig_type=std_logic lab=oscin}
+T {nand2_1: latch} 2910 1075 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3000 1200 0 0 {name=xoscinn VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2940 1180 0 0 {name=l_xoscinn_A sig_type=std_logic lab=refd}
+C {lab_pin.sym} 2940 1220 0 0 {name=l_xoscinn_B sig_type=std_logic lab=oscin}
+C {lab_pin.sym} 3060 1200 0 1 {name=l_xoscinn_Y sig_type=std_logic lab=oscin_n}
+T {nand2_1: latch, cleared while REFD is low} 2910 1275 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3000 1400 0 0 {name=xstuckset VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2940 1380 0 0 {name=l_xstuckset_A sig_type=std_logic lab=oscin}
+C {lab_pin.sym} 2940 1420 0 0 {name=l_xstuckset_B sig_type=std_logic lab=oscd_n}
+C {lab_pin.sym} 3060 1400 0 1 {name=l_xstuckset_Y sig_type=std_logic lab=stuck_set_b}
+T {nand2_1: that oscillator pulse ended inside the reference pulse} 2910 1475 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3000 1600 0 0 {name=xstuck VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2940 1580 0 0 {name=l_xstuck_A sig_type=std_logic lab=stuck_set_b}
+C {lab_pin.sym} 2940 1620 0 0 {name=l_xstuck_B sig_type=std_logic lab=stuck_n}
+C {lab_pin.sym} 3060 1600 0 1 {name=l_xstuck_Y sig_type=std_logic lab=stuck}
+T {nand2_1: latch, the reference has stopped with REFD high} 2910 1675 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3000 1800 0 0 {name=xstuckn VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2940 1780 0 0 {name=l_xstuckn_A sig_type=std_logic lab=refd}
+C {lab_pin.sym} 2940 1820 0 0 {name=l_xstuckn_B sig_type=std_logic lab=stuck}
+C {lab_pin.sym} 3060 1800 0 1 {name=l_xstuckn_Y sig_type=std_logic lab=stuck_n}
+T {nand2_1: latch, cleared while REFD is low} 2910 1875 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 3000 2000 0 0 {name=xwindowb VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2940 1960 0 0 {name=l_xwindowb_A sig_type=std_logic lab=refd}
+C {lab_pin.sym} 2940 2000 0 0 {name=l_xwindowb_B sig_type=std_logic lab=valid}
+C {lab_pin.sym} 2940 2040 0 0 {name=l_xwindowb_C sig_type=std_logic lab=stuck_n}
+C {lab_pin.sym} 3060 2000 0 1 {name=l_xwindowb_Y sig_type=std_logic lab=window_b}
+T {nand3_1: the integrator's window is a reference pulse after the first share} 2910 2075 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3000 2200 0 0 {name=xwindow VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2960 2200 0 0 {name=l_xwindow_A sig_type=std_logic lab=window_b}
+C {lab_pin.sym} 3040 2200 0 1 {name=l_xwindow_Y sig_type=std_logic lab=window}
+T {inv_1: drives the window switch} 2910 2275 0 0 0.25 0.25 {}
