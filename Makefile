@@ -37,11 +37,12 @@ test:
 	tclsh tests/all.tcl | tee build/tests/tcltest.log
 	@awk '/^all.tcl:/ {total=$$3; failed=$$9} END {if (total == "" || total == 0) {print "tcltest: no test ran"; exit 1} print "tcltest: " total - failed " passed, " failed " failed"; exit (failed > 0)}' build/tests/tcltest.log
 
+# Every configuration runs even after one fails, so each verdict is printed.
 check: all test
-	@for config in signoff/*.toml; do \
+	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 # MAIN JOB
 lock: all
