@@ -72,12 +72,12 @@ C {lab_pin.sym} 800 -600 0 0 {name=l46 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 840 -570 2 1 {name=l47 sig_type=std_logic lab=y}
 C {lab_pin.sym} 840 -600 2 1 {name=l48 sig_type=std_logic lab=vdd}
 T {bias current 2 Iu, sets fmax} 380 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MPMIN l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MPMIN l=6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 -630 2 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 -600 0 0 {name=l50 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1020 -570 2 1 {name=l51 sig_type=std_logic lab=nmin}
 C {lab_pin.sym} 1020 -600 2 1 {name=l52 sig_type=std_logic lab=vdd}
-T {floor current keeps the VCO running at any vh} 980 -670 0 0 0.2 0.2 {}
+T {floor of about Iu/6 keeps the VCO running at any vh and puts the 1 MHz point near 0.57 V} 980 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=MPTH1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 -630 2 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 -600 0 0 {name=l54 sig_type=std_logic lab=ib}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1800 -630 2 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1760 -600 0 0 {name=l66 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1800 -570 2 1 {name=l67 sig_type=std_logic lab=nth}
 C {lab_pin.sym} 1800 -600 2 1 {name=l68 sig_type=std_logic lab=vdd}
-T {threshold current Iu into RTH} 1580 -670 0 0 0.2 0.2 {}
+T {threshold current Iu into RTH and the I2 sink} 1580 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MPMINC l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 570 2 1 {name=l69 sig_type=std_logic lab=nmin}
 C {lab_pin.sym} 980 600 0 0 {name=l70 sig_type=std_logic lab=vcg}
@@ -111,10 +111,10 @@ C {lab_pin.sym} 1580 600 0 0 {name=l74 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 1620 630 2 1 {name=l75 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1620 600 2 1 {name=l76 sig_type=std_logic lab=nth}
 T {cascode, MPTH sees no supply step} 1580 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 -300 0 0 {name=RTH w=0.5e-6 l=486e-6 model=rppd body=vss spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 1600 -300 0 0 {name=RTH w=0.5e-6 l=601e-6 model=rppd body=vss spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 1600 -330 2 1 {name=l77 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1600 -270 2 1 {name=l78 sig_type=std_logic lab=vss}
-T {threshold about 0.25 V, tracks the bias resistor} 1650 -350 0 0 0.2 0.2 {}
+T {threshold (Iu - I2) RTH, about 0.24 V at tt} 1650 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 900 0 0 {name=CIB model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 870 2 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2200 930 2 1 {name=l80 sig_type=std_logic lab=ib}
@@ -122,9 +122,9 @@ T {holds the mirror Vsg through supply steps and switching kicks} 2250 850 0 0 0
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=MPNB l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -180 -330 2 1 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -220 -300 0 0 {name=l82 sig_type=std_logic lab=ib}
-C {lab_pin.sym} -180 -270 2 1 {name=l83 sig_type=std_logic lab=vn}
+C {lab_pin.sym} -180 -270 2 1 {name=l83 sig_type=std_logic lab=v2}
 C {lab_pin.sym} -180 -300 2 1 {name=l84 sig_type=std_logic lab=vdd}
-T {Iu/4 into the NMOS reference} -220 -370 0 0 0.2 0.2 {}
+T {Iu/4 into the NMOS reference stack} -220 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=MNNB l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -180 -30 2 1 {name=l85 sig_type=std_logic lab=vn}
 C {lab_pin.sym} -220 0 0 0 {name=l86 sig_type=std_logic lab=vn}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 4020 30 2 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4020 0 2 1 {name=l158 sig_type=std_logic lab=vss}
 T {mirror load, small for speed} 3980 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=MNCA l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 4620 -30 2 1 {name=l159 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 4620 -30 2 1 {name=l159 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 4580 0 0 0 {name=l160 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 4620 30 2 1 {name=l161 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4620 0 2 1 {name=l162 sig_type=std_logic lab=vss}
@@ -245,20 +245,20 @@ T {twice the load W/L, trips at balance} 4580 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -600 0 0 {name=MPLA1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 4620 -630 2 1 {name=l163 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4580 -600 0 0 {name=l164 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 4620 -570 2 1 {name=l165 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 4620 -570 2 1 {name=l165 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 4620 -600 2 1 {name=l166 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4660 -600 0 0 {name=MPLA2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 4680 -630 2 1 {name=l167 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4640 -600 0 0 {name=l168 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 4680 -570 2 1 {name=l169 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 4680 -570 2 1 {name=l169 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 4680 -600 2 1 {name=l170 sig_type=std_logic lab=vdd}
 T {second stage load Iu/2} 4580 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -300 0 0 {name=MPUA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -300 0 0 {name=MPUA l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 4620 -330 2 1 {name=l171 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4580 -300 0 0 {name=l172 sig_type=std_logic lab=qd}
-C {lab_pin.sym} 4620 -270 2 1 {name=l173 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 4620 -270 2 1 {name=l173 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 4620 -300 2 1 {name=l174 sig_type=std_logic lab=vdd}
-T {releases the latch input once it has flipped} 4580 -370 0 0 0.2 0.2 {}
+T {weak release, the latch input stays low a few ns after the flip} 4580 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -600 0 0 {name=MPTB1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 5220 -630 2 1 {name=l175 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5180 -600 0 0 {name=l176 sig_type=std_logic lab=ib}
@@ -305,7 +305,7 @@ C {lab_pin.sym} 5820 30 2 1 {name=l205 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5820 0 2 1 {name=l206 sig_type=std_logic lab=vss}
 T {mirror load, small for speed} 5780 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6400 0 0 0 {name=MNCB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 6420 -30 2 1 {name=l207 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 6420 -30 2 1 {name=l207 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 6380 0 0 0 {name=l208 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 6420 30 2 1 {name=l209 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6420 0 2 1 {name=l210 sig_type=std_logic lab=vss}
@@ -313,20 +313,20 @@ T {twice the load W/L, trips at balance} 6380 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6400 -600 0 0 {name=MPLB1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 6420 -630 2 1 {name=l211 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6380 -600 0 0 {name=l212 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 6420 -570 2 1 {name=l213 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 6420 -570 2 1 {name=l213 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 6420 -600 2 1 {name=l214 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6460 -600 0 0 {name=MPLB2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 6480 -630 2 1 {name=l215 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6440 -600 0 0 {name=l216 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 6480 -570 2 1 {name=l217 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 6480 -570 2 1 {name=l217 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 6480 -600 2 1 {name=l218 sig_type=std_logic lab=vdd}
 T {second stage load Iu/2} 6380 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6400 -300 0 0 {name=MPUB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6400 -300 0 0 {name=MPUB l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 6420 -330 2 1 {name=l219 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6380 -300 0 0 {name=l220 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 6420 -270 2 1 {name=l221 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 6420 -270 2 1 {name=l221 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 6420 -300 2 1 {name=l222 sig_type=std_logic lab=vdd}
-T {releases the latch input once it has flipped} 6380 -370 0 0 0.2 0.2 {}
+T {weak release, the latch input stays low a few ns after the flip} 6380 -370 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 7600 -600 0 0 {name=XBQ VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 7560 -600 0 0 {name=l223 sig_type=std_logic lab=q}
 C {lab_pin.sym} 7640 -600 2 1 {name=l224 sig_type=std_logic lab=qd}
@@ -353,3 +353,67 @@ C {sg13g2_stdcells/sg13g2_buf_2.sym} 7000 300 0 0 {name=XBCLK VDD=vdd VSS=vss pr
 C {lab_pin.sym} 6960 300 0 0 {name=l235 sig_type=std_logic lab=q}
 C {lab_pin.sym} 7040 300 2 1 {name=l236 sig_type=std_logic lab=clk_out}
 T {clk_out drives 100 fF} 6960 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 300 0 0 {name=MND2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -180 270 2 1 {name=l237 sig_type=std_logic lab=v2}
+C {lab_pin.sym} -220 300 0 0 {name=l238 sig_type=std_logic lab=v2}
+C {lab_pin.sym} -180 330 2 1 {name=l239 sig_type=std_logic lab=vn}
+C {lab_pin.sym} -180 300 2 1 {name=l240 sig_type=std_logic lab=vss}
+T {second NMOS diode, v2 sits two Vgs above vss} -220 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MNF l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 270 2 1 {name=l241 sig_type=std_logic lab=nth}
+C {lab_pin.sym} 380 300 0 0 {name=l242 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 420 330 2 1 {name=l243 sig_type=std_logic lab=vs}
+C {lab_pin.sym} 420 300 2 1 {name=l244 sig_type=std_logic lab=vss}
+T {narrow long follower leaves about 80 mV on R2, so I2 is about Iu/5 at tt and falls when hot or fast} 380 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R2 w=0.5e-6 l=390e-6 model=rppd body=vss spiceprefix=X b=19 m=1}
+C {lab_pin.sym} 400 570 2 1 {name=l245 sig_type=std_logic lab=vs}
+C {lab_pin.sym} 400 630 2 1 {name=l246 sig_type=std_logic lab=vss}
+T {same rppd as RS, so I2 follows the resistor corner} 450 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 300 0 0 {name=MPXA l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4020 270 2 1 {name=l247 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3980 300 0 0 {name=l248 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 4020 330 2 1 {name=l249 sig_type=std_logic lab=ra}
+C {lab_pin.sym} 4020 300 2 1 {name=l250 sig_type=std_logic lab=vdd}
+T {lifts ra within about 1 ns once pa falls past mid-rail} 3980 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 600 0 0 {name=MNXA l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4020 570 2 1 {name=l251 sig_type=std_logic lab=ra}
+C {lab_pin.sym} 3980 600 0 0 {name=l252 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 4020 630 2 1 {name=l253 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4020 600 2 1 {name=l254 sig_type=std_logic lab=vss}
+T {long NMOS limits the crowbar current while pa falls slowly} 3980 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 300 0 0 {name=MPYA l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4620 270 2 1 {name=l255 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4580 300 0 0 {name=l256 sig_type=std_logic lab=ra}
+C {lab_pin.sym} 4620 330 2 1 {name=l257 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 4620 300 2 1 {name=l258 sig_type=std_logic lab=vdd}
+T {release edge of the latch input within 1 ns} 4580 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 600 0 0 {name=MNYA l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4620 570 2 1 {name=l259 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 4580 600 0 0 {name=l260 sig_type=std_logic lab=ra}
+C {lab_pin.sym} 4620 630 2 1 {name=l261 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4620 600 2 1 {name=l262 sig_type=std_logic lab=vss}
+T {set edge of about 1.5 ns, long enough for a 2 ns time step to follow} 4580 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5800 300 0 0 {name=MPXB l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5820 270 2 1 {name=l263 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5780 300 0 0 {name=l264 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 5820 330 2 1 {name=l265 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 5820 300 2 1 {name=l266 sig_type=std_logic lab=vdd}
+T {lifts sa within about 1 ns once pb falls past mid-rail} 5780 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5800 600 0 0 {name=MNXB l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5820 570 2 1 {name=l267 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 5780 600 0 0 {name=l268 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 5820 630 2 1 {name=l269 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5820 600 2 1 {name=l270 sig_type=std_logic lab=vss}
+T {long NMOS limits the crowbar current while pb falls slowly} 5780 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6400 300 0 0 {name=MPYB l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 6420 270 2 1 {name=l271 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6380 300 0 0 {name=l272 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 6420 330 2 1 {name=l273 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 6420 300 2 1 {name=l274 sig_type=std_logic lab=vdd}
+T {release edge of the latch input within 1 ns} 6380 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6400 600 0 0 {name=MNYB l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 6420 570 2 1 {name=l275 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 6380 600 0 0 {name=l276 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 6420 630 2 1 {name=l277 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6420 600 2 1 {name=l278 sig_type=std_logic lab=vss}
+T {set edge of about 1.5 ns, long enough for a 2 ns time step to follow} 6380 530 0 0 0.2 0.2 {}
