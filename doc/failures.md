@@ -30,6 +30,12 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 - **Half-set latch at ff_hot.** The capacitor stopped at the threshold with q at 0.74 V, because the reset switch followed qb and the pull-up followed q. Every switch and pull-up now follows q through a buffer and an inverter.
 - **Supply step read 0.3% instead of 0.06%.** The measure started before the tuning node had settled (its rppd has 0.4 pF of distributed capacitance), and the input-pair wells on vdd kicked the threshold. The wells now sit on the tails and the measure starts 11.5 us after power-up.
 - **1 to 2% frequency error with a 20 ns maximum step.** tb_vco uses a 5 ns maximum step.
+- **tb_vco stopped at ss_cold and printed figures from empty points.** bias_core starts about 7 us after the supply ramp at ss_cold, and the bench read each point 4.5 us after power-up. Two of five points had no two periods, the bench went on with 0 MHz in its table and a kV of 10.3 MHz/V, and the third stopped with "timestep too small". tb_vco now runs one transient that waits until two windows agree within 0.01%, steps vh at stops, and ends the run when a window holds no whole period.
+- **A regenerative second stage stopped the transient.** A feedback NMOS that pulled each second-stage output down once its inverter had tripped gave 0.3 ns edges, and the tt run stopped with "timestep too small" at the first snap with a 2 ns maximum step. It ran with a 0.5 ns step. A minimum inverter into the latch with the old 0.5/0.13 um release gave a latch pulse of 0.4 ns and stopped at ff_hot at 7.9 us. The latch inputs now come from a long-channel inverter with edges of at most 1.9 ns and the release device is 0.15/0.5 um, so a set pulse lasts a few ns. All three corners run with a 2 ns maximum step.
+- **Latch edge read 340 to 900 ns.** The flip of the NAND latch kicks its other input 0.2 V down through the gate-drain capacitance, below 90% of vdd, and the measure took that dip as the start of the next fall. A falling edge now starts at the last 90% crossing before its 10% crossing.
+- **Edge measure missed crossings.** `meas ... td=$&t` rounds t to six digits, and a crossing in the step that begins within a few ps of td is not found. td is now a vector set 0.1 ns before the last sample above 90%.
+- **The range did not cover ff_hot.** The fixed timing current is a multiple of the bias current, whose drop on RS grows with temperature, so the 1 MHz point moved from 0.55 V at ss_cold to 0.75 V at ff_hot and f(0.85 V) was 0.82 MHz there. A CTAT current I2, sunk from the threshold current, raises the threshold when hot or fast. The 1 MHz point now sits at 0.56 to 0.64 V and kV falls slightly from ss_cold to ff_hot (tb_vco, schematic).
+- **Supply step reads the bias core's transient.** 3.5 us after a 30 mV step f is still 0.11% (tt) to 0.20% (ss_cold) off, and settles to within 0.02% of its old value after about 10 us. With an ideal bias current f reaches its final change of 0.05% within 3 us. The settling comes from bias_core and from the 1 us distributed RC of RTH.
 
 ## Whole circuit
 
