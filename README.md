@@ -111,11 +111,22 @@ On a fresh machine, the lock at the typical corner runs with its figures printed
 
     make lock
 
-which for now stops before lock (see Results), and the tests pass with
+and the tests pass with
 
     make check
 
-`make block-benches` runs the block benches that sit outside the sign-off configuration (CORNER=ss_cold or ff_hot for the other corners). `make check` runs the tcltest suite of the measurement scripts and then `signoff run` whole on every configuration in signoff/. The project needs these tools on the path: `signoff` (the sign-off command of this machine), ngspice 45, xschem, Verilator with ngspice's vlnggen script, tclsh and make, with the IHP SG13G2 kit under PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+`make check` builds the netlists, the sequencer library and the three layouts, runs the tcltest suite of the measurement scripts and then `signoff run` whole on every configuration in signoff/. The project needs these tools on the path: `signoff` (the sign-off command of this machine), ngspice 45, xschem, Magic, netgen, KLayout, Verilator with ngspice's vlnggen script, tclsh and make, with the IHP SG13G2 kit under PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+
+Longer runs sit outside CI:
+
+| Target | What it runs |
+|---|---|
+| make block-benches | tb_tvc, tb_ifdd_hold, tb_phase_gen and tb_sequencer_cosim at CORNER (tt by default) |
+| make ifdd-benches | tb_tvc, tb_ifdd_core, tb_ifdd_int_dc and tb_ifdd_hold at CORNER |
+| make int-offset | the integrator's offset over 40 seeds at tt, with its sigma in build/ifdd/int_offset_sigma.txt |
+| make core-offset-test, make int-dc-test | known-answer runs of the measures of tb_ifdd_core and tb_ifdd_int_dc |
+| make crossings | each block's shortest bench at the four crossings of tb/crossings.toml |
+| make layout-pictures | the PNGs of the drawn blocks in doc/ |
 
 ## Layout of the repository
 
@@ -127,5 +138,6 @@ which for now stops before lock (see Results), and the tests pass with
 | tb/ | ngspice testbenches |
 | meas/ | Tcl measurement scripts run after the benches |
 | tests/ | tcltest suite, with its written inputs in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design failure notes |
+| layout/ | Magic Tcl scripts of the drawn blocks and the script that draws their pictures |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review table, design failure notes, layout notes and layout pictures |
