@@ -392,7 +392,7 @@ C {lab_pin.sym} 4620 570 2 1 {name=l259 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 4580 600 0 0 {name=l260 sig_type=std_logic lab=ra}
 C {lab_pin.sym} 4620 630 2 1 {name=l261 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4620 600 2 1 {name=l262 sig_type=std_logic lab=vss}
-T {set edge of about 1.5 ns, long enough for a 2 ns time step to follow} 4580 530 0 0 0.2 0.2 {}
+T {set edge of 1.5 to 2 ns, slow enough that no time step swallows it} 4580 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5800 300 0 0 {name=MPXB l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 5820 270 2 1 {name=l263 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5780 300 0 0 {name=l264 sig_type=std_logic lab=pb}
@@ -416,4 +416,4 @@ C {lab_pin.sym} 6420 570 2 1 {name=l275 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 6380 600 0 0 {name=l276 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 6420 630 2 1 {name=l277 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6420 600 2 1 {name=l278 sig_type=std_logic lab=vss}
-T {set edge of about 1.5 ns, long enough for a 2 ns time step to follow} 6380 530 0 0 0.2 0.2 {}
+T {set edge of 1.5 to 2 ns, slow enough that no time step swallows it} 6380 530 0 0 0.2 0.2 {}
