@@ -119,7 +119,7 @@ while k < 5
         let t_open = t_close
         let f_guess = f_points[k]
       end
-      if t_close > 30u
+      if settled = 0 & t_close > 30u
         echo "tb_vco: frequency still drifting at 30 us"
         quit 1
       end
