@@ -38,10 +38,15 @@ test:
 	@awk '/^all.tcl:/ {total=$$3; failed=$$9} END {if (total == "" || total == 0) {print "tcltest: no test ran"; exit 1} print "tcltest: " total - failed " passed, " failed " failed"; exit (failed > 0)}' build/tests/tcltest.log
 
 # Every configuration runs even after one fails, so each verdict is printed.
+# signoff starts the eleven tb_lock runs before the three of tb_hold, the longest,
+# so every run starts at once and the cores are shared: on 8 cores that ends the
+# whole-circuit benches about 20 minutes sooner than 8 at a time.
+SIGNOFF_JOBS ?= 16
+
 check: all test
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; exit $$status
 
 # MAIN JOB

@@ -21,17 +21,19 @@ Neither path waits for the other. No share or clear is timed by a resistor or a 
 
 ## Blocks
 
-| Block | View | File |
-|---|---|---|
-| bias_core | xschem, sg13_lv MOS and rppd | xschem/bias_core.sch |
-| tvc_source | xschem | xschem/tvc_source.sch |
-| cap_quad | xschem, four 375 fF cap_cmim | xschem/cap_quad.sch |
-| ifdd_core | xschem | xschem/ifdd_core.sch |
-| ifdd_int | xschem | xschem/ifdd_int.sch |
-| phase_gen | xschem of sg13g2_stdcell cells at transistor level | xschem/phase_gen.sch |
-| vco | xschem | xschem/vco.sch |
-| sequencer | SystemVerilog, run in ngspice through d_cosim and Verilator | rtl/sequencer.sv |
-| top level | hand-written SPICE with the kit's cparasitic wire loads | spice/peatagclock.spice, spice/sequencer_io.spice |
+| Block | View | MOS | File |
+|---|---|---|---|
+| bias_core | xschem, sg13_lv MOS and rppd | 32 | xschem/bias_core.sch |
+| tvc_source | xschem, drawn | 10 | xschem/tvc_source.sch, layout/tvc_source.tcl |
+| cap_quad | xschem, four 375 fF cap_cmim, drawn | | xschem/cap_quad.sch, layout/cap_quad.tcl |
+| ifdd_core | xschem, drawn | 22 | xschem/ifdd_core.sch, layout/ifdd_core.tcl |
+| ifdd_int | xschem | 45 | xschem/ifdd_int.sch |
+| phase_gen | xschem of sg13g2_stdcell cells at transistor level | 304 | xschem/phase_gen.sch |
+| vco | xschem, with sg13g2_stdcell cells | 85 | xschem/vco.sch |
+| sequencer | SystemVerilog, run in ngspice through d_cosim and Verilator | | rtl/sequencer.sv |
+| top level | hand-written SPICE with the kit's cparasitic wire loads between blocks | 18 | spice/peatagclock.spice, spice/sequencer_io.spice |
+
+The whole circuit holds 516 MOS, against 855 in the first cut. The three drawn blocks pass the kit's KLayout DRC and netgen LVS, and the whole-circuit benches simulate their extracted layouts (capacitance only). doc/layout.md describes them.
 
 ## Ports
 

@@ -54,10 +54,12 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 
 ## Whole circuit
 
-- **The transient of tb_lock and tb_hold stops with "timestep too small".** It stops between 14 and 32 us, at a node that moves with every change of options: the bias lines, C1, the demodulator's output, a delay-line node of phase_gen. The last run with every node saved shows the stop while an RC delay line of phase_gen trips an inverter into the clock of a flip-flop. None of these removed it: reltol from 1e-4 to 1e-3, abstol and vntol raised, rshunt, gmin, KLU, trapezoidal integration, a 5 ns maximum step, ideal resistors in place of rppd, ideal bias currents, the sequencer replaced by sources, and 10 ns edges on the sequencer's bridges (which did remove the stop at the first frame). The lock and hold rows therefore have no figure yet and stay pending.
-- **What points at trtol.** The VCO's own bench needs trtol = 1 for its latch (above), and XSPICE devices set trtol to 1 unless xtrtol overrides it. A tt run of the whole circuit at trtol = 1, with the phase_gen and VCO netlists of an earlier stage, ran the full 45 us it was given and settled from 0.906 us to 1.000 us periods by 43 us. It took 18 minutes for those 45 us. The decks still set xtrtol = 7, which stops within 33 us, because eleven tb_lock runs and three tb_hold runs at trtol = 1 would not fit CI's time. Finding the cause of the stops comes first.
-- **The loop locks at tt once the run gets far enough.** A `signoff sim` of tb_lock at tt with the current netlists and the options line set to trtol = 1 ran to 49.7 us before it stopped at C1. Its clock went from 0.973 us periods at the preset to within 1% of 1 us by 32.6 us, 12.6 us after the first reference edge, lock rose at 41.6 us, and the period read 1.0006 us at 46.6 us (schematic). The run took 21.5 minutes of CPU. It stopped 20 us before the locked interval that tb_lock measures, so the rows have no figure from it.
-- **A 2 ns bridge edge meeting a reference edge stopped the run.** The sequencer's dac_bridge now has 10 ns edges, and sg13g2 buffers restore sharp edges after it.
+- **The transient of tb_lock and tb_hold stopped with "timestep too small".** In the first cut it stopped between 14 and 32 us, at a node that moved with every change of options. None of these removed it: reltol from 1e-4 to 1e-3, abstol and vntol raised, rshunt, gmin, KLU, trapezoidal integration, a 5 ns maximum step, ideal resistors in place of rppd, ideal bias currents, the sequencer replaced by sources. The cause was a trial step that swallowed an edge into a flip-flop (design review, R15). The benches now feed every source that can clock logic as a PWL with a point every 0.5 ns through each edge, keep trtol at 1 and take a 2 ns largest step, and phase_gen has no RC timer. With these, tb_lock ran its 66 us at tt, ss_cold and ff_hot, and tb_hold its 136 us at tt, without a stop.
+- **trtol 7 put 1.4 to 2.8% on the clock period.** The decks set xtrtol = 7 to save time. They no longer set it, so trtol stays at the 1 that the XSPICE devices set.
+- **A 2 ns bridge edge meeting a reference edge stopped the run.** The sequencer's dac_bridge has 10 ns edges, and sg13g2 buffers restore sharp edges after it.
+- **The clock ran away after the reference stopped.** In the first tb_hold run at tt the last reference edge opened a reference pulse, so REFD stayed high, the window stayed open, and C2 got no charge because chg2 needs REFD low. V4 fell with every share, Vh rose, and the period grew to 4.6 us before hold came at 85 us (schematic). phase_gen now shuts the window once an oscillator pulse has begun and ended inside one reference pulse, which a running reference never allows at the loop's frequencies.
+- **The loop started up to 80% off.** With a 200 nA tail the preset buffer had not brought C_H to the preset when the reference began, and at ss_cold the VCO ran 80% fast over the first periods (first_error_pct of tb_lock, schematic). Lock still came within 34 us, but with a 15% overshoot. The preset tail is now 1 uA while init is high.
+- **Locked error of 1.08% at ff_hot.** With the first-cut reset switches on C1 and C2 the ff_hot run overshot to 1.8% slow at 45 us and crept back at about 0.04% per us, to 1.08% over the locked window. With the stacked reset switches and the dump to vss of ifdd_core it read 0.23% (tb_lock, ff_hot, extracted core).
 
 ## Flow
 
