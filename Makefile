@@ -37,17 +37,24 @@ test:
 	tclsh tests/all.tcl | tee build/tests/tcltest.log
 	@awk '/^all.tcl:/ {total=$$3; failed=$$9} END {if (total == "" || total == 0) {print "tcltest: no test ran"; exit 1} print "tcltest: " total - failed " passed, " failed " failed"; exit (failed > 0)}' build/tests/tcltest.log
 
-# Every configuration runs even after one fails, so each verdict is printed.
-# signoff starts the eleven tb_lock runs before the three of tb_hold, the longest,
-# so every run starts at once and the cores are shared: on 8 cores that ends the
-# whole-circuit benches about 20 minutes sooner than 8 at a time.
+# The configurations run side by side, each into its own log, printed when all are
+# done. signoff starts the eleven tb_lock runs and the three tb_hold runs of
+# peatagclock at once, and tb_hold simulates twice as long, so tb_lock runs at a
+# lower priority: the tb_hold runs then keep their cores and CI ends about half an
+# hour sooner on 8 cores. Priority changes no figure.
 SIGNOFF_JOBS ?= 16
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check: all test
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/check
+	@( while sleep 20; do pgrep -f '/spec/tb_lock/' | xargs -r renice -n 10 -p >/dev/null 2>&1; done ) & lower=$$!; \
+	pids=; for config in $(CONFIGS); do \
+	  signoff run -j $(SIGNOFF_JOBS) $$config >build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	kill $$lower 2>/dev/null; \
+	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # MAIN JOB
 lock: all
