@@ -49,63 +49,79 @@ The whole circuit holds 516 MOS, against 855 in the first cut. The three drawn b
 
 ## Results
 
-The table below is signoff's spec/table.md from the `signoff run` that .ci/run made on a clean clone of the design as committed here. Every figure comes from the schematic netlists (xschem, with estimated wire loads), since no block is drawn yet.
+The configurations of the drawn blocks end SIGNOFF PASS. The table below is their signoff spec/table.md from a .ci/run on a clean clone of the final design (extracted layouts).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit calibrates at the typical corner (bias up, LOCK asserted, clock within 1% over the last 10 reference cycles), transistors | at least 1 |  |  |  |  |  | not measured |
-| Whole circuit calibrates at every corner, transistors | at least 1 |  |  |  |  |  | not measured |
-| Lock time to within 1% of the reference, from its first edge, transistors | at most 45 |  | us |  |  |  | not measured |
-| Locked frequency error, magnitude of the mean over 10 reference cycles, transistors | at most 0.5 |  | % |  |  |  | not measured |
-| Locked frequency error, worst of a fixed-seed mismatch run at typical, transistors | at most 1 |  | % |  |  |  | not measured |
-| Loop stability: peak-to-peak period deviation over the 10 locked reference cycles, transistors | at most 1 |  | % |  |  |  | not measured |
-| The bias core starts on every supply ramp (100 ns, 10 us, 1 ms), transistors | at least 1 | 1 |  | tt tramp=100n | 1 | 1 | met on the schematic |
-| Lowest VCO frequency over the control range that the integrator can drive, transistors | at most 1 |  | MHz |  |  |  | not measured |
-| Highest VCO frequency over the control range that the integrator can drive, transistors | at least 1 |  | MHz |  |  |  | not measured |
-| Power while locked, 1.2 V, 27 C, typical, transistors | at most 5 |  | uW |  |  |  | not measured |
-| Largest frequency error during the 50 us after the freeze, transistors | at most 1 |  | % |  |  |  | not measured |
-| Frequency change in hold for a 30 mV VDD step, worse of up and down, transistors | at most 1 |  | % |  |  |  | not measured |
-| Lock time of the real-number model against the transistors at the same corner, model | at most 15 |  | % |  |  |  | not measured |
-| Self-checking bench of the start-up sequencer, RTL | at most 0 |  |  |  |  |  | not measured |
-| Outputs still unknown after reset in Icarus, RTL | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed sequencer, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed sequencer, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Violations left by the detailed router on the sequencer | at most 0 |  |  |  |  |  | not measured |
-| Locked frequency error at typical, transistors | at most 0.05 |  | % |  |  |  | not measured (stretch) |
-| Power while locked at typical, transistors | at most 2.5 |  | uW |  |  |  | not measured (stretch) |
+| Worse of \|C1 - C2\| / C1 and \|C3 - C4\| / C3, each capacitor with its extracted wiring, measured by charge from one current: C1 - C2 sets the locked period error one for one | at most 0.1 | 0.000104 | % | ss_cold | 7.4e-05 | 0.000104 | met |
+| Period error that the iFDD front end makes by itself: tvc_source, ifdd_core and cap_quad charge C1 and C2 for equal times in the loop's own sequence (C1 first, C2 after the overlap), worst of ramps of 0.1, 0.5 and 0.9 of the 1 us reference period, V3 - V4 after the share referred to time through the measured K, as a share of the period, extracted layout | at most 0.2 | 0.076878 | % | tt | 0.039323 | 0.076878 | met |
 
-The whole-circuit benches do not give figures yet. Their transient stops with "timestep too small" in ngspice between 8 and 32 us at tt and ss_cold, and at 67 us at ff_hot, so every lock and hold row is pending (signoff/pending, doc/failures.md). A tt run with trtol = 1 reached 49.7 us, and its clock was within 1% of the reference 12.6 us after the first reference edge and at 1.0006 us by 46.6 us (schematic), before it stopped too. The benches of the blocks give these figures (schematic, one `signoff sim` at each corner, the tb_vco rows with bias_core from the CI run above):
+That .ci/run did not give the whole-circuit rows of the final design. Its eleven tb_lock runs shared the 8 cores with the three tb_hold runs and hit the 75 minutes then set per run, and the run was stopped. The limit is now 115 minutes and the tb_lock runs take a lower priority, so the rows come from the next CI. The whole-circuit figures below come from `signoff sim` runs of tb_lock at earlier stages of this cut (schematic, and extracted layouts of tvc_source, cap_quad and ifdd_core in the lock2 runs). After them the VCO, the integrator, the preset and the window logic of phase_gen changed, so they are no figures of the final design. The ff_hot error of the first runs is R17, which the new ifdd_core mends.
 
-| Bench | Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| tb_bias_start | bias_ok for ramps of 100 ns, 10 us and 1 ms | 1 | 1 | 1 |
-| tb_bias_start | bias current (nA) | 99.0 | 81.3 | 127.5 |
-| tb_vco, ideal 100 nA bias | fmin, fmax (MHz) | 0.634, 1.543 | 0.694, 1.380 | 0.441, 1.674 |
-| tb_vco, ideal 100 nA bias | kV at 1 MHz (MHz/V) | 1.57 | 1.19 | 2.12 |
-| tb_vco, ideal 100 nA bias | df/f for 30 mV (%) | 0.093 | 0.058 | 0.033 |
-| tb_vco, bias_core | fmin, fmax (MHz) | 0.603, 1.624 | stops | 0.824, 1.852 |
-| tb_vco, bias_core | kV at 1 MHz (MHz/V) | 1.67 | stops | 1.73 |
-| tb_tvc | K (V/us) | 0.367 | 0.276 | 0.521 |
-| tb_tvc | vdd - 0.35 V - K Tref (V) | 0.490 | 0.460 | 0.459 |
-| tb_ifdd_hold | preset (V) | 0.599 | 0.604 | 0.615 |
-| tb_ifdd_hold | Vh drift in 50 us with the output parked at a rail (mV) | 0.05 | 0.12 | 0.17 |
-| tb_phase_gen | chg1 - chg2 time against Tref - Tosc (ns) | 0.015 | 0.042 | 0.007 |
-| tb_phase_gen | power at 1 MHz (uW) | 0.95 | 0.63 | 2.31 |
+| Run | Design | Corner | lock time (us) | locked error (%) | ripple (%) | power (uW) |
+|---|---|---|---|---|---|---|
+| lock_tt | rebuilt phase_gen, first-cut core and VCO | tt | 17.8 | 0.055 | 0.022 | 3.14 |
+| lock_ss_cold | same | ss_cold | 29.4 | 0.079 | 0.047 | 2.14 |
+| lock_ff_hot | same | ff_hot | 54.0 | 1.083 | 0.357 | 5.45 |
+| lock2_tt | as above, with the drawn core and the new ifdd_core and tvc_source | tt | 9.7 | 0.110 | 0.013 | 3.20 |
+| lock2_ss_cold | same | ss_cold | 33.6 | 0.187 | 0.110 | 2.19 |
+| lock2_ff_hot | same | ff_hot | 27.8 | 0.230 | 0.071 | 5.52 |
 
-tb_vco now takes its bias from bias_core, and the rows above marked "ideal 100 nA bias" come from its earlier form with an ideal sink. tb_phase_gen stops with "timestep too small" in some of its cases at ss_cold and ff_hot. The sequencer in d_cosim (tb_sequencer_cosim, tt) enters TRACK 4.1 us after the first change of ref4, flags lock 16 us later, enters HOLD 10 us after the last change of ref4 and returns to TRACK when ref4 changes again.
+A tb_hold run at tt with the rebuilt phase_gen ran its 136 us without a stop and showed the fault that the window logic now mends (doc/failures.md). Short tb_lock runs of the final design to 24 us at ss_cold and ff_hot ran without a stop, with the clock 5.5% slow and 4.3% fast at the preset.
 
-CPU time at tt, one thread each:
+## Block figures
 
-| Bench | CPU time | In CI |
+The blocks give these figures at the three corners. L is the loop gain per cycle, (gm Tref / C_H) K Tref kV / fref, with C_H at its 2 pF.
+
+| Bench | Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| tb_vco | fmin, fmax (MHz) | 0.557, 1.468 | 0.512, 1.437 | 0.673, 1.557 | schematic, signoff sim |
+| tb_vco | kV at 1 MHz (MHz/V), Vh there (V) | 1.55, 0.576 | 1.57, 0.558 | 1.52, 0.639 | schematic, signoff sim |
+| tb_vco | latch input 10 to 90% (ns) | 1.59 | 1.91 | 1.54 | schematic, signoff sim |
+| tb_vco | df/f 3.5 us after a 30 mV step (%) | 0.113 | 0.205 | 0.137 | schematic, signoff sim |
+| tb_tvc | K (V/us) | 0.390 | 0.293 | 0.552 | schematic, make ifdd-benches |
+| tb_ifdd_int_dc | gm (uS) | 1.565 | 1.404 | 1.754 | schematic, make ifdd-benches |
+| tb_ifdd_int_dc | tail current (nA) | 99.6 | 81.2 | 128.9 | schematic, make ifdd-benches |
+| tb_ifdd_int_dc | gain, worse of 0.2 V and 0 V input (dB) | 66.1 | 63.9 | 61.8 | schematic, make ifdd-benches |
+| tb_ifdd_int_dc | preset (V) | 0.600 | 0.604 | 0.615 | schematic, make ifdd-benches |
+| tb_ifdd_hold | Vh drift in 50 us with the output parked at a rail (mV) | 0.07 | 0.15 | 0.22 | schematic, make ifdd-benches |
+| tb_phase_gen | chg1 - chg2 time against Tref - Tosc (ns) | -0.12 | | | schematic, make block-benches |
+| tb_phase_gen | break-before-make gap, share to clear (ns) | 0.43 | | | schematic, make block-benches |
+| tb_phase_gen | power at 1 MHz (uW) | 0.66 | | | schematic, make block-benches |
+| L | loop gain per cycle | 0.47 | 0.32 | 0.74 | gm, K and kV above |
+
+The integrator's input-referred offset over 40 seeds at tt has a sigma of 0.737 mV (make int-offset, schematic), 0.19% of frequency at K Tref = 0.39 V.
+
+## Crossings
+
+`make crossings` ran each block's shortest bench once at the crossings of tb/crossings.toml: ff at 1.08 V and 70 C, ss at 1.32 V and 0 C, ss MOS with bcs passives at 1.08 V and 0 C, and ff MOS with wcs passives at 1.32 V and 70 C. Every block worked at every crossing, and no figure crossed its limit. tb_tvc and tb_ifdd_core ran on the extracted layouts, the others on schematics.
+
+| Bench | Figure | ff, 1.08 V, 70 C | ss, 1.32 V, 0 C | ss, bcs | ff, wcs |
+|---|---|---|---|---|---|
+| tb_bias_start | bias_ok, bias current (nA) | 1, 113.9 | 1, 90.2 | 1, 100.2 | 1, 104.2 |
+| tb_tvc | headroom_v (V), at least 0 | 0.294 | 0.622 | 0.307 | 0.603 |
+| tb_ifdd_core | offset_pct (%), at most 0.2 | 0.047 | 0.076 | 0.081 | 0.055 |
+| tb_ifdd_int_dc | gain (dB), gm (uS) | 60.2, 1.56 | 67.1, 1.57 | 63.0, 1.71 | 61.2, 1.45 |
+| tb_ifdd_int_dc | preset (V) | 0.592 | 0.618 | 0.608 | 0.605 |
+| tb_phase_gen | chg1 - chg2 time against Tref - Tosc (ns) | -0.12 | -0.11 | -0.19 | -0.08 |
+| tb_vco | fmin, fmax (MHz) | 0.541, 1.268 | 0.618, 1.713 | 0.770, 2.068 | 0.444, 1.057 |
+| tb_vco | kV at 1 MHz (MHz/V), Vh there (V) | 1.20, 0.483 | 1.95, 0.661 | 2.40, 0.756 | 0.95, 0.311 |
+
+The VCO's 1 MHz point follows the rppd corner. With bcs passives on ss MOS it sits at 0.76 V with kV of 2.4 MHz/V, above the plan's 2.2, and with wcs passives on ff MOS at 0.31 V, where f(0.25 V) is only 1.057 MHz. Both still cover 1 MHz, but the second leaves 6% of range above the reference. The tb_vco figures come from a second run of the same target's configuration after the VCO's comparators changed, and the rest from make crossings before it.
+
+## CPU time
+
+| Bench | CPU time of one run | In CI |
 |---|---|---|
-| tb_bias_start | 2 s per ramp | yes |
-| tb_vco | 100 s | yes |
-| tb_ifdd_hold | 3 s | make block-benches |
-| tb_lock, tb_hold | 5 min until the stop near 30 us | yes |
-| tb_tvc | 13 s | make block-benches |
-| tb_phase_gen | 18 min | make block-benches |
-| tb_sequencer_cosim | 3 s | make block-benches |
+| tb_lock | about 33 min (66 us) | 11 runs |
+| tb_hold | about 60 min (136 us) | 3 runs |
+| tb_vco | 2 to 3 min | 3 runs |
+| tb_bias_start | 2 s per ramp | 9 runs |
+| tb_tvc, tb_cap_quad, tb_ifdd_core | 1 to 3 min | 3 runs each |
+| tb_phase_gen | under 15 min | make block-benches |
+| tb_ifdd_int_dc | under 1 min | make ifdd-benches |
 
+`make check` runs the four configurations side by side. signoff starts all fourteen whole-circuit runs at once, and the tb_lock runs take a lower priority, so the three tb_hold runs keep their cores. With about 45 CPU minutes for each tb_lock and 90 for each tb_hold under that load, the whole-circuit benches should end after about 100 minutes on 8 cores, which is an estimate, not a measured CI time.
 
 ## Use
 
