@@ -61,6 +61,8 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 - **The loop started up to 80% off.** With a 200 nA tail the preset buffer had not brought C_H to the preset when the reference began, and at ss_cold the VCO ran 80% fast over the first periods (first_error_pct of tb_lock, schematic). Lock still came within 34 us, but with a 15% overshoot. The preset tail is now 1 uA while init is high.
 - **Locked error of 1.08% at ff_hot.** With the first-cut reset switches on C1 and C2 the ff_hot run overshot to 1.8% slow at 45 us and crept back at about 0.04% per us, to 1.08% over the locked window. With the stacked reset switches and the dump to vss of ifdd_core it read 0.23% (tb_lock, ff_hot, extracted core).
 
+- **CI's tb_lock runs hit their time limit.** signoff starts the eleven tb_lock runs and the three tb_hold runs at once when it may use 16 jobs, and with fourteen runs on 8 cores a tb_lock run took more than the 75 minutes of wall time it was given. The limit is now 115 minutes, and `make check` lowers the priority of the tb_lock runs so that the longer tb_hold runs keep their cores.
+
 ## Flow
 
 - **xschem netlisting the wrong kit.** The machine sets PDK to sky130A, so the Makefile's default was ignored. The Makefile now sets PDK itself.
