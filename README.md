@@ -49,7 +49,7 @@ The whole circuit holds 516 MOS, against 855 in the first cut. The three drawn b
 
 ## Results
 
-The configurations of the drawn blocks end SIGNOFF PASS. The table below is their signoff spec/table.md from a .ci/run on a clean clone of the final design (extracted layouts).
+The configurations of the drawn blocks end SIGNOFF PASS. The table below is the spec/table.md of cap_quad and ifdd_core from a .ci/run on a clean clone of the final design (extracted layouts). That run stopped before tvc_source's turn, and its own `signoff run` on the same layout gave headroom_v of 0.469, 0.443 and 0.431 V at tt, ss_cold and ff_hot (doc/layout.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
