@@ -182,3 +182,36 @@ int-dc-test: netlists build/ifdd/ifdd.toml
 	    'BEGIN { ok = b != "" && u != "" && d != "" && (u - b - 2) ^ 2 < 0.01 && (d - b + 2) ^ 2 < 0.01; \
 	             printf "offset_mv %s, with V3 up 2 mV %s, down 2 mV %s\n", b, u, d; \
 	             print (ok ? "int-dc-test: passed" : "int-dc-test: FAILED"); exit !ok }'
+
+# REVIEW RUNS
+# tb_stop cases for the reference stops of the design review, outside CI: the last
+# edge closing a reference pulse (R13), last periods of 0.95 and 0.5 us (R6) at tt
+# and ff_hot, and a reference that returns after 6 us (R14). Each case is one
+# whole-circuit run of about 40 CPU minutes; they run side by side.
+# The edge at 51 us closes a reference pulse at tt, so the cut periods end there.
+REVIEW_CASES := \
+  stop_close:tt:tstop=51.75u \
+  runt_950_tt:tt:tstop=51.75u,shift_start=50.95u,shift_turn=50.98u,shift_end=51u,shift_first=-1,shift_second=-1 \
+  runt_500_tt:tt:tstop=51.75u,shift_start=50.25u,shift_turn=50.5u,shift_end=51u,shift_first=1,shift_second=-1 \
+  runt_950_ff:ff_hot:tstop=51.75u,shift_start=50.95u,shift_turn=50.98u,shift_end=51u,shift_first=-1,shift_second=-1 \
+  runt_500_ff:ff_hot:tstop=51.75u,shift_start=50.25u,shift_turn=50.5u,shift_end=51u,shift_first=1,shift_second=-1 \
+  resume_tt:tt:tstop=50.75u,tresume=56.75u,tend=70u
+
+.PHONY: review-stops
+
+build/review/review.toml: signoff/peatagclock.toml Makefile
+	@mkdir -p build/review
+	@{ echo 'include = "signoff/peatagclock.limits.toml"'; \
+	   sed -n '/^\[library\]/,/^options/p' signoff/peatagclock.toml; \
+	   printf '[[bench]]\nname = "tb_stop"\ndeck = "tb/tb_stop.spice"\npost = "tclsh meas/stop_figures.tcl"\nminutes = 115\n'; \
+	 } >$@
+
+review-stops: all build/review/review.toml
+	@pids=; for case in $(REVIEW_CASES); do \
+	  name=$${case%%:*}; rest=$${case#*:}; corner=$${rest%%:*}; settings=$${rest#*:}; \
+	  at=$$(echo $$settings | tr ',' '\n' | sed 's/^/--at /' | tr '\n' ' '); \
+	  signoff sim build/review/review.toml tb_stop --corner $$corner --samples 0 $$at \
+	    --out build/review/$$name >build/review/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for case in $(REVIEW_CASES); do name=$${case%%:*}; echo "== $$name"; \
+	  grep -h '^tb_stop ' build/review/$$name.log; done; exit $$status

@@ -17,8 +17,9 @@ xreset rst_n reset_source bench 0 sg13g2_buf_1
 * DEMODULATOR-LIKE REFERENCE
 * One 1 us period, 50% duty, repeats from the first reference edge on. The
 * demodulator's output stage inverts, so the source idles high and ref_in low.
-* The bench holds reference_stop low while the reader sends.
-vreference reference_source 0 pwl(
+* The bench holds reference_stop low while the reader sends, and gives
+* reference_shift, which is 0 V unless it shapes a last period.
+vreference reference_source reference_shift pwl(
 + 0 {1*vdd} 0.5n {0.975*vdd} 1n {0.95*vdd} 1.5n {0.925*vdd}
 + 2n {0.9*vdd} 2.5n {0.875*vdd} 3n {0.85*vdd} 3.5n {0.825*vdd}
 + 4n {0.8*vdd} 4.5n {0.775*vdd} 5n {0.75*vdd} 5.5n {0.725*vdd}

@@ -24,6 +24,7 @@ vsupply vdd 0 pwl(0 0 {tramp} {vdd} {tup} {vdd}
 + {tdown+6.5n} {vdd+0.0105} {tdown+7n} {vdd+0.009} {tdown+7.5n} {vdd+0.0075} {tdown+8n} {vdd+0.006}
 + {tdown+8.5n} {vdd+0.0045} {tdown+9n} {vdd+0.003} {tdown+9.5n} {vdd+0.0015} {tdown+10n} {vdd+0})
 vbench bench 0 {vdd}
+vshift reference_shift 0 0
 
 * REFERENCE STOP
 * The reader stops 50 reference cycles after the first edge, in the low half of a

@@ -14,6 +14,7 @@ tb_lock power-up and lock of the whole circuit
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 vbench bench 0 {vdd}
 vstop reference_stop 0 0
+vshift reference_shift 0 0
 
 .include $ROOT/tb/tag_stimulus.spice
 
