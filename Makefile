@@ -182,3 +182,14 @@ int-dc-test: netlists build/ifdd/ifdd.toml
 	    'BEGIN { ok = b != "" && u != "" && d != "" && (u - b - 2) ^ 2 < 0.01 && (d - b + 2) ^ 2 < 0.01; \
 	             printf "offset_mv %s, with V3 up 2 mV %s, down 2 mV %s\n", b, u, d; \
 	             print (ok ? "int-dc-test: passed" : "int-dc-test: FAILED"); exit !ok }'
+
+# SEQUENCER
+# The sequencer's bench and reset test in Icarus, and its OpenROAD flow, whose work
+# and results land in build/flow.
+.PHONY: seq-bench seq-flow
+
+seq-bench:
+	tclsh tests/sequencer/seq_bench.tcl
+
+seq-flow:
+	tclsh flow/seq_flow.tcl
