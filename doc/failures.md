@@ -86,3 +86,7 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 - **Junction of a dummy switch on one side only.** Magic gives the whole junction of a net to the first device it meets whose source and drain both lie on that net. In a mirrored row that was the PMOS dummy on C3 and the NMOS dummy on C4. The row is now two equal periods in the same order, so C3 and C4 get the same devices' junctions.
 - **C3 and C4 wiring unequal by up to 0.64 fF.** In the mirrored row the dump NMOS at one end pulled the itvc track to one side. Tracks of nets without a twin now span the whole row.
 - **Metal3 area on single-riser tracks.** A track reached by one riser was 0.3 um square, under the 0.144 um2 of M3.d. Every track is now at least 0.6 um long.
+
+## sequencer
+
+- **The sequencer draws twice the power the plan gave it.** The plan counted 1.3 uW at 1 MHz for 40 flip-flops. The routed sequencer has 21, and the flow's power run at 1 MHz with the typical Liberty gives 2.570 uW, 1.666 uW of it in the flip-flops, which draw 47 to 83 nW each on their clock pins (`signoff sim signoff/peatagclock.toml seq_flow`). With the 3.2 uW that tb_lock measured at tt in earlier runs the IP would draw about 5.8 uW, above its 5 uW. The power row is judged on transistors without the sequencer, so no row fails. Not mended yet. Fewer flip-flops or a clock gated off while the loop is locked would cut it.
