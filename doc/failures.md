@@ -89,4 +89,4 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 
 ## sequencer
 
-- **The sequencer draws twice the power the plan gave it.** The plan counted 1.3 uW at 1 MHz for 40 flip-flops. The routed sequencer has 21, and the flow's power run at 1 MHz with the typical Liberty gives 2.570 uW, 1.666 uW of it in the flip-flops, which draw 47 to 83 nW each on their clock pins (`signoff sim signoff/peatagclock.toml seq_flow`). With the 3.2 uW that tb_lock measured at tt in earlier runs the IP would draw about 5.8 uW, above its 5 uW. The power row is judged on transistors without the sequencer, so no row fails. Not mended yet. Fewer flip-flops or a clock gated off while the loop is locked would cut it.
+- **The sequencer draws twice the power the plan gave it.** The plan counted 1.3 uW at 1 MHz for 40 flip-flops. The routed sequencer has 21, and the flow's power run at 1 MHz with the typical Liberty gives 2.570 uW, 1.666 uW of it in the flip-flops, which draw 47 to 83 nW each, mostly on their clock pins (`signoff sim signoff/peatagclock.toml seq_flow`). With the 3.2 uW that tb_lock measured at tt in earlier runs the IP would draw about 5.8 uW, above its 5 uW. The power row is judged on transistors without the sequencer, so no row fails. Not mended yet.

@@ -45,13 +45,13 @@ tests/sequencer/sequencer_reset_tb.sv powers the sequencer up seven times. rst_n
 
 | Power-up | ref4 at release | Reference running |
 |---|---|---|
-| release 300 ns after an OSC edge | low | no |
-| release 300 ns after an OSC edge | high | no |
+| release 300 ns after an OSC rising edge | low | no |
+| release 300 ns after an OSC rising edge | high | no |
 | release on an OSC rising edge | low | no |
 | release 1 ps after an OSC rising edge | high | no |
-| release 700 ns after an OSC edge | toggling | yes |
+| release 700 ns after an OSC rising edge | toggling | yes |
 | release on an OSC rising edge | toggling | yes |
-| OSC still while rst_n is low, release 300 ns after its first edge | low | yes |
+| OSC still while rst_n is low, release 300 ns after its first edge | toggling | yes |
 
 `signoff sim signoff/peatagclock.toml seq_bench` took 630 samples and gave unknown_outputs = 0.
 
@@ -93,12 +93,12 @@ The figures below come from `signoff sim signoff/peatagclock.toml seq_flow`, and
 | design area | 1849 um2, 42% of a 4380 um2 core | |
 | die | 103.6 by 103.6 um, with the platform's 17.5 um margin for the power ring | |
 
-The 107 cells are 21 sg13g2_dfrbpq_1 flip-flops, 59 combinational cells, 6 inverters, 13 timing repair buffers (5 of them sg13g2_dlygate4sd3_1 for hold on the inputs) and 8 clock buffers and inverters. Synthesis alone gave 86 cells and 1647 um2.
+The 107 cells are 21 sg13g2_dfrbpq_1 flip-flops, 59 combinational cells, 6 inverters, 13 buffers that the flow added at the ports and for timing (5 of them sg13g2_dlygate4sd3_1 for hold on the inputs) and 8 clock buffers and inverters. Synthesis alone gave 86 cells and 1647 um2.
 
-The worst setup path starts at an input. Its slack is the 400 ns period less the 80 ns input delay and a nanosecond of logic, so the sequencer would run far above 2.5 MHz.
+The worst setup path starts at an input. Its slack is the 400 ns period less the 80 ns input delay, about 1.3 ns of buffers and the recovery time.
 
 ## Power
 
-The power run reads the routed database and its extracted parasitics with the typical Liberty, sets osc to 1000 ns, gives ref4 an activity of 0.5 per cycle (a change every 2 us) and holds rst_n still. It gives 2.570 uW, of which the flip-flops take 1.666 uW, the combinational cells 0.611 uW and the clock tree 0.293 uW. Each flip-flop draws 47 to 83 nW at 1 MHz, most of it inside the cell on the clock pin, so the figure depends little on the data activity we set.
+The power run reads the routed database and its extracted parasitics with the typical Liberty, sets osc to 1000 ns, gives ref4 an activity of 0.5 per cycle (a change every 2 us) and holds rst_n still. It gives 2.570 uW, of which the flip-flops take 1.666 uW, the combinational cells 0.611 uW and the clock tree 0.293 uW. The same run with report_power -instances shows each flip-flop drawing 47 to 83 nW, most of it inside the cell on the clock pin, so the figure depends little on the data activity we set.
 
 That is twice the plan's 1.3 uW for 40 flip-flops. The power row of the specification is judged on transistors and leaves out the sequencer, which runs in d_cosim. Beside the 3.2 uW that tb_lock measured at tt in earlier runs (README), the sequencer would take the whole IP to about 5.8 uW, above the 5 uW of the specification (doc/failures.md).
