@@ -215,3 +215,14 @@ review-stops: all build/review/review.toml
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for case in $(REVIEW_CASES); do name=$${case%%:*}; echo "== $$name"; \
 	  grep -h '^tb_stop ' build/review/$$name.log; done; exit $$status
+
+# SEQUENCER
+# The sequencer's bench and reset test in Icarus, and its OpenROAD flow, whose work
+# and results land in build/flow.
+.PHONY: seq-bench seq-flow
+
+seq-bench:
+	tclsh tests/sequencer/seq_bench.tcl
+
+seq-flow:
+	tclsh flow/seq_flow.tcl
