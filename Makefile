@@ -182,3 +182,27 @@ int-dc-test: netlists build/ifdd/ifdd.toml
 	    'BEGIN { ok = b != "" && u != "" && d != "" && (u - b - 2) ^ 2 < 0.01 && (d - b + 2) ^ 2 < 0.01; \
 	             printf "offset_mv %s, with V3 up 2 mV %s, down 2 mV %s\n", b, u, d; \
 	             print (ok ? "int-dc-test: passed" : "int-dc-test: FAILED"); exit !ok }'
+
+# MODEL
+# The real-number model outside the sign-off configuration. model_blocks is the model bench without
+# its tb_lock run: it makes the parameter file from block runs at one corner. make model runs it at tt
+# and the model on its file, make model-sweep runs it at three corners, two at a time, and then the
+# model over the lock range, the duty cycles and a late reference.
+MODEL_CELLS := "bias_core", "tvc_source", "cap_quad", "ifdd_int", "vco"
+
+.PHONY: model model-sweep
+
+build/model/model.toml: signoff/peatagclock.toml Makefile
+	@mkdir -p build/model
+	@{ echo 'include = "signoff/peatagclock.limits.toml"'; \
+	   sed -n '/^\[library\]/,/^options/p' signoff/peatagclock.toml; \
+	   printf '[[bench]]\nname = "model_blocks"\ncommand = "tclsh model/model_bench.tcl -blocks"\n'; \
+	   printf 'cell = [%s]\nminutes = 30\n' '$(MODEL_CELLS)'; } >$@
+
+model: all build/model/model.toml
+	signoff sim build/model/model.toml model_blocks --corner tt --samples 0 --out build/model/blocks-tt
+	tclsh model/run_model.tcl build/model/blocks-tt/spec/model_blocks/tt/model_parameters.txt
+
+model-sweep: all build/model/model.toml
+	signoff sim build/model/model.toml model_blocks --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/model/blocks
+	tclsh model/sweep.tcl build/model/blocks/spec/model_blocks build/model/sweep.csv doc/model_sweep.md
