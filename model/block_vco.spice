@@ -2,7 +2,8 @@
 .param vh_lo=0.2 vh_step=0.05 points=15
 
 * SUPPLY, CONTROL AND BIAS
-vsup vdd 0 pwl 0 0 1u {vdd}
+* The supply ramps over 5 us as in tb_lock, so the first clock edge comes when it does there.
+vsup vdd 0 pwl 0 0 5u {vdd}
 vvh vh 0 pulse {vh_lo} {vh_lo} 1 100n 100n 1 2
 xbias vdd 0 ib_tvc ib ib_int bias_core
 xload_tvc ib_tvc ib_tvc vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -33,6 +34,7 @@ let total = points + 2
 let vh_points = vector(total) * 0
 let f_points = vector(total) * 0
 let osc_duty = 0
+let osc_start = 0
 let vh_now = vh_lo
 let f_guess = 1.2
 let t_close = 0
@@ -58,11 +60,11 @@ while k < total
   let vh_points[k] = vh_next
 
   * STEP AND WINDOW
-  * bias_core starts up to 7 us after the ramp at ss_cold, so the first point repeats from 12 us until two
+  * The clock starts about 7 us after the ramp at ss_cold, so the first point repeats from 16 us until two
   * windows agree within 0.01%. A 50 mV step settles to 0.02% in about 2 us, the step back from the top
   * of the table in 3 us.
   if k = 0
-    let t_open = 12u
+    let t_open = 16u
   else
     let t_ramp = t_close + 10n
     alter @vvh[pulse] = [ $&vh_now $&vh_next $&t_ramp 100n 100n 1 2 ]
@@ -101,13 +103,35 @@ while k < total
         let t_open = t_close
         let f_guess = f_points[k]
       end
-      if settled = 0 & t_close > 30u
-        echo "block_vco: frequency still drifting at 30 us"
+      if settled = 0 & t_close > 40u
+        echo "block_vco: frequency still drifting at 40 us"
         quit 1
       end
     end
   end
   let f_guess = f_points[k]
+
+  * FIRST CLOCK EDGE
+  * The supply ramp can pull osc across vdd / 2 long before the bias starts, so the clock starts at
+  * the first rising edge that the next one follows within 3 us.
+  if k = 0
+    let edge = 1
+    while (osc_start = 0) & (edge < 20)
+      let next_edge = edge + 1
+      let t_edge = 0
+      let t_next = 0
+      meas tran t_edge when v(osc)=$&vhalf rise=$&edge
+      meas tran t_next when v(osc)=$&vhalf rise=$&next_edge
+      if (t_next > t_edge) & (t_next - t_edge < 3u)
+        let osc_start = t_edge
+      end
+      let edge = edge + 1
+    end
+    if osc_start = 0
+      echo "block_vco: no running clock found"
+      quit 1
+    end
+  end
 
   * DUTY CYCLE NEAR 1 MHZ
   if k = points
@@ -133,6 +157,8 @@ while k < total
 end
 echo "vh_lock_v = $&vh_lock"
 echo "kv_mhz_per_v = $&kv_mhz_per_v"
+let osc_start_us = osc_start * 1e6
 echo "osc_duty = $&osc_duty"
+echo "osc_start_us = $&osc_start_us"
 .endc
 .end

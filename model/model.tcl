@@ -39,10 +39,10 @@ proc ::model::run {program parameters args} {
 }
 
 # PARAMETER FILE
-# Block figures as "name = value" lines, and the VCO and preset curves as pairs.
-proc ::model::write_parameters {path figures vco_points preset_points} {
+# Block figures as "name = value" lines, and the VCO, preset and pull curves as pairs.
+proc ::model::write_parameters {path figures vco_points preset_points pull_points} {
     set channel [open $path w]
-    foreach name {k_v_per_us ramp_max_v gm_us i_tail_na c_h_pf preset_v vh_min_v vh_max_v kv_mhz_per_v osc_duty} {
+    foreach name {k_v_per_us ramp_max_v gm_us i_tail_na c_h_pf preset_v vh_min_v vh_max_v kv_mhz_per_v osc_duty osc_start_us} {
         if {![dict exists $figures $name]} {
             close $channel
             error "no block figure for $name"
@@ -60,6 +60,9 @@ proc ::model::write_parameters {path figures vco_points preset_points} {
     }
     foreach point [lsort -real -index 0 $preset_points] {
         puts $channel "preset = [lindex $point 0] [lindex $point 1]"
+    }
+    foreach point [lsort -real -index 0 $pull_points] {
+        puts $channel "pull = [lindex $point 0] [lindex $point 1]"
     }
     close $channel
 }

@@ -110,6 +110,7 @@ if {$with_lock} {
 set status [catch {
     set tvc_log [run_block block_tvc "tvc_source and cap_quad C1 ramp for the model"]
     set int_log [run_block block_int "ifdd_int transconductor, hold capacitor and preset for the model"]
+    set pull_log [run_block block_pull "ifdd_int, ifdd_core and cap_quad: C3 and C4 after init falls, for the model"]
     set vco_log [run_block block_vco "vco table for the model"]
 
     set figures [dict create]
@@ -119,16 +120,18 @@ set status [catch {
     foreach name {gm_us i_tail_na c_h_pf preset_v vh_min_v vh_max_v} {
         dict set figures $name [run_log_figure $int_log $name]
     }
-    foreach name {kv_mhz_per_v osc_duty} {
+    foreach name {kv_mhz_per_v osc_duty osc_start_us} {
         dict set figures $name [run_log_figure $vco_log $name]
     }
     set vco_points [log_points $vco_log vco_point]
     set preset_points [log_points $int_log preset_point]
-    if {[llength $vco_points] < 10 || [llength $preset_points] < 10} {
-        error "block runs gave [llength $vco_points] VCO points and [llength $preset_points] preset points"
+    set pull_points [log_points $pull_log pull_point]
+    if {[llength $vco_points] < 10 || [llength $preset_points] < 10 || [llength $pull_points] < 30} {
+        error "block runs gave [llength $vco_points] VCO points, [llength $preset_points] preset points\
+            and [llength $pull_points] pull points"
     }
     set parameters [file join $folder model_parameters.txt]
-    ::model::write_parameters $parameters $figures $vco_points $preset_points
+    ::model::write_parameters $parameters $figures $vco_points $preset_points $pull_points
 
     # MODEL
     set program [::model::compile [file join $folder model]]

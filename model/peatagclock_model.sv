@@ -21,6 +21,9 @@ module peatagclock_model #(
   real vh_max_v;
   real kv_mhz_per_v;   // |df/dVh| at 1 MHz
   real osc_duty;       // VCO high time over its period near 1 MHz
+  real osc_start_us;   // first clock edge after power-up
+  real pull_t_us[$];   // C3 and C4 after init falls, with their switches open
+  real pull_v[$];
   real table_vh[$];    // VCO table, Vh in V
   real table_f[$];     // VCO table, f in MHz
 
@@ -58,6 +61,7 @@ module peatagclock_model #(
     vh_max_v = -1.0;
     kv_mhz_per_v = -1.0;
     osc_duty = -1.0;
+    osc_start_us = -1.0;
 
     channel = $fopen(path, "r");
     if (channel == 0) $fatal(1, "parameter file %s cannot be read", path);
@@ -76,7 +80,13 @@ module peatagclock_model #(
       if (count == 4) read_number(second_text, second, second_ok);
       if (equals != "=" || count < 3 || count > 4 || !first_ok || !second_ok)
         $fatal(1, "line %0d of %s is not \"name = value\" or \"name = value value\": %s", line_number, path, line);
-      if (name == "preset") begin
+      if (name == "pull") begin
+        if (count != 4) $fatal(1, "line %0d of %s needs \"pull = t_us v\"", line_number, path);
+        if (pull_t_us.size() > 0 && first <= pull_t_us[pull_t_us.size()-1])
+          $fatal(1, "line %0d of %s: pull points not in rising time", line_number, path);
+        pull_t_us.push_back(first);
+        pull_v.push_back(second);
+      end else if (name == "preset") begin
         if (count != 4) $fatal(1, "line %0d of %s needs \"preset = t_us vh\"", line_number, path);
         if (preset_t_us.size() > 0 && first <= preset_t_us[preset_t_us.size()-1])
           $fatal(1, "line %0d of %s: preset points not in rising time", line_number, path);
@@ -101,6 +111,7 @@ module peatagclock_model #(
         else if (name == "vh_max_v") vh_max_v = first;
         else if (name == "kv_mhz_per_v") kv_mhz_per_v = first;
         else if (name == "osc_duty") osc_duty = first;
+        else if (name == "osc_start_us") osc_start_us = first;
         else $fatal(1, "line %0d of %s: unknown name %s", line_number, path, name);
       end
     end
@@ -116,8 +127,10 @@ module peatagclock_model #(
     if (vh_max_v <= vh_min_v) $fatal(1, "%s: vh_max_v missing or not above vh_min_v", path);
     if (kv_mhz_per_v <= 0.0) $fatal(1, "%s: kv_mhz_per_v missing or not positive", path);
     if (osc_duty <= 0.0 || osc_duty >= 1.0) $fatal(1, "%s: osc_duty missing or not between 0 and 1", path);
+    if (osc_start_us <= 0.0) $fatal(1, "%s: osc_start_us missing or not positive", path);
     if (table_vh.size() < 2) $fatal(1, "%s holds fewer than two VCO points", path);
     if (preset_t_us.size() < 2) $fatal(1, "%s holds fewer than two preset points", path);
+    if (pull_t_us.size() < 2) $fatal(1, "%s holds fewer than two pull points", path);
   endtask
 
   // VCO TABLE
@@ -152,6 +165,20 @@ module peatagclock_model #(
       if (t_us <= preset_t_us[i+1])
         return preset_vh[i] + (preset_vh[i+1] - preset_vh[i]) * (t_us - preset_t_us[i]) / (preset_t_us[i+1] - preset_t_us[i]);
     return preset_v;
+  endfunction
+
+  // PULL ON C3 AND C4
+  // When init falls, the integrator's tail node settles to its new level and drags C3 and C4 along
+  // through the input pair's gate capacitance. Each plate follows the measured curve until its first
+  // share, after which the curve, taken on isolated plates below vss, no longer applies.
+  function automatic real pull_at(real t_us);
+    int last = pull_t_us.size() - 1;
+    if (t_us <= pull_t_us[0]) return pull_v[0];
+    if (t_us >= pull_t_us[last]) return pull_v[last];
+    for (int i = 0; i < last; i++)
+      if (t_us <= pull_t_us[i+1])
+        return pull_v[i] + (pull_v[i+1] - pull_v[i]) * (t_us - pull_t_us[i]) / (pull_t_us[i+1] - pull_t_us[i]);
+    return pull_v[last];
   endfunction
 
   function automatic real magnitude(real value);
@@ -190,6 +217,7 @@ module peatagclock_model #(
   real v1, v2, v3, v4, vh;
   real t_ns;
   real ref_start_s;           // first reference edge
+  bit  pull3, pull4;          // C3 or C4 not shared since init fell
 
   // Latches and gates of phase_gen, after any change of their inputs.
   task automatic settle_logic();
@@ -250,12 +278,14 @@ module peatagclock_model #(
     clear1 = !started || !(refd || ref_level || ref_later);
     clear2 = !started || !(oscd || osc_level || osc_later);
     if (share1) begin
+      pull3 = 0;
       mean = (v1 + v3) / 2.0;
       v1 = mean;
       v3 = mean;
       if (loop_en === 1'b1) valid = 1;
     end
     if (share2) begin
+      pull4 = 0;
       mean = (v2 + v4) / 2.0;
       v2 = mean;
       v4 = mean;
@@ -265,6 +295,8 @@ module peatagclock_model #(
     if (init !== 1'b0) begin
       v3 = 0.0;
       v4 = 0.0;
+      pull3 = 1;
+      pull4 = 1;
     end
     settle_logic();
   endtask
@@ -319,7 +351,7 @@ module peatagclock_model #(
 
   // RUN
   initial begin
-    real dt, fref, t_release, t_end, t_stop, loop_gain, enable_s, vh_enable;
+    real dt, fref, t_release, t_end, t_stop, loop_gain, enable_s, vh_enable, pull_step;
     real ref_before, osc_before, ref_fraction, osc_fraction, done;
     int reference_edges;
     real first_edge, last_edge, window_start;
@@ -346,7 +378,7 @@ module peatagclock_model #(
     t_end = ref_start_s + burst_us * 1e-6;
     t_stop = t_end + 3e-6;  // room for the tenth locked period
     ref_phase = -fref * ref_start_s;
-    osc_phase = 0.0;
+    osc_phase = -1e-9;  // the first rising edge comes at osc_start_us
     vh = preset_at(0.0);
     v1 = 0.0;
     v2 = 0.0;
@@ -360,6 +392,10 @@ module peatagclock_model #(
         vh = preset_at(t_ns * 1e-3);
         enable_s = t_ns * 1e-9;
         vh_enable = vh;
+      end else begin
+        pull_step = pull_at((t_ns - enable_s * 1e9) * 1e-3) - pull_at((t_ns - STEP_NS - enable_s * 1e9) * 1e-3);
+        if (pull3) v3 = v3 + pull_step;
+        if (pull4) v4 = v4 + pull_step;
       end
       settle_logic();
 
@@ -367,7 +403,7 @@ module peatagclock_model #(
       ref_before = ref_phase;
       osc_before = osc_phase;
       ref_phase = ref_phase + fref * dt;
-      osc_phase = osc_phase + vco_mhz(vh) * 1e6 * dt;
+      if (t_ns * 1e-3 >= osc_start_us) osc_phase = osc_phase + vco_mhz(vh) * 1e6 * dt;
       ref_fraction = 2.0;
       osc_fraction = 2.0;
       if ($floor(ref_phase) > $floor(ref_before) && ref_phase >= 0.0) begin

@@ -84,25 +84,26 @@ test model_decay_rate {a 2% step decays per frame at the root that L gives} -bod
 } -result {1 1 1}
 
 # SIGN OF THE CORRECTION
-# The VCO's slope is negative, so the loop must raise a slow clock and slow a fast one.
-test model_slow_clock_speeds_up {from 0.9 MHz the clock is faster 8 us after the loop starts} -body {
-    set trace [file join $work slow.txt]
-    set figures [::model::run $program [file join $cases model_tt.txt] +preset_mhz=0.9 +trace=$trace]
+# The VCO's slope is negative, so the loop must raise a slow clock and slow a fast one. The small
+# loop gain of the decay case keeps the clock close to its preset for the first frames, where a
+# window can open before C4's first share.
+proc error_after_start {preset} {
+    set trace [file join $::work sign.txt]
+    set figures [::model::run $::program [file join $::cases model_slow_loop.txt] +preset_mhz=$preset +trace=$trace]
     set edges [trace_edges $trace]
     set enable [expr {$::first_edge + [dict get $figures enable_us] * 1e-6}]
-    set before [span_error_pct $edges $::first_edge $enable]
-    set after [span_error_pct $edges [expr {$enable + 6e-6}] [expr {$enable + 10e-6}]]
-    list [close_to $before -10.0 0.5] [expr {$after > $before + 5.0}]
+    list [span_error_pct $edges $::first_edge $enable] \
+        [span_error_pct $edges [expr {$enable + 20e-6}] [expr {$enable + 24e-6}]]
+}
+
+test model_slow_clock_speeds_up {from 0.98 MHz the clock is faster 20 us after the loop starts} -body {
+    lassign [error_after_start 0.98] before after
+    list [close_to $before -2.0 0.05] [expr {$after > -1.8 && $after < -0.5}]
 } -result {1 1}
 
-test model_fast_clock_slows_down {from 1.1 MHz the clock is slower 8 us after the loop starts} -body {
-    set trace [file join $work fast.txt]
-    set figures [::model::run $program [file join $cases model_tt.txt] +preset_mhz=1.1 +trace=$trace]
-    set edges [trace_edges $trace]
-    set enable [expr {$::first_edge + [dict get $figures enable_us] * 1e-6}]
-    set before [span_error_pct $edges $::first_edge $enable]
-    set after [span_error_pct $edges [expr {$enable + 6e-6}] [expr {$enable + 10e-6}]]
-    list [close_to $before 10.0 0.5] [expr {$after < $before - 5.0}]
+test model_fast_clock_slows_down {from 1.02 MHz the clock is slower 20 us after the loop starts} -body {
+    lassign [error_after_start 1.02] before after
+    list [close_to $before 2.0 0.05] [expr {$after > 0.5 && $after < 1.8}]
 } -result {1 1}
 
 # DUTY CYCLE

@@ -1,0 +1,69 @@
+* SUPPLY AND BIAS
+vsupply vdd 0 pwl(0 0 5u {vdd})
+xbias vdd 0 ib_tvc ib_vco ib_int bias_core
+xload_vco ib_vco ib_vco vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* CORE, QUAD AND INTEGRATOR
+* Every switch stands still except init, which falls at 15.6 us as it does about then in tb_lock. The
+* integrator's tail node then settles to its new level and pulls C3 and C4 along through the input pair's
+* gate capacitance, while their clear switches are open and their share switches shut.
+xtvc vdd 0 ib_tvc itvc tvc_source
+xcore vdd 0 itvc c1 c2 c3 c4 chg1 chg1_b chg2 chg2_b dump dump_b share1 share1_b share2 share2_b clear1 clear2 init ifdd_core
+xquad c1 c2 c3 c4 0 cap_quad
+xint vdd 0 ib_int c3 c4 window window_b init init_b vh ifdd_int
+xw_c3 c3 0 cparasitic C=4f
+xw_c4 c4 0 cparasitic C=4f
+
+* STATIC CONTROLS
+vchg1 chg1 0 0
+vchg1_b chg1_b 0 pwl(0 0 5u {vdd})
+vchg2 chg2 0 0
+vchg2_b chg2_b 0 pwl(0 0 5u {vdd})
+vdump dump 0 pwl(0 0 5u {vdd})
+vdump_b dump_b 0 0
+vshare1 share1 0 0
+vshare1_b share1_b 0 pwl(0 0 5u {vdd})
+vshare2 share2 0 0
+vshare2_b share2_b 0 pwl(0 0 5u {vdd})
+vclear1 clear1 0 pwl(0 0 5u {vdd})
+vclear2 clear2 0 pwl(0 0 5u {vdd})
+vwindow window 0 0
+vwindow_b window_b 0 pwl(0 0 5u {vdd})
+vinit init 0 pwl(0 0 5u {vdd} 15.6u {vdd} 15.61u 0)
+vinit_b init_b 0 pwl(0 0 15.6u 0 15.61u {vdd})
+
+.csparam t_release=15.6u
+
+.control
+save v(c3) v(c4)
+tran 10n 26u
+
+* C3 AND C4 AFTER INIT FALLS
+* Read every 0.1 us over 3 us, then every 1 us up to 10 us, as the mean of the two plates.
+let times = vector(38) * 0
+let index = 0
+while index < 38
+  let times[index] = index * 0.1u
+  if index > 30
+    let times[index] = (index - 27) * 1u
+  end
+  let index = index + 1
+end
+let index = 0
+while index < 38
+  let when = t_release + times[index]
+  let plate3 = -10
+  let plate4 = -10
+  meas tran plate3 find v(c3) at=$&when
+  meas tran plate4 find v(c4) at=$&when
+  if (plate3 < -1) | (plate4 < -1)
+    echo "block_pull: no plate voltage at $&when s"
+    quit 1
+  end
+  let since = times[index] * 1e6
+  let pull = (plate3 + plate4) / 2
+  echo "pull_point $&since $&pull"
+  let index = index + 1
+end
+.endc
+.end
