@@ -188,7 +188,7 @@ int-dc-test: netlists build/ifdd/ifdd.toml
 # its tb_lock run: it makes the parameter file from block runs at one corner. make model runs it at tt
 # and the model on its file, make model-sweep runs it at three corners, two at a time, and then the
 # model over the lock range, the duty cycles and a late reference.
-MODEL_CELLS := "bias_core", "tvc_source", "cap_quad", "ifdd_int", "vco"
+MODEL_CELLS := "bias_core", "tvc_source", "cap_quad", "ifdd_core", "ifdd_int", "vco"
 
 .PHONY: model model-sweep
 

@@ -1,7 +1,6 @@
 * SUPPLY AND BIAS
 vsupply vdd 0 pwl(0 0 5u {vdd})
 xbias vdd 0 ib_tvc ib_vco ib_int bias_core
-xload_vco ib_vco ib_vco vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * CORE, QUAD AND INTEGRATOR
 * Every switch stands still except init, which falls at 15.6 us as it does about then in tb_lock. The
@@ -13,6 +12,18 @@ xquad c1 c2 c3 c4 0 cap_quad
 xint vdd 0 ib_int c3 c4 window window_b init init_b vh ifdd_int
 xw_c3 c3 0 cparasitic C=4f
 xw_c4 c4 0 cparasitic C=4f
+
+* INTEGRATOR COMING OUT OF INIT
+* A second copy, fed from ib_vco, has its window open and its output held at the preset. It runs with
+* +10 mV and then -10 mV on its input, so its output current after init falls splits into a gain,
+* against the settled one, and an offset current that flows whatever the input.
+vready_v3 ready_v3 0 0.21
+vready_v4 ready_v4 0 0.2
+vready_window ready_window 0 pwl(0 0 5u {vdd})
+xready vdd 0 ib_vco ready_v3 ready_v4 ready_window vss_window init init_b ready_vh ifdd_int
+vready_window_b vss_window 0 0
+vmeter ready_vh ready_held 0
+vready_held ready_held 0 0.6
 
 * STATIC CONTROLS
 vchg1 chg1 0 0
@@ -35,12 +46,15 @@ vinit_b init_b 0 pwl(0 0 15.6u 0 15.61u {vdd})
 .csparam t_release=15.6u
 
 .control
-save v(c3) v(c4)
-tran 10n 26u
+save v(c3) v(c4) i(vmeter)
 
-* C3 AND C4 AFTER INIT FALLS
-* Read every 0.1 us over 3 us, then every 1 us up to 10 us, as the mean of the two plates.
+* C3 AND C4, AND THE INTEGRATOR, AFTER INIT FALLS
+* Read every 0.1 us over 3 us, then every 1 us up to 10 us. The pull is the mean of the two plates.
+* Figures are made before the first analysis, so that they outlive its plot.
 let times = vector(38) * 0
+let up = vector(38) * 0
+let up_settled = 0
+let down_settled = 0
 let index = 0
 while index < 38
   let times[index] = index * 0.1u
@@ -49,6 +63,7 @@ while index < 38
   end
   let index = index + 1
 end
+tran 10n 26u
 let index = 0
 while index < 38
   let when = t_release + times[index]
@@ -63,6 +78,37 @@ while index < 38
   let since = times[index] * 1e6
   let pull = (plate3 + plate4) / 2
   echo "pull_point $&since $&pull"
+  let index = index + 1
+end
+
+* OUTPUT CURRENT AT BOTH SIGNS OF THE INPUT
+let index = 0
+while index < 38
+  let when = t_release + times[index]
+  let current = 0
+  meas tran current find i(vmeter) at=$&when
+  let up[index] = current
+  let index = index + 1
+end
+meas tran up_settled find i(vmeter) at=25.9u
+destroy all
+alter vready_v3 dc = 0.19
+tran 10n 26u
+meas tran down_settled find i(vmeter) at=25.9u
+if up_settled - down_settled < 1e-10
+  echo "block_pull: the integrator gives no settled output current"
+  quit 1
+end
+let index = 0
+while index < 38
+  let when = t_release + times[index]
+  let current = 0
+  meas tran current find i(vmeter) at=$&when
+  let since = times[index] * 1e6
+  let gain = (up[index] - current) / (up_settled - down_settled)
+  let offset_na = (up[index] + current) / 2 * 1e9
+  echo "ready_point $&since $&gain"
+  echo "offset_point $&since $&offset_na"
   let index = index + 1
 end
 .endc

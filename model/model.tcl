@@ -39,8 +39,9 @@ proc ::model::run {program parameters args} {
 }
 
 # PARAMETER FILE
-# Block figures as "name = value" lines, and the VCO, preset and pull curves as pairs.
-proc ::model::write_parameters {path figures vco_points preset_points pull_points} {
+# Block figures as "name = value" lines, and the curves as pairs: the VCO's f(Vh), the preset after
+# power-up, and the pull on C3 and C4, the integrator's gain and its offset current after init.
+proc ::model::write_parameters {path figures curves} {
     set channel [open $path w]
     foreach name {k_v_per_us ramp_max_v gm_us i_tail_na c_h_pf preset_v vh_min_v vh_max_v kv_mhz_per_v osc_duty osc_start_us} {
         if {![dict exists $figures $name]} {
@@ -51,18 +52,17 @@ proc ::model::write_parameters {path figures vco_points preset_points pull_point
     }
     # The two points about 1 MHz can fall on the table's own.
     set last ""
-    foreach point [lsort -real -index 0 $vco_points] {
+    foreach point [lsort -real -index 0 [dict get $curves vco]] {
         if {$last ne "" && [lindex $point 0] - $last < 1e-6} {
             continue
         }
         puts $channel "vco = [lindex $point 0] [lindex $point 1]"
         set last [lindex $point 0]
     }
-    foreach point [lsort -real -index 0 $preset_points] {
-        puts $channel "preset = [lindex $point 0] [lindex $point 1]"
-    }
-    foreach point [lsort -real -index 0 $pull_points] {
-        puts $channel "pull = [lindex $point 0] [lindex $point 1]"
+    foreach name {preset pull ready offset} {
+        foreach point [lsort -real -index 0 [dict get $curves $name]] {
+            puts $channel "$name = [lindex $point 0] [lindex $point 1]"
+        }
     }
     close $channel
 }

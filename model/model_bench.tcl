@@ -110,7 +110,7 @@ if {$with_lock} {
 set status [catch {
     set tvc_log [run_block block_tvc "tvc_source and cap_quad C1 ramp for the model"]
     set int_log [run_block block_int "ifdd_int transconductor, hold capacitor and preset for the model"]
-    set pull_log [run_block block_pull "ifdd_int, ifdd_core and cap_quad: C3 and C4 after init falls, for the model"]
+    set pull_log [run_block block_pull "ifdd_int, ifdd_core and cap_quad after init falls, for the model"]
     set vco_log [run_block block_vco "vco table for the model"]
 
     set figures [dict create]
@@ -123,15 +123,16 @@ set status [catch {
     foreach name {kv_mhz_per_v osc_duty osc_start_us} {
         dict set figures $name [run_log_figure $vco_log $name]
     }
-    set vco_points [log_points $vco_log vco_point]
-    set preset_points [log_points $int_log preset_point]
-    set pull_points [log_points $pull_log pull_point]
-    if {[llength $vco_points] < 10 || [llength $preset_points] < 10 || [llength $pull_points] < 30} {
-        error "block runs gave [llength $vco_points] VCO points, [llength $preset_points] preset points\
-            and [llength $pull_points] pull points"
+    set curves [dict create vco [log_points $vco_log vco_point] preset [log_points $int_log preset_point] \
+        pull [log_points $pull_log pull_point] ready [log_points $pull_log ready_point] \
+        offset [log_points $pull_log offset_point]]
+    dict for {name points} $curves {
+        if {[llength $points] < 10} {
+            error "block runs gave [llength $points] points of the $name curve"
+        }
     }
     set parameters [file join $folder model_parameters.txt]
-    ::model::write_parameters $parameters $figures $vco_points $preset_points $pull_points
+    ::model::write_parameters $parameters $figures $curves
 
     # MODEL
     set program [::model::compile [file join $folder model]]

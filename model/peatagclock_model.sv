@@ -24,6 +24,10 @@ module peatagclock_model #(
   real osc_start_us;   // first clock edge after power-up
   real pull_t_us[$];   // C3 and C4 after init falls, with their switches open
   real pull_v[$];
+  real ready_t_us[$];  // integrator gain after init falls, against the settled gain
+  real ready_gain[$];
+  real offset_t_us[$]; // integrator output current after init falls, whatever the input
+  real offset_na[$];
   real table_vh[$];    // VCO table, Vh in V
   real table_f[$];     // VCO table, f in MHz
 
@@ -80,7 +84,19 @@ module peatagclock_model #(
       if (count == 4) read_number(second_text, second, second_ok);
       if (equals != "=" || count < 3 || count > 4 || !first_ok || !second_ok)
         $fatal(1, "line %0d of %s is not \"name = value\" or \"name = value value\": %s", line_number, path, line);
-      if (name == "pull") begin
+      if (name == "ready") begin
+        if (count != 4) $fatal(1, "line %0d of %s needs \"ready = t_us gain\"", line_number, path);
+        if (ready_t_us.size() > 0 && first <= ready_t_us[ready_t_us.size()-1])
+          $fatal(1, "line %0d of %s: ready points not in rising time", line_number, path);
+        ready_t_us.push_back(first);
+        ready_gain.push_back(second);
+      end else if (name == "offset") begin
+        if (count != 4) $fatal(1, "line %0d of %s needs \"offset = t_us na\"", line_number, path);
+        if (offset_t_us.size() > 0 && first <= offset_t_us[offset_t_us.size()-1])
+          $fatal(1, "line %0d of %s: offset points not in rising time", line_number, path);
+        offset_t_us.push_back(first);
+        offset_na.push_back(second);
+      end else if (name == "pull") begin
         if (count != 4) $fatal(1, "line %0d of %s needs \"pull = t_us v\"", line_number, path);
         if (pull_t_us.size() > 0 && first <= pull_t_us[pull_t_us.size()-1])
           $fatal(1, "line %0d of %s: pull points not in rising time", line_number, path);
@@ -131,6 +147,13 @@ module peatagclock_model #(
     if (table_vh.size() < 2) $fatal(1, "%s holds fewer than two VCO points", path);
     if (preset_t_us.size() < 2) $fatal(1, "%s holds fewer than two preset points", path);
     if (pull_t_us.size() < 2) $fatal(1, "%s holds fewer than two pull points", path);
+    if (ready_t_us.size() < 2) $fatal(1, "%s holds fewer than two ready points", path);
+    if (offset_t_us.size() < 2) $fatal(1, "%s holds fewer than two offset points", path);
+
+    // The pull is the fall of the tail node. Isolated plates below vss then leak slowly back, which
+    // plates above vss do not, so the curve is held at its lowest point from there on.
+    for (int i = 1; i < pull_v.size(); i++)
+      if (pull_v[i] > pull_v[i-1]) pull_v[i] = pull_v[i-1];
   endtask
 
   // VCO TABLE
@@ -167,18 +190,27 @@ module peatagclock_model #(
     return preset_v;
   endfunction
 
-  // PULL ON C3 AND C4
-  // When init falls, the integrator's tail node settles to its new level and drags C3 and C4 along
-  // through the input pair's gate capacitance. Each plate follows the measured curve until its first
-  // share, after which the curve, taken on isolated plates below vss, no longer applies.
-  function automatic real pull_at(real t_us);
-    int last = pull_t_us.size() - 1;
-    if (t_us <= pull_t_us[0]) return pull_v[0];
-    if (t_us >= pull_t_us[last]) return pull_v[last];
+  // CURVES AFTER INIT
+  // Linear between points, and held at the end points outside them.
+  localparam int PULL = 0, READY = 1, OFFSET = 2;
+
+  function automatic real curve_time(int which, int i);
+    return which == PULL ? pull_t_us[i] : (which == READY ? ready_t_us[i] : offset_t_us[i]);
+  endfunction
+
+  function automatic real curve_value(int which, int i);
+    return which == PULL ? pull_v[i] : (which == READY ? ready_gain[i] : offset_na[i]);
+  endfunction
+
+  function automatic real curve(int which, real t_us);
+    int last = (which == PULL ? pull_t_us.size() : (which == READY ? ready_t_us.size() : offset_t_us.size())) - 1;
+    if (t_us <= curve_time(which, 0)) return curve_value(which, 0);
+    if (t_us >= curve_time(which, last)) return curve_value(which, last);
     for (int i = 0; i < last; i++)
-      if (t_us <= pull_t_us[i+1])
-        return pull_v[i] + (pull_v[i+1] - pull_v[i]) * (t_us - pull_t_us[i]) / (pull_t_us[i+1] - pull_t_us[i]);
-    return pull_v[last];
+      if (t_us <= curve_time(which, i+1))
+        return curve_value(which, i) + (curve_value(which, i+1) - curve_value(which, i)) *
+               (t_us - curve_time(which, i)) / (curve_time(which, i+1) - curve_time(which, i));
+    return curve_value(which, last);
   endfunction
 
   function automatic real magnitude(real value);
@@ -217,7 +249,7 @@ module peatagclock_model #(
   real v1, v2, v3, v4, vh;
   real t_ns;
   real ref_start_s;           // first reference edge
-  bit  pull3, pull4;          // C3 or C4 not shared since init fell
+  real since_init_us;         // time since init fell
 
   // Latches and gates of phase_gen, after any change of their inputs.
   task automatic settle_logic();
@@ -260,10 +292,13 @@ module peatagclock_model #(
   task automatic advance(real seconds);
     real k = k_v_per_us * 1e6;
     real i_tail = i_tail_na * 1e-9;
+    real gain, offset;
     if (chg1) v1 = clip(v1 + k * seconds, 0.0, ramp_max_v);
     if (chg2) v2 = clip(v2 + k * seconds, 0.0, ramp_max_v);
     if (window) begin
-      vh = vh + i_tail * seconds / (c_h_pf * 1e-12) * $tanh(gm_us * 1e-6 * (v3 - v4) / i_tail);
+      gain = curve(READY, since_init_us);
+      offset = curve(OFFSET, since_init_us) * 1e-9;
+      vh = vh + seconds / (c_h_pf * 1e-12) * (gain * i_tail * $tanh(gm_us * 1e-6 * (v3 - v4) / i_tail) + offset);
       vh = clip(vh, vh_min_v, vh_max_v);
     end
   endtask
@@ -278,14 +313,12 @@ module peatagclock_model #(
     clear1 = !started || !(refd || ref_level || ref_later);
     clear2 = !started || !(oscd || osc_level || osc_later);
     if (share1) begin
-      pull3 = 0;
       mean = (v1 + v3) / 2.0;
       v1 = mean;
       v3 = mean;
       if (loop_en === 1'b1) valid = 1;
     end
     if (share2) begin
-      pull4 = 0;
       mean = (v2 + v4) / 2.0;
       v2 = mean;
       v4 = mean;
@@ -295,8 +328,6 @@ module peatagclock_model #(
     if (init !== 1'b0) begin
       v3 = 0.0;
       v4 = 0.0;
-      pull3 = 1;
-      pull4 = 1;
     end
     settle_logic();
   endtask
@@ -392,10 +423,12 @@ module peatagclock_model #(
         vh = preset_at(t_ns * 1e-3);
         enable_s = t_ns * 1e-9;
         vh_enable = vh;
+        since_init_us = 0.0;
       end else begin
-        pull_step = pull_at((t_ns - enable_s * 1e9) * 1e-3) - pull_at((t_ns - STEP_NS - enable_s * 1e9) * 1e-3);
-        if (pull3) v3 = v3 + pull_step;
-        if (pull4) v4 = v4 + pull_step;
+        since_init_us = (t_ns - enable_s * 1e9) * 1e-3;
+        pull_step = curve(PULL, since_init_us) - curve(PULL, since_init_us - STEP_NS * 1e-3);
+        v3 = v3 + pull_step;
+        v4 = v4 + pull_step;
       end
       settle_logic();
 
