@@ -186,8 +186,9 @@ int-dc-test: netlists build/ifdd/ifdd.toml
 # MODEL
 # The real-number model outside the sign-off configuration. model_blocks is the model bench without
 # its tb_lock run: it makes the parameter file from block runs at one corner. make model runs it at tt
-# and the model on its file, make model-sweep runs it at three corners, two at a time, and then the
-# model over the lock range, the duty cycles and a late reference.
+# and the model on its file, make model-sweep runs it at three corners, MODEL_JOBS at a time, and then
+# the model over the lock range, the duty cycles and a late reference.
+MODEL_JOBS ?= 2
 MODEL_CELLS := "bias_core", "tvc_source", "cap_quad", "ifdd_core", "ifdd_int", "vco"
 
 .PHONY: model model-sweep
@@ -204,5 +205,5 @@ model: all build/model/model.toml
 	tclsh model/run_model.tcl build/model/blocks-tt/spec/model_blocks/tt/model_parameters.txt
 
 model-sweep: all build/model/model.toml
-	signoff sim build/model/model.toml model_blocks --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/model/blocks
+	signoff sim build/model/model.toml model_blocks --corner tt,ss_cold,ff_hot --samples 0 -j $(MODEL_JOBS) --out build/model/blocks
 	tclsh model/sweep.tcl build/model/blocks/spec/model_blocks build/model/sweep.csv doc/model_sweep.md

@@ -47,7 +47,7 @@ module peatagclock_model #(
   endtask
 
   // PARAMETER FILE
-  // Every line is "name = value" or "vco = vh f". Every figure starts negative, so one that the file
+  // Every line is "name = value" or a curve point "name = x y". Every figure starts negative, so one that the file
   // lacks is caught with those that are not positive.
   task automatic read_parameters(input string path);
     int channel, count, line_number;

@@ -86,3 +86,8 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 - **Junction of a dummy switch on one side only.** Magic gives the whole junction of a net to the first device it meets whose source and drain both lie on that net. In a mirrored row that was the PMOS dummy on C3 and the NMOS dummy on C4. The row is now two equal periods in the same order, so C3 and C4 get the same devices' junctions.
 - **C3 and C4 wiring unequal by up to 0.64 fF.** In the mirrored row the dump NMOS at one end pulled the itvc track to one side. Tracks of nets without a twin now span the whole row.
 - **Metal3 area on single-riser tracks.** A track reached by one riser was 0.3 um square, under the 0.144 um2 of M3.d. Every track is now at least 0.6 um long.
+
+## model
+
+- **The integrator does not work for up to 7 us after init.** While init is high the folding node of ifdd_int and the pair's tail node sit near 0.84 V at tt, with the pair in triode. When init falls they take 3.5 us to fall to 0.27 V at about 0.17 V/us (model/block_pull.spice, schematic ifdd_int with the extracted core and quad). Until then the transconductor's gain is under 4% of its settled value, for 2.8 us at tt, 7 us at ss_cold and 1.1 us at ff_hot. Its output then carries an offset current of -50 nA at tt, -38 nA at ss_cold and -59 nA at ff_hot, which decays within 3 to 5 us. The falling tail node drags C3 and C4 through the pair's gate capacitance, by up to -0.23 V at tt and -0.28 V at ss_cold on open plates. In tb_lock to 25 us at tt (schematic, extracted core) C3 and C4 reach -0.145 V 3.7 us after init falls, and the first two windows move Vh by -6 and -23 mV. Not mended in this cut. The model carries the three curves from the block run. Keeping the folding nodes at their operating point while init is high would remove all three.
+- **A window can open before C4's first share.** The window waits for the first share of C1 only. When the first oscillator pulse ends after the second reference rise, C4 is still at 0 V in the first window, so the loop first pushes a slow clock slower. In the model at tt from a 0.9 MHz preset, the clock goes from 10% to 17.6% slow before it turns (tests/cases/model_tt.txt, model). Not mended in this cut.

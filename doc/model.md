@@ -1,0 +1,73 @@
+# Real-number model
+
+model/peatagclock_model.sv is a real-number SystemVerilog model of the whole loop. It steps time in 2 ns steps and instantiates the sequencer's own RTL (rtl/sequencer.sv) unchanged, clocked by the model's OSC. Icarus Verilog (iverilog -g2012) compiles it. The block figures come from ngspice runs of the blocks at the same corner, which the model bench makes before it runs the model.
+
+## Equations
+
+REF and OSC are phase accumulators. REF advances by fref dt from its first edge and is high for the duty cycle of each period. OSC advances by f(Vh) dt from the VCO's first clock edge after power-up, with f(Vh) interpolated in the VCO table. Rising edges are placed inside a step by interpolation, and the step is split at them, so the ramps and the window start and stop at the edges and not at step boundaries.
+
+The frame rules are those of phase_gen's gates and latches:
+
+- REFD toggles on every REF rise, ref4 on every REFD fall, OSCD on every OSC rise once the first reference pulse after loop_en has begun.
+- C1 charges at K while REFD is high and OSCD low, C2 while OSCD is high and REFD low, both clipped at the top of the ramp.
+- C1 shares with C3 while REFD is low and REF high, and is cleared while REF is low. C2 shares with C4 and is cleared in the same way on OSC. A share leaves both plates at their mean (beta = 1/2), and init clears C3 and C4.
+- The window is a REFD pulse after the first share of C1, shut once an oscillator pulse has begun and ended inside that reference pulse.
+
+In the window the integrator moves Vh by
+
+    dVh/dt = g(t) (I_tail / C_H) tanh(gm (V3 - V4) / I_tail) + i_off(t) / C_H
+
+and Vh is clipped to the range the integrator can drive. g(t) and i_off(t) are the transconductor's gain, against its settled gain, and its offset current, both measured against the time since init fell. The transconductor's folding and tail nodes take up to 7 us to reach their operating point after init,. Until then its gain is near zero, and for a few microseconds after that its output carries tens of nA whatever its input (doc/failures.md). The same falling tail node drags C3 and C4 through the pair's gate capacitance, so both plates follow the measured pull p(t) as well, on top of their shares.
+
+While init is high Vh follows the preset's power-up curve, then sits at its settled value.
+
+The model prints L = (gm Tref / C_H) K Tref kV / fref. For a small step the frame equation is
+
+    z^2 - (3/2 - a L / 2) z + (1/2 + (1 - a) L / 2) = 0
+
+where a (0.5 to 1) is the part of a correction that reaches the oscillator pulse timed during the window. At L = 0.05 its larger root is 0.946 for any a, and tests/model.test checks that a 2% step decays at that rate.
+
+## Parameters
+
+The parameter file holds `name = value` lines and the curves (vco, preset, pull, ready, offset) as `name = x y` points. A missing figure, an unknown name or a garbled line stops the model with a non-zero exit.
+
+| Name | Meaning | Measured in |
+|---|---|---|
+| k_v_per_us | K, slope of the C1 ramp from 0.1 to 0.9 us | model/block_tvc.spice: bias_core, tvc_source into C1 of cap_quad |
+| ramp_max_v | ramp voltage where its slope has halved | model/block_tvc.spice |
+| gm_us | transconductance at V3 = 0.2 V, output at the preset | model/block_int.spice, as tb_ifdd_int_dc |
+| i_tail_na | tail current of the input pair | model/block_int.spice |
+| c_h_pf | capacitance of the hold node from its admittance at 1 MHz, window and init low | model/block_int.spice |
+| preset_v, preset | settled preset, and Vh every 2 us from 6 to 30 us after a 5 us supply ramp | model/block_int.spice, as tb_ifdd_hold |
+| vh_min_v, vh_max_v | Vh where 0.1 V of input drives less than half the tail current | model/block_int.spice |
+| pull | C3 and C4 after init falls, switches open | model/block_pull.spice: ifdd_int, ifdd_core and cap_quad |
+| ready, offset | gain and offset current of a second ifdd_int after init falls, from its output current at +10 and -10 mV of input | model/block_pull.spice |
+| vco, kv_mhz_per_v | f(Vh) from 0.2 to 0.9 V in 50 mV steps, and kV from points 10 mV either side of 1 MHz | model/block_vco.spice, as tb_vco |
+| osc_duty, osc_start_us | VCO duty cycle near 1 MHz, first clock edge after a 5 us supply ramp | model/block_vco.spice |
+
+Every run of the model bench makes these runs again at its corner and caches nothing.
+
+## Use
+
+| Command | What it runs |
+|---|---|
+| `signoff sim signoff/peatagclock.toml model --corner tt --samples 0` | block runs, the model and one tb_lock run; prints agreement_pct |
+| `make model` | block runs and the model at tt |
+| `make model-sweep` | block runs at tt, ss_cold and ff_hot and the model over presets, duty cycles and a late reference, into build/model/sweep.csv and doc/model_sweep.md |
+| `tclsh model/run_model.tcl FILE +duty=0.38 +wait_us=1000 +preset_mhz=0.8 +burst_us=56 +trace=EDGES` | the model alone on a parameter file |
+
+The model's timeline is tb_lock's. rst_n rises at 6 us, the reference starts wait_us later (4 us by default) and runs for 56 us. The lock time and the locked error follow meas/lock_figures.tcl: lock from the first reference edge to the first clock edge after which every period lies within 1% of the reference period, and the error of the 10 clock periods that start at the first clock edge of the last 10 reference cycles.
+
+## Limits
+
+- The VCO follows Vh at once. Its tuning node settles in about 1.5 us after a step, which the model leaves out.
+- The first microseconds of the VCO, while bias_core settles, run at the table's frequency, not at the faster start that tb_lock shows at ss_cold.
+- Switch charge injection and the coupling between plates are left out.
+- The pull is taken on open plates, which fall below vss and then leak slowly back. Plates above vss do not leak back, so the model holds the curve at its lowest point from there on. The pull also depends a little on the plates' own voltage, which the model ignores.
+- REF's duty cycle only sets how long C1's share and clear last. Shares settle at once in the model, so every duty cycle gives the same figures.
+- C_H leaves out the gate of the VCO's tuning device (about 1% of C_H).
+- Thermal noise and mismatch are not modelled, so the locked error is that of the frame rules alone.
+
+## Figures
+
+FIGURES
