@@ -90,3 +90,8 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 ## sequencer
 
 - **The sequencer draws twice the power the plan gave it.** The plan counted 1.3 uW at 1 MHz for 40 flip-flops. The routed sequencer has 21, and the flow's power run at 1 MHz with the typical Liberty gives 2.570 uW, 1.666 uW of it in the flip-flops, which draw 47 to 83 nW each, mostly on their clock pins (`signoff sim signoff/peatagclock.toml seq_flow`). With the 3.2 uW that tb_lock measured at tt in earlier runs the IP would draw about 5.8 uW, above its 5 uW. The power row is judged on transistors without the sequencer, so no row fails. Not mended yet.
+
+## model
+
+- **The integrator does not work for up to 7 us after init.** While init is high the folding node of ifdd_int and the pair's tail node sit near 0.84 V at tt, with the pair in triode. When init falls they take 3.5 us to fall to 0.27 V at about 0.17 V/us (model/block_pull.spice, schematic ifdd_int with the extracted core and quad). Until then the transconductor's gain is under 4% of its settled value, for 2.8 us at tt, 7 us at ss_cold and 1.1 us at ff_hot. Its output then carries an offset current of -50 nA at tt, -38 nA at ss_cold and -59 nA at ff_hot, which decays within 3 to 5 us. The falling tail node drags C3 and C4 through the pair's gate capacitance, by up to -0.23 V at tt and -0.28 V at ss_cold on open plates. In tb_lock to 25 us at tt (schematic, extracted core) C3 and C4 reach -0.145 V 3.7 us after init falls, and the first two windows move Vh by -6 and -23 mV. Not mended in this cut. The model carries the three curves from the block run. Keeping the folding nodes at their operating point while init is high would remove all three.
+- **A window can open before C4's first share.** The window waits for the first share of C1 only. When the first oscillator pulse ends after the second reference rise, C4 is still at 0 V in the first window, so the loop first pushes a slow clock slower. In the model at tt from a 0.9 MHz preset, the clock goes from 10% to 17.6% slow before it turns (tests/cases/model_tt.txt, model). Not mended in this cut.
