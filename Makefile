@@ -182,3 +182,98 @@ int-dc-test: netlists build/ifdd/ifdd.toml
 	    'BEGIN { ok = b != "" && u != "" && d != "" && (u - b - 2) ^ 2 < 0.01 && (d - b + 2) ^ 2 < 0.01; \
 	             printf "offset_mv %s, with V3 up 2 mV %s, down 2 mV %s\n", b, u, d; \
 	             print (ok ? "int-dc-test: passed" : "int-dc-test: FAILED"); exit !ok }'
+
+# PLOTS, CLOCK NOISE AND POWER BY BLOCK
+# plots draws the datasheet's PNGs in doc/ from a sign-off run folder (RUN) and the model's sweep (SWEEP).
+# noise runs tb_vco_noise at three corners, and power-blocks one tb_lock copy at tt with a 0 V source in
+# each block's supply, to 30 us.
+RUN ?= build/signoff/peatagclock
+SWEEP ?= build/model/sweep.csv
+VENV := build/venv
+NOISE_CORNERS := tt ss_cold ff_hot
+comma := ,
+space := $() $()
+POWER_BLOCKS := bias tvc core int vco phase seq
+
+.PHONY: plots noise power-blocks
+
+$(VENV)/matplotlib.stamp:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib
+	@touch $@
+
+plots: $(VENV)/matplotlib.stamp
+	$(VENV)/bin/python doc/plots.py $(RUN) --sweep $(SWEEP)
+
+build/noise/noise.toml: signoff/peatagclock.toml Makefile
+	@mkdir -p build/noise
+	@{ echo 'include = "signoff/peatagclock.limits.toml"'; \
+	   sed -n '/^\[library\]/,/^options/p' signoff/peatagclock.toml; \
+	   printf '[[bench]]\nname = "tb_vco_noise"\ndeck = "tb/tb_vco_noise.spice"\npost = "tclsh meas/noise.tcl"\n'; } >$@
+
+noise: all build/noise/noise.toml
+	@rm -rf build/noise/run
+	signoff sim build/noise/noise.toml tb_vco_noise --corner $(subst $(space),$(comma),$(NOISE_CORNERS)) \
+	  --samples 0 -j 2 --out build/noise/run >build/noise/run.log 2>&1 || { cat build/noise/run.log; exit 1; }
+	@printf '%-8s %8s %10s %10s %8s %8s %8s %8s %10s\n' corner vh_v slope_v/us current_na comp_ps cur_ps reset_ps total_ps total_pct
+	@for corner in $(NOISE_CORNERS); do \
+	  folder=build/noise/run/spec/tb_vco_noise/$$corner; \
+	  figure() { cat $$folder/run.log $$folder/post.log 2>/dev/null | sed -n "s/^$$1 = //p" | tail -1; }; \
+	  total=$$(figure period_jitter_ps); \
+	  test -n "$$total" || { echo "$$corner: no period_jitter_ps in $$folder/post.log"; exit 1; }; \
+	  printf '%-8s %8.3f %10.3f %10.1f %8s %8s %8s %8s %10s\n' $$corner $$(figure vh_v) $$(figure slope_v_per_us) \
+	    $$(figure ramp_current_na) $$(figure comparator_jitter_ps) $$(figure current_jitter_ps) \
+	    $$(figure reset_jitter_ps) $$total $$(figure period_jitter_pct); \
+	done
+
+build/power/tb_power_blocks.spice: spice/peatagclock.spice tb/tb_lock.spice Makefile
+	@mkdir -p build/power
+	sed -E 's/^x($(subst $(space),|,$(POWER_BLOCKS))) vdd /x\1 vdd_\1 /' spice/peatagclock.spice | \
+	  awk -v blocks="$(POWER_BLOCKS)" '/^\.ends/ { count = split(blocks, name, " "); \
+	    for (i = 1; i <= count; i++) printf "vpower_%s vdd vdd_%s 0\n", name[i], name[i] } { print }' \
+	  >build/power/peatagclock_blocks.spice
+	@test $$(grep -c '^x[a-z]* vdd_' build/power/peatagclock_blocks.spice) -eq $(words $(POWER_BLOCKS)) || \
+	  { echo "not every block's supply is split in build/power/peatagclock_blocks.spice"; exit 1; }
+	sed -e 's|\$$ROOT/spice/peatagclock.spice|$$ROOT/build/power/peatagclock_blocks.spice|' \
+	    -e 's/ tend=66u/ tend=30u/' -e '/^\.control/,$$d' tb/tb_lock.spice >$@.head
+	@grep -q 'peatagclock_blocks' $@.head && grep -q ' tend=30u' $@.head || \
+	  { echo "tb/tb_lock.spice no longer has the include or the end time that power-blocks replaces"; exit 1; }
+	@{ cat $@.head; \
+	   echo '.control'; echo 'set num_threads=1'; \
+	   echo 'save i(vsupply)$(foreach block,$(POWER_BLOCKS), i(v.xdut.vpower_$(block)))'; \
+	   echo 'tran 10n 30u 0 2n uic'; \
+	   echo 'meas tran supply_current avg i(vsupply) from=24u to=30u'; \
+	   echo 'let total_uw = -supply_current * supply * 1e6'; \
+	   echo 'echo "total_uw = $$&total_uw"'; \
+	   for block in $(POWER_BLOCKS); do \
+	     echo "meas tran current_$$block avg i(v.xdut.vpower_$$block) from=24u to=30u"; \
+	     echo "let power_$$block = current_$$block * supply * 1e6"; \
+	     echo "echo \"$${block}_uw = \$$&power_$$block\""; \
+	   done; \
+	   echo '.endc'; echo '.end'; } >$@
+	@rm -f $@.head
+
+build/power/power.toml: signoff/peatagclock.toml Makefile
+	@mkdir -p build/power
+	@{ echo 'include = "signoff/peatagclock.limits.toml"'; \
+	   sed -n '/^\[library\]/,/^options/p' signoff/peatagclock.toml; \
+	   printf '[[bench]]\nname = "tb_power_blocks"\ndeck = "build/power/tb_power_blocks.spice"\nminutes = 60\n'; } >$@
+
+# The window is the last 6 us, three frames of two reference periods, so that every block's
+# share of a frame counts whole.
+power-blocks: all build/power/tb_power_blocks.spice build/power/power.toml
+	@rm -rf build/power/run
+	signoff sim build/power/power.toml tb_power_blocks --corner tt --samples 0 --out build/power/run \
+	  >build/power/run.log 2>&1 || { cat build/power/run.log; exit 1; }
+	@log=build/power/run/spec/tb_power_blocks/tt/run.log; \
+	figure() { sed -n "s/^$$1 = //p" $$log | tail -1; }; \
+	total=$$(figure total_uw); test -n "$$total" || { echo "no total_uw in $$log"; exit 1; }; \
+	sum=0; printf '| Block | Power (uW) | Share (%%) |\n|---|---|---|\n'; \
+	for pair in bias:bias_core tvc:tvc_source core:'ifdd_core and cap_quad' int:ifdd_int phase:phase_gen \
+	            vco:vco seq:'sequencer_io buffers'; do \
+	  block=$${pair%%:*}; name=$${pair#*:}; value=$$(figure $${block}_uw); \
+	  test -n "$$value" || { echo "no $${block}_uw in $$log"; exit 1; }; \
+	  sum=$$(awk -v a=$$sum -v b=$$value 'BEGIN { print a + b }'); \
+	  awk -v name="$$name" -v value=$$value -v total=$$total 'BEGIN { printf "| %s | %.3f | %.1f |\n", name, value, 100 * value / total }'; \
+	done; \
+	awk -v sum=$$sum -v total=$$total 'BEGIN { printf "| sum of the blocks | %.3f | %.1f |\n| whole circuit, vdd source | %.3f | 100.0 |\n", sum, 100 * sum / total, total }'
