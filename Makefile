@@ -184,7 +184,8 @@ int-dc-test: netlists build/ifdd/ifdd.toml
 	             print (ok ? "int-dc-test: passed" : "int-dc-test: FAILED"); exit !ok }'
 
 # PLOTS, CLOCK NOISE AND POWER BY BLOCK
-# plots draws the datasheet's PNGs in doc/ from a sign-off run folder (RUN) and the model's sweep (SWEEP).
+# plots checks doc/plots.py on its known answers and draws the datasheet's PNGs in doc/ from a
+# sign-off run folder (RUN) and the model's sweep (SWEEP).
 # noise runs tb_vco_noise at three corners, and power-blocks one tb_lock copy at tt with a 0 V source in
 # each block's supply, to 30 us.
 RUN ?= build/signoff/peatagclock
@@ -203,6 +204,7 @@ $(VENV)/matplotlib.stamp:
 	@touch $@
 
 plots: $(VENV)/matplotlib.stamp
+	$(VENV)/bin/python -m doctest doc/plots.py
 	$(VENV)/bin/python doc/plots.py $(RUN) --sweep $(SWEEP)
 
 build/noise/noise.toml: signoff/peatagclock.toml Makefile

@@ -47,6 +47,11 @@ def read_waves(path, names):
 
 
 def rising_edges(times, values, threshold):
+    """Rising crossings of a threshold, placed by linear interpolation.
+
+    >>> rising_edges(np.array([0.0, 1.0, 2.0, 3.0, 4.0]), np.array([0.0, 1.0, 0.0, 0.2, 1.2]), 0.6).tolist()
+    [0.6, 3.4]
+    """
     below = values[:-1] < threshold
     above = values[1:] >= threshold
     index = np.nonzero(below & above)[0]
@@ -55,13 +60,28 @@ def rising_edges(times, values, threshold):
 
 
 def reference_period(edges):
+    """Mean of the last 10 reference periods.
+
+    >>> round(float(reference_period(np.arange(20) * 1e-6 + 0.3e-6)) * 1e6, 9)
+    1.0
+    >>> reference_period(np.arange(11) * 1e-6)
+    Traceback (most recent call last):
+    ValueError: the reference shows 11 rising edges, fewer than 12
+    """
     if len(edges) < 12:
         raise ValueError(f"the reference shows {len(edges)} rising edges, fewer than 12")
     return (edges[-1] - edges[-11]) / 10.0
 
 
 def period_error(edges, reference):
-    """Each clock period's error against the reference period, in %, placed at the period's end."""
+    """Each clock period's error against the reference period, in %, placed at the period's end.
+
+    A slow clock reads positive.
+
+    >>> ends, errors = period_error(np.array([0.0, 1.02e-6, 2.01e-6]), 1e-6)
+    >>> (ends * 1e6).round(6).tolist(), errors.round(6).tolist()
+    ([1.02, 2.01], [2.0, -1.0])
+    """
     periods = np.diff(edges)
     return edges[1:], (periods / reference - 1.0) * 100.0
 
@@ -131,6 +151,14 @@ def plot_lock(run, out, skipped):
 
 # VCO TUNING CURVE
 def vco_points(log):
+    """Points (Vh, f) of the tuning curve that tb_vco prints as table lines, in order of Vh.
+
+    >>> vco_points(Path("tests/cases/plot_vco_run.log"))
+    [(0.25, 1.46804), (0.558305, 1.02702), (0.578305, 0.996046), (0.85, 0.557174)]
+    >>> vco_points(Path("tests/cases/plot_vco_short.log"))
+    Traceback (most recent call last):
+    ValueError: tests/cases/plot_vco_short.log prints fewer than two points of the tuning curve
+    """
     if not log.is_file():
         raise Missing(f"{log} is missing")
     points = [(float(vh), float(f)) for vh, f in
@@ -203,6 +231,17 @@ def plot_hold(run, out, skipped):
 
 # MODEL SWEEP
 def read_sweep(path):
+    """Rows of the model's sweep, with every column but the corner as a number.
+
+    >>> [(row["corner"], row["preset_mhz"]) for row in read_sweep(Path("tests/cases/plot_sweep.csv"))][:2]
+    [('tt', 0.7), ('tt', 0.8)]
+    >>> read_sweep(Path("tests/cases/plot_sweep_garbled.csv"))
+    Traceback (most recent call last):
+    ValueError: line 3 of tests/cases/plot_sweep_garbled.csv is no row of numbers
+    >>> read_sweep(Path("tests/cases/plot_sweep_header.csv"))
+    Traceback (most recent call last):
+    ValueError: tests/cases/plot_sweep_header.csv has the header ['corner', 'preset_mhz', 'duty_pct', 'lock_time_us', 'locked_error_pct', 'L'], not corner,preset_mhz,duty_pct,wait_us,lock_time_us,locked_error_pct,L
+    """
     with path.open(newline="") as sweep_file:
         reader = csv.DictReader(sweep_file)
         if tuple(reader.fieldnames or ()) != SWEEP_COLUMNS:
