@@ -72,25 +72,27 @@ proc ::noise_meas::charge_variance {frequencies densities low period} {
 }
 
 # Comparator gain at the first point at or above a frequency.
-proc ::noise_meas::gain_at {frequencies gains low} {
+proc ::noise_meas::gain_at {frequencies gains at} {
     foreach frequency $frequencies gain $gains {
-        if {$frequency >= $low} {
-            if {![string is double -strict $gain] || $gain <= 0} {
+        if {$frequency >= $at} {
+            if {![string is double -strict $gain] || [regexp -nocase {nan|inf} $gain] || $gain <= 0} {
                 error "comparator gain '$gain' is no positive number"
             }
             return $gain
         }
     }
-    error "no comparator gain at or above $low Hz"
+    error "no comparator gain at or above $at Hz"
 }
 
 # PERIOD JITTER
 # Terms in seconds rms. Each period holds two ramps, one on each capacitor with
 # its own comparator, so the comparator and reset terms of one edge count twice
 # in power. The current that charges both ramps counts once over the period.
-proc ::noise_meas::comparator_jitter {frequencies output_densities gains slope low} {
+# A ramp lasts half a period, so the comparator passes it with its gain at about
+# the clock frequency, not with the gain of slower paths.
+proc ::noise_meas::comparator_jitter {frequencies output_densities gains slope low period} {
     set output_power [weighted_power $frequencies $output_densities $low ::noise_meas::flat]
-    set input_sigma [expr {sqrt($output_power) / [gain_at $frequencies $gains $low]}]
+    set input_sigma [expr {sqrt($output_power) / [gain_at $frequencies $gains [expr {1.0 / $period}]]}]
     return [expr {sqrt(2.0) * $input_sigma / $slope}]
 }
 
@@ -147,7 +149,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
     set comparator [::noise_meas::read_spectrum [file join $folder noise_comparator.txt] {onoise_spectrum comparator_gain}]
     set comparator_term [::noise_meas::comparator_jitter [dict get $comparator frequency] \
-        [dict get $comparator onoise_spectrum] [dict get $comparator comparator_gain] $slope $low]
+        [dict get $comparator onoise_spectrum] [dict get $comparator comparator_gain] $slope $low $period]
 
     set ramp [::noise_meas::read_spectrum [file join $folder noise_current.txt] current_density]
     set current_term [::noise_meas::current_jitter [dict get $ramp frequency] \

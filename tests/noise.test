@@ -37,27 +37,27 @@ set dense [log_grid 0 9 200]
 
 # COMPARATOR
 test comparator_flat {10 uV/rtHz flat at the output over a gain of 10 gives 1 uV/rtHz at the input, integrated from 10 kHz to 1 GHz, per edge over the slope, two edges} -body {
-    set jitter [::noise_meas::comparator_jitter $grid [constant $grid 1e-5] [constant $grid 10.0] 0.5e6 10e3]
+    set jitter [::noise_meas::comparator_jitter $grid [constant $grid 1e-5] [constant $grid 10.0] 0.5e6 10e3 1e-6]
     set expected [expr {sqrt(2.0) * 1e-6 * sqrt(1e9 - 1e4) / 0.5e6}]
     close_to $jitter $expected 1e-9
 } -result 1
 
 test comparator_slope {twice the slope halves the comparator's jitter} -body {
-    set slow [::noise_meas::comparator_jitter $grid [constant $grid 1e-5] [constant $grid 10.0] 0.5e6 10e3]
-    set fast [::noise_meas::comparator_jitter $grid [constant $grid 1e-5] [constant $grid 10.0] 1e6 10e3]
+    set slow [::noise_meas::comparator_jitter $grid [constant $grid 1e-5] [constant $grid 10.0] 0.5e6 10e3 1e-6]
+    set fast [::noise_meas::comparator_jitter $grid [constant $grid 1e-5] [constant $grid 10.0] 1e6 10e3 1e-6]
     close_to $fast [expr {$slow / 2.0}] 1e-9
 } -result 1
 
-test comparator_gain {twice the gain halves the input-referred noise, and the gain is read at the band's low end} -body {
-    set gains [lmap frequency $grid {expr {$frequency < 10e3 ? 100.0 : 20.0}}]
-    set base [::noise_meas::comparator_jitter $grid [constant $grid 1e-5] [constant $grid 10.0] 0.5e6 10e3]
-    set doubled [::noise_meas::comparator_jitter $grid [constant $grid 1e-5] $gains 0.5e6 10e3]
+test comparator_gain {twice the gain halves the input-referred noise, and the gain is read at the clock frequency} -body {
+    set gains [lmap frequency $grid {expr {$frequency < 1e6 ? 100.0 : 20.0}}]
+    set base [::noise_meas::comparator_jitter $grid [constant $grid 1e-5] [constant $grid 10.0] 0.5e6 10e3 1e-6]
+    set doubled [::noise_meas::comparator_jitter $grid [constant $grid 1e-5] $gains 0.5e6 10e3 1e-6]
     close_to $doubled [expr {$base / 2.0}] 1e-9
 } -result 1
 
 test comparator_band {noise below the band's low end does not count} -body {
     set densities [lmap frequency $grid {expr {$frequency < 10e3 ? 1.0 : 1e-5}}]
-    set jitter [::noise_meas::comparator_jitter $grid $densities [constant $grid 10.0] 0.5e6 10e3]
+    set jitter [::noise_meas::comparator_jitter $grid $densities [constant $grid 10.0] 0.5e6 10e3 1e-6]
     close_to $jitter [expr {sqrt(2.0) * 1e-6 * sqrt(1e9 - 1e4) / 0.5e6}] 1e-9
 } -result 1
 
@@ -113,11 +113,11 @@ test spectrum_column {a noise file without the gain fails} -body {
 } -returnCodes error -match glob -result {*no column comparator_gain*}
 
 test spectrum_nan {a density that ngspice wrote as nan fails} -body {
-    ::noise_meas::comparator_jitter {1e3 1e4 1e5} {1e-5 nan 1e-5} {10 10 10} 0.5e6 1e3
+    ::noise_meas::comparator_jitter {1e3 1e4 1e5} {1e-5 nan 1e-5} {10 10 10} 0.5e6 1e3 1e-5
 } -returnCodes error -match glob -result {*no positive number*}
 
 test band_outside {a band that starts above the run's last frequency fails} -body {
-    ::noise_meas::comparator_jitter {1e3 1e4 1e5} {1e-5 1e-5 1e-5} {10 10 10} 0.5e6 1e6
+    ::noise_meas::comparator_jitter {1e3 1e4 1e5} {1e-5 1e-5 1e-5} {10 10 10} 0.5e6 1e6 1e-5
 } -returnCodes error -match glob -result {*outside*}
 
 # POST SCRIPT ON A WRITTEN RUN
