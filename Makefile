@@ -242,8 +242,12 @@ build/power/tb_power_blocks.spice: spice/peatagclock.spice tb/tb_lock.spice Make
 	  { echo "tb/tb_lock.spice no longer has the include or the end time that power-blocks replaces"; exit 1; }
 	@{ cat $@.head; \
 	   echo '.control'; echo 'set num_threads=1'; \
-	   echo 'save i(vsupply)$(foreach block,$(POWER_BLOCKS), i(v.xdut.vpower_$(block)))'; \
+	   echo 'save v(clk_out) i(vsupply)$(foreach block,$(POWER_BLOCKS), i(v.xdut.vpower_$(block)))'; \
 	   echo 'tran 10n 30u 0 2n uic'; \
+	   echo 'meas tran clock_first when v(clk_out)=$$&supply*0.5 rise=1 td=24u'; \
+	   echo 'meas tran clock_last when v(clk_out)=$$&supply*0.5 rise=6 td=24u'; \
+	   echo 'let window_error_pct = ((clock_last - clock_first) / 5u - 1) * 100'; \
+	   echo 'echo "window_error_pct = $$&window_error_pct"'; \
 	   echo 'meas tran supply_current avg i(vsupply) from=24u to=30u'; \
 	   echo 'let total_uw = -supply_current * supply * 1e6'; \
 	   echo 'echo "total_uw = $$&total_uw"'; \
@@ -278,4 +282,5 @@ power-blocks: all build/power/tb_power_blocks.spice build/power/power.toml
 	  sum=$$(awk -v a=$$sum -v b=$$value 'BEGIN { print a + b }'); \
 	  awk -v name="$$name" -v value=$$value -v total=$$total 'BEGIN { printf "| %s | %.3f | %.1f |\n", name, value, 100 * value / total }'; \
 	done; \
-	awk -v sum=$$sum -v total=$$total 'BEGIN { printf "| sum of the blocks | %.3f | %.1f |\n| whole circuit, vdd source | %.3f | 100.0 |\n", sum, 100 * sum / total, total }'
+	awk -v sum=$$sum -v total=$$total 'BEGIN { printf "| sum of the blocks | %.3f | %.1f |\n| whole circuit, vdd source | %.3f | 100.0 |\n", sum, 100 * sum / total, total }'; \
+	echo "clock period error over the window: $$(figure window_error_pct)%"
