@@ -1,0 +1,121 @@
+# peatagclock datasheet
+
+peatagclock is the 1 MHz system clock of a passive UHF RFID tag on IHP SG13G2. It needs no trim. At power-up a current-starved relaxation VCO locks to the 1 MHz clock that the tag's demodulator recovers from the reader's preamble. A frequency-locked loop with an integrating frequency difference detector (iFDD) compares the periods of the two clocks, so the duty cycle of the reference does not move the locked frequency. When the reference stops, the control voltage Vh is frozen on a 2 pF hold capacitor and the clock runs on while the tag replies.
+
+The circuit holds 516 sg13_lv MOS, rppd resistors and cap_cmim capacitors. A start-up sequencer written in SystemVerilog enables the loop, flags lock and asserts hold. tvc_source, cap_quad and ifdd_core are drawn (doc/layout.md), and the other blocks are schematics.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.08 V to 1.32 V |
+| vss | ground | |
+| ref_in | input | 1 MHz reference from the demodulator |
+| rst_n | input | tag power-on reset, active low |
+| clk_out | output | system clock |
+| lock | output | high once the loop has settled, stays high in hold |
+| hold | output | high while the reference is absent and Vh is frozen |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.08 V to 1.32 V |
+| Temperature | 0 C to 70 C |
+| Reference | 1 MHz, duty cycle 38% to 63%, rail to rail |
+| Reference source | the demodulator's output stage, about 20 kOhm and 0.45 pF of wiring, with edges of about 20 ns |
+| clk_out load | 100 fF plus one sg13g2 buffer input |
+| Reset | rst_n released after the supply has settled |
+
+The benches ramp the supply in 5 us, release rst_n at 6 us and start the reference at 10 us. The reference may start later, because Vh waits at its preset until then.
+
+## Normal operation
+
+**Power-up.** The beta-multiplier bias core starts with the supply ramp and feeds every analog block. While rst_n is low, and after it until the reference arrives, the sequencer holds init high. init presets Vh to a bias-derived voltage near the middle of the VCO's range and clears C1 to C4, so the VCO runs within a few percent of 1 MHz before the loop starts.
+
+**Lock.** After two changes of ref4, the reference divided by four, init falls and loop_en rises, about 4 us after the first reference edge. In each frame of the iFDD, one current source charges C1 while only the reference pulse is high and C2 while only the VCO pulse is high, so V1 - V2 is proportional to the difference of the two periods. C1 and C2 then share their charges with C3 and C4, and a transconductor integrates V3 - V4 onto the hold capacitor during the next reference period. A slow clock lowers Vh, which speeds the VCO up, because its tuning slope is negative. A frame lasts two reference periods, sometimes three. lock rises when 16 reference cycles hold 16 VCO cycles within one count, after at least 8 changes of ref4. It is a status flag. The lock time and the locked error in the results are measured on the clock itself.
+
+**Hold.** When ref4 has not changed for 8 VCO cycles, the sequencer lowers loop_en and raises hold. A frame whose reference pulse has not ended is never transferred, so a reference that stops in the middle of a period leaves Vh untouched. Vh then drifts only by leakage, and the clock keeps its frequency while the tag backscatters. Two changes of ref4 return the loop to tracking, and C3 and C4 keep their samples through hold.
+
+## Power by block
+
+`make power-blocks` runs a copy of tb_lock at tt (1.2 V, 27 C) to 30 us, on a copy of spice/peatagclock.spice in which each block's vdd pin is fed through its own 0 V source. Each source's current is averaged over 24 to 30 us, three frames of the loop. As in tb_lock, tvc_source, cap_quad and ifdd_core are extracted layouts and the other blocks schematics. The table comes from one such run of the design of commit e68a5b4.
+
+Over that window the clock ran 1.0% fast, so the loop had not settled to its locked error yet. The parts of the VCO's and phase_gen's power that follow the frequency read up to about 1% high for that reason.
+
+| Block | Power (uW) | Share (%) |
+|---|---|---|
+| bias_core | 0.185 | 5.7 |
+| tvc_source | 0.308 | 9.4 |
+| ifdd_core and cap_quad | 0.000 | 0.0 |
+| ifdd_int | 0.842 | 25.7 |
+| phase_gen | 0.744 | 22.7 |
+| vco, with the clk_out driver | 1.196 | 36.5 |
+| sequencer_io buffers | 0.001 | 0.0 |
+| sequencer logic | from the flow's power report | |
+| whole circuit, from the vdd source | 3.275 | 100.0 |
+
+The blocks' currents add up to the supply current within 1 nW. ifdd_core draws no current from vdd, because its switch gates are driven by phase_gen and the ramp current comes from tvc_source. ifdd_int takes 700 nA on average, against a budget of 0.05 uW for the transconductor. Its schematic holds static branches beside the windowed tail (bias diodes, cascode biases, the sinks, the guard amplifier and the replica of the VCO's tuning device), and this run does not split its current further.
+
+The sequencer runs in d_cosim, so no transistor-level run includes its power. Its row takes the figure of the sequencer's flow power report, which is not in this draft yet.
+
+## Clock noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the clock's jitter is an estimate from .noise, made by `make noise` (tb/tb_vco_noise.spice and meas/noise.tcl) on the schematics of the VCO and bias_core.
+
+The bench first runs the VCO from bias_core, as tb_vco does, and steps Vh to its 1 MHz point. There it measures the ramp's slope over the 40 mV below the threshold. It then freezes the oscillator. Timing capacitor CA is held at the comparator's trip point by a source and the latch output that steers the ramp current into CA is held high. Two .noise runs follow:
+
+- The noise at the output of the comparator's first stage, integrated over the band that the comparator's own response leaves and referred to CA through the comparator's gain at the clock frequency, gives sigma_V. Each edge moves by sigma_V over the slope. The gain is read at 1 MHz because a ramp lasts half a period, too short for the comparator's slower paths to act.
+- The noise of the current that CA takes. Integrated over one period through the window sin(pi f T) / (pi f), it gives the charge error of a period, and the period moves by that charge over the ramp current.
+
+A third term is the kT/C that the reset switch leaves on the capacitor when a ramp starts, with C taken as the ramp current over the slope. Each period holds two ramps with their own capacitor and comparator, so the comparator and reset terms count twice in power. The band starts at 10 kHz. Slower noise moves runs of periods alike and counts as wander, which the loop corrects within a few frames while locked. A lone rppd in the same run shows 4kTR within 0.1%, so the resistors' thermal noise is in the figures.
+
+| Corner | Vh at 1 MHz (V) | Slope (V/us) | Ramp current (nA) | Comparator (ns) | Ramp current noise (ns) | Reset kT/C (ns) | Period jitter, rms (ns) | Of the period (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.576 | 0.512 | 122.4 | 1.98 | 4.21 | 0.36 | 4.67 | 0.47 |
+| ss_cold | 0.558 | 0.411 | 106.9 | 2.54 | 4.49 | 0.41 | 5.17 | 0.52 |
+| ff_hot | 0.639 | 0.643 | 139.7 | 1.95 | 4.16 | 0.32 | 4.61 | 0.46 |
+
+The noise of the ramp current dominates. It is about three times the shot noise of 122 nA, because the timing current is the difference of the bias mirror and the tuning device and carries the noise of both, and of the bias core, through the mirror's gain of two. Averaged over the 10 reference cycles of the locked error, the jitter falls by about the square root of 10, to about 0.15% of the period. The estimate leaves out the noise of Vh, which an ideal source holds in the bench, and the comparators' behaviour while their inputs slew.
+
+## Plots
+
+The plots are made by `make plots RUN=FOLDER` (doc/plots.py) from a sign-off run folder and from the model's sweep in build/model/sweep.csv. The plots of the benches below come from one `signoff run` of signoff/peatagclock.toml on the design of commit e68a5b4, with tvc_source, cap_quad and ifdd_core extracted and the other blocks schematic.
+
+### Lock
+
+![Lock transient](plot_lock.png)
+
+The period error of every clock period from the first reference edge, in the tb_lock runs at tt, ss_cold and ff_hot. The grey band is the 1% of the lock time.
+
+### VCO tuning
+
+![VCO tuning curve](plot_vco.png)
+
+The four points at which tb_vco measures the frequency at each corner: the ends of the range at 0.25 and 0.85 V and the two points 20 mV apart near 1 MHz that give kV. The lines between them are straight, so they show the range and the 1 MHz point, not the curvature.
+
+### Hold and supply steps
+
+![Hold and supply steps](plot_hold.png)
+
+The period error of every clock period from the assertion of hold, in the tb_hold runs. The first 50 us are the hold drift, and the dotted lines mark the 30 mV supply step up and back down.
+
+The second period after each step is off by 2.2% to 2.7%, long after the step up and short after the step down, at every corner. The clock is back within 0.7% one period later. The supply-step figure of tb_hold compares the mean period over the 5 us before a step with the mean from 1 us to 6 us after it, so it reads 0.04% to 0.35% in the same runs.
+
+### Model lock time
+
+`make plots` also draws the model's lock time against the VCO preset (0.7 to 1.3 MHz) and against the reference duty cycle, at each corner with its loop gain L, from build/model/sweep.csv (plot_sweep_preset.png and plot_sweep_duty.png). The sweep was not there when these plots were made, so both are missing from this draft.
+
+### Layout
+
+The drawn blocks, from `make layout-pictures` (layout/picture.py):
+
+![cap_quad](cap_quad.png)
+
+![tvc_source](tvc_source.png)
+
+![ifdd_core](ifdd_core.png)
+
+## Results
+
+The table of every row at every corner is filled from a named sign-off run.
