@@ -38,16 +38,20 @@ test:
 	@awk '/^all.tcl:/ {total=$$3; failed=$$9} END {if (total == "" || total == 0) {print "tcltest: no test ran"; exit 1} print "tcltest: " total - failed " passed, " failed " failed"; exit (failed > 0)}' build/tests/tcltest.log
 
 # The configurations run side by side, each into its own log, printed when all are
-# done. signoff starts the eleven tb_lock runs and the three tb_hold runs of
-# peatagclock at once, and tb_hold simulates twice as long, so tb_lock runs at a
-# lower priority: the tb_hold runs then keep their cores and CI ends about half an
-# hour sooner on 8 cores. Priority changes no figure.
-SIGNOFF_JOBS ?= 16
+# done. signoff starts the eleven tb_lock runs, the three tb_hold runs and the
+# model bench's three tb_lock runs of peatagclock at once, and tb_hold simulates
+# twice as long, so every tb_lock run takes a lower priority: the tb_hold runs then
+# keep their cores and CI ends about half an hour sooner on 8 cores. Priority
+# changes no figure.
+SIGNOFF_JOBS ?= 24
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check: all test
 	@mkdir -p build/check
-	@( while sleep 20; do pgrep -f '/spec/tb_lock/' | xargs -r renice -n 10 -p >/dev/null 2>&1; done ) & lower=$$!; \
+	@( while sleep 20; do for pid in $$(pgrep -x ngspice); do \
+	    case "$$(readlink /proc/$$pid/cwd) $$(tr '\0' ' ' </proc/$$pid/cmdline 2>/dev/null)" in \
+	      */tb_lock*) renice -n 10 -p $$pid >/dev/null 2>&1;; esac; \
+	  done; done ) & lower=$$!; \
 	pids=; for config in $(CONFIGS); do \
 	  signoff run -j $(SIGNOFF_JOBS) $$config >build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \

@@ -146,6 +146,19 @@ Longer runs sit outside CI:
 | make crossings | each block's shortest bench at the four crossings of tb/crossings.toml |
 | make layout-pictures | the PNGs of the drawn blocks in doc/ |
 
+## Planted faults
+
+Each [[fault]] entry applies a patch from tests/faults/ to a copy of the project, rebuilds what it touches and reruns one row, which must then fail. The first lines of each patch say that it is a deliberate test bug.
+
+| Fault | Configuration | Slip | Row that catches it |
+|---|---|---|---|
+| vco_timing_capacitor | peatagclock | the VCO's timing capacitors sized 17 um square instead of 12 um, which moves the VCO table that the model takes | vco_covers_high (fmax 0.77 to 0.82 MHz) |
+| bias_sense_gate | peatagclock | the gate of bias_core's start-up sense device on gate_p instead of gate_n, so the kick never fires | bias_start (no start at ss_cold for 100 ns and 10 us ramps) |
+| quad_route_width | cap_quad | the TopMetal2 routes of C1 and C4 drawn 4 um wide instead of 2 um | quad_match (0.14 to 0.17%) |
+| lock_window_low | peatagclock | the sequencer's lock window one count too narrow | sequencer_bench |
+
+The figures in the last column come from `signoff sim` runs of the patched copies (schematic for the VCO and bias_core, extracted layout for cap_quad) and the sequencer bench on the patched RTL.
+
 ## Layout of the repository
 
 | Folder | Content |
