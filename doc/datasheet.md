@@ -80,7 +80,10 @@ The noise of the ramp current dominates. It is about three times the shot noise 
 
 ## Plots
 
-The plots are made by `make plots RUN=FOLDER` (doc/plots.py) from a sign-off run folder and from the model's sweep in build/model/sweep.csv. The plots of the benches below come from one `signoff run` of signoff/peatagclock.toml on the design of commit e68a5b4, with tvc_source, cap_quad and ifdd_core extracted and the other blocks schematic.
+The plots are made by `make plots RUN=FOLDER` (doc/plots.py) from a sign-off run folder and from the model's sweep in build/model/sweep.csv. All of them run on the design of commit e68a5b4. The whole-circuit benches simulate tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics, and tb_vco the schematics of vco and bias_core.
+
+- The VCO and hold plots come from one `signoff run` of signoff/peatagclock.toml. Its eleven tb_lock runs reached the 115 minutes allowed for each run while sharing the cores with other work, and wrote no waveform.
+- The lock plot comes from `signoff sim` runs of tb_lock at tt, ss_cold and ff_hot of the same design.
 
 ### Lock
 
