@@ -83,13 +83,11 @@ The noise of the ramp current dominates. It is about three times the shot noise 
 The plots are made by `make plots RUN=FOLDER` (doc/plots.py) from a sign-off run folder and from the model's sweep in build/model/sweep.csv. All of them run on the design of commit e68a5b4. The whole-circuit benches simulate tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics, and tb_vco the schematics of vco and bias_core.
 
 - The VCO and hold plots come from one `signoff run` of signoff/peatagclock.toml. Its eleven tb_lock runs reached the 115 minutes allowed for each run while sharing the cores with other work, and wrote no waveform.
-- The lock plot comes from `signoff sim` runs of tb_lock at tt, ss_cold and ff_hot of the same design.
+- The lock plot is not in this draft. `signoff sim` runs of tb_lock at tt, ss_cold and ff_hot of the same design had not finished when the plots were made.
 
 ### Lock
 
-![Lock transient](plot_lock.png)
-
-The period error of every clock period from the first reference edge, in the tb_lock runs at tt, ss_cold and ff_hot. The grey band is the 1% of the lock time.
+`make plots` draws plot_lock.png, the period error of every clock period from the first reference edge in the tb_lock runs at tt, ss_cold and ff_hot, with the 1% band of the lock time. It is missing from this draft, as said above.
 
 ### VCO tuning
 
