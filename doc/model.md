@@ -64,10 +64,31 @@ The model's timeline is tb_lock's. rst_n rises at 6 us, the reference starts wai
 - The first microseconds of the VCO, while bias_core settles, run at the table's frequency, not at the faster start that tb_lock shows at ss_cold.
 - Switch charge injection and the coupling between plates are left out.
 - The pull is taken on open plates, which fall below vss and then leak slowly back. Plates above vss do not leak back, so the model holds the curve at its lowest point from there on. The pull also depends a little on the plates' own voltage, which the model ignores.
-- REF's duty cycle only sets how long C1's share and clear last. Shares settle at once in the model, so every duty cycle gives the same figures.
+- REF's duty cycle only sets how long C1 shares with C3 and is cleared. The locked period does not depend on it, and the lock transient only through the part of the pull that C1 takes during the share.
 - C_H leaves out the gate of the VCO's tuning device (about 1% of C_H).
 - Thermal noise and mismatch are not modelled, so the locked error is that of the frame rules alone.
 
 ## Figures
 
-FIGURES
+The block runs of `make model-sweep` gave these figures (bias_core, ifdd_int and vco schematic, tvc_source, cap_quad and ifdd_core extracted layouts).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| K (V/us) | 0.379 | 0.285 | 0.534 |
+| top of the ramp (V) | 1.15 | 1.04 | 1.26 |
+| gm (uS) | 1.565 | 1.405 | 1.754 |
+| I_tail (nA) | 99.6 | 81.2 | 128.9 |
+| C_H (pF) | 2.022 | 2.223 | 1.822 |
+| preset, settled (V) | 0.596 | 0.600 | 0.611 |
+| kV at 1 MHz (MHz/V) | 1.552 | 1.581 | 1.520 |
+| first clock edge (us) | 7.24 | 11.66 | 3.11 |
+| integrator gain below 4% after init (us) | 2.8 | 7.0 | 1.1 |
+| L | 0.455 | 0.285 | 0.781 |
+
+With the block run's own preset, 50% duty and tb_lock's timing, the model locks in 20.5 us at tt, 43.6 us at ss_cold and 20.2 us at ff_hot, with locked errors of 0.16, 0.66 and 0.09% (model).
+
+The model bench at tt (`signoff sim signoff/peatagclock.toml model --corner tt --samples 0`) gave a model lock time of 20.48 us against 18.26 us for tb_lock of the whole circuit at the same corner (schematic, extracted core), so agreement_pct is 12.1, inside the specification's 15%. tb_lock's locked error was 0.086% and the model's 0.163%.
+
+The first version of the model, without the clock's start time and the integrator's behaviour after init, locked in 12.9 us at tt on the same kind of block figures, 29% short of tb_lock. A tb_lock run to 25 us at tt with the plates and the window saved (schematic, extracted core) showed why. The loop is enabled 5.3 us after the first reference edge, C3 and C4 are then dragged to -0.145 V, and the first two windows move Vh by -6 and -23 mV, as the block run's pull and offset current predict.
+
+doc/model_sweep.md lists the sweep over presets, duty cycles and a 1 ms wait (model). At ss_cold the model does not lock within the 56 us burst from presets of 1.1 MHz and above, and at ff_hot from 0.7 MHz. In these runs the clock settles a few percent off, where C4's share falls inside the window and cancels most of each correction. No transistor run has checked these cases.
