@@ -49,7 +49,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: all test
 	@mkdir -p build/check
 	@( while sleep 20; do for pid in $$(pgrep -x ngspice); do \
-	    case "$$(readlink /proc/$$pid/cwd) $$(tr '\0' ' ' </proc/$$pid/cmdline 2>/dev/null)" in \
+	    case "$$(readlink /proc/$$pid/cwd) $$({ tr '\0' ' ' </proc/$$pid/cmdline; } 2>/dev/null)" in \
 	      */tb_lock*) renice -n 10 -p $$pid >/dev/null 2>&1;; esac; \
 	  done; done ) & lower=$$!; \
 	pids=; for config in $(CONFIGS); do \
