@@ -30,7 +30,7 @@ Neither path waits for the other. No share or clear is timed by a resistor or a 
 | ifdd_int | xschem | 45 | xschem/ifdd_int.sch |
 | phase_gen | xschem of sg13g2_stdcell cells at transistor level | 304 | xschem/phase_gen.sch |
 | vco | xschem, with sg13g2_stdcell cells | 85 | xschem/vco.sch |
-| sequencer | SystemVerilog, run in ngspice through d_cosim and Verilator | | rtl/sequencer.sv |
+| sequencer | SystemVerilog, run in ngspice through d_cosim and Verilator, and through the kit's OpenROAD flow (107 cells, 21 flip-flops) | | rtl/sequencer.sv, flow/ |
 | top level | hand-written SPICE with the kit's cparasitic wire loads between blocks | 18 | spice/peatagclock.spice, spice/sequencer_io.spice |
 
 The whole circuit holds 516 MOS, against 855 in the first cut. The three drawn blocks pass the kit's KLayout DRC and netgen LVS, and the whole-circuit benches simulate their extracted layouts (capacitance only). doc/layout.md describes them.
@@ -133,7 +133,7 @@ and the tests pass with
 
     make check
 
-`make check` builds the netlists, the sequencer library and the three layouts, runs the tcltest suite of the measurement scripts and then `signoff run` whole on every configuration in signoff/. The project needs these tools on the path: `signoff` (the sign-off command of this machine), ngspice 45, xschem, Magic, netgen, KLayout, Verilator with ngspice's vlnggen script, tclsh and make, with the IHP SG13G2 kit under PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+`make check` builds the netlists, the sequencer library and the three layouts, runs the tcltest suite of the measurement scripts, the model and the sequencer's log readers, and then `signoff run` whole on every configuration in signoff/. The project needs these tools on the path: `signoff` (the sign-off command of this machine), ngspice 45, xschem, Magic, netgen, KLayout, Verilator with ngspice's vlnggen script, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, tclsh and make, with the IHP SG13G2 kit under PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
 Longer runs sit outside CI:
 
@@ -145,6 +145,12 @@ Longer runs sit outside CI:
 | make core-offset-test, make int-dc-test | known-answer runs of the measures of tb_ifdd_core and tb_ifdd_int_dc |
 | make crossings | each block's shortest bench at the four crossings of tb/crossings.toml |
 | make layout-pictures | the PNGs of the drawn blocks in doc/ |
+| make model, make model-sweep | the real-number model at tt, and over presets, duty cycles and a 1 ms wait at every corner (doc/model_sweep.md) |
+| make seq-bench, make seq-flow | the sequencer's bench and reset test in Icarus, and its OpenROAD flow |
+| make review-stops | tb_stop, the reference stops of the design review (R6, R13, R14), six whole-circuit runs |
+| make noise | the .noise estimate of the clock's period jitter at three corners |
+| make power-blocks | power by block, one whole-circuit run at tt to 30 us |
+| make plots RUN=FOLDER | the datasheet's plots from a sign-off run folder (matplotlib from PyPI into a venv under build/) |
 
 ## Planted faults
 
@@ -166,9 +172,11 @@ The figures in the last column come from `signoff sim` runs of the patched copie
 | xschem/ | leaf cells |
 | spice/ | top level |
 | rtl/ | sequencer |
+| flow/ | the sequencer's OpenROAD flow script and its settings |
+| model/ | real-number SystemVerilog model, its block decks and its bench |
 | tb/ | ngspice testbenches |
 | meas/ | Tcl measurement scripts run after the benches |
-| tests/ | tcltest suite, with its written inputs in tests/cases/ |
+| tests/ | tcltest suite with its written inputs in tests/cases/, the sequencer's benches in tests/sequencer/ and the planted faults in tests/faults/ |
 | layout/ | Magic Tcl scripts of the drawn blocks and the script that draws their pictures |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, design failure notes, layout notes and layout pictures |
+| doc/ | datasheet and its plots, design review table, design failure notes, notes on the layout, the model and the sequencer |
