@@ -18,12 +18,17 @@ set window_start [lindex $reference_edges end-10]
 set reference_period [expr {($last_edge - $window_start) / 10.0}]
 
 # CLOCK
-# The locked figures take the 10 clock periods that start at the first clock edge
-# of the last 10 reference cycles.
+# The locked figures take the last 10 whole clock periods of the run, which span the
+# last 10 reference cycles in lock. Ten periods counted from a reference edge can need
+# more time than the run has left after it.
 set clock_edges [::clock_meas::rising_edges $times [dict get $waves clk] $threshold]
 set lock_time [::clock_meas::lock_time $clock_edges $first_edge $last_edge $reference_period 0.01]
-set error_pct [::clock_meas::window_error $clock_edges $window_start 10 $reference_period]
-set ripple_pct [::clock_meas::window_ripple $clock_edges $window_start 10 $reference_period]
+if {[llength $clock_edges] < 11} {
+    error "the clock shows [llength $clock_edges] rising edges, fewer than 11"
+}
+set locked_start [lindex $clock_edges end-10]
+set error_pct [::clock_meas::window_error $clock_edges $locked_start 10 $reference_period]
+set ripple_pct [::clock_meas::window_ripple $clock_edges $locked_start 10 $reference_period]
 
 # START OF THE LOOP
 # The loop is enabled about 4 us after the first reference edge, so the first

@@ -183,6 +183,18 @@ test lock_post_known {a clock 5% slow for 8 us, then exact, locks 8.4 us after t
          [close_to [figure $output locked_error_pct] 0 0.01]
 } -result {0 1 1 1}
 
+test lock_post_late_phase {a clock 0.4% slow whose edge falls just before the last 10 reference cycles still gives its locked error} -body {
+    set folder [makeDirectory lock_late_phase]
+    set reference [edges_from_periods 2e-6 [lrepeat 30 1e-6]]
+    set clock {}
+    for {set index -19} {$index <= 10} {incr index} {
+        lappend clock [expr {21.98e-6 + $index * 1.004e-6}]
+    }
+    write_run $folder $clock $reference 20e-6
+    lassign [run_post lock_figures.tcl $folder] code output
+    list $code [close_to [figure $output locked_error_pct] [expr {(1 - 1 / 1.004) * 100}] 0.002]
+} -result {0 1}
+
 test lock_post_slow_clock {a clock 2% slow never locks and fails its function} -body {
     set folder [makeDirectory lock_slow]
     set reference [edges_from_periods 2e-6 [lrepeat 30 1e-6]]
