@@ -49,25 +49,22 @@ The whole circuit holds 516 MOS, against 855 in the first cut. The three drawn b
 
 ## Results
 
-The configurations of the drawn blocks end SIGNOFF PASS. The table below is the spec/table.md of cap_quad and ifdd_core from a .ci/run on a clean clone of the final design (extracted layouts). That run stopped before tvc_source's turn, and its own `signoff run` on the same layout gave headroom_v of 0.469, 0.443 and 0.431 V at tt, ss_cold and ff_hot (doc/layout.md).
+The .ci/run of commit 554febb on a clean clone took 103 minutes on 8 cores. cap_quad, ifdd_core and tvc_source ended SIGNOFF PASS on their extracted layouts, and peatagclock met 16 of its 18 binding rows at tt, ss_cold and ff_hot and over 8 mismatch samples, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics. Its faults group caught all three faults of that configuration. doc/datasheet.md holds the whole table, power by block, the clock-noise estimate and the plots.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Worse of \|C1 - C2\| / C1 and \|C3 - C4\| / C3, each capacitor with its extracted wiring, measured by charge from one current: C1 - C2 sets the locked period error one for one | at most 0.1 | 0.000104 | % | ss_cold | 7.4e-05 | 0.000104 | met |
-| Period error that the iFDD front end makes by itself: tvc_source, ifdd_core and cap_quad charge C1 and C2 for equal times in the loop's own sequence (C1 first, C2 after the overlap), worst of ramps of 0.1, 0.5 and 0.9 of the 1 us reference period, V3 - V4 after the share referred to time through the measured K, as a share of the period, extracted layout | at most 0.2 | 0.076878 | % | tt | 0.039323 | 0.076878 | met |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| lock_time | at most 45 us | 24.7 us | ss_cold |
+| locked_error | at most 0.5% | 0.086% | tt |
+| locked_error_mismatch | at most 1.0% | 0.408% | tt sample 6 |
+| loop_ripple | at most 1.0% | 0.071% | ff_hot |
+| hold_drift | at most 1.0% | 0.144% | tt |
+| hold_supply_step | at most 1.0% | 0.345% | ss_cold |
+| power (transistors) | at most 5 uW | 3.29 uW | tt |
+| model_agreement | at most 15% | 76.5% | ss_cold, pending |
 
-That .ci/run did not give the whole-circuit rows of the final design. Its eleven tb_lock runs shared the 8 cores with the three tb_hold runs and hit the 75 minutes then set per run, and the run was stopped. The limit is now 115 minutes and the tb_lock runs take a lower priority, so the rows come from the next CI. The whole-circuit figures below come from `signoff sim` runs of tb_lock at earlier stages of this cut (schematic, and extracted layouts of tvc_source, cap_quad and ifdd_core in the lock2 runs). After them the VCO, the integrator, the preset and the window logic of phase_gen changed, so they are no figures of the final design. The ff_hot error of the first runs is R17, which the new ifdd_core mends.
+Two rows failed in that run. model_agreement misses at ss_cold and ff_hot and is listed in signoff/pending. locked_error_mismatch had no figure at tt sample 6, because 10 clock periods counted from the first clock edge of the last 10 reference cycles did not fit before the end of the run. The locked figures now take the last 10 whole clock periods of the run, and the figure above comes from the new script on the waveforms of that run. The whole configuration has not been run again with it.
 
-| Run | Design | Corner | lock time (us) | locked error (%) | ripple (%) | power (uW) |
-|---|---|---|---|---|---|---|
-| lock_tt | rebuilt phase_gen, first-cut core and VCO | tt | 17.8 | 0.055 | 0.022 | 3.14 |
-| lock_ss_cold | same | ss_cold | 29.4 | 0.079 | 0.047 | 2.14 |
-| lock_ff_hot | same | ff_hot | 54.0 | 1.083 | 0.357 | 5.45 |
-| lock2_tt | as above, with the drawn core and the new ifdd_core and tvc_source | tt | 9.7 | 0.110 | 0.013 | 3.20 |
-| lock2_ss_cold | same | ss_cold | 33.6 | 0.187 | 0.110 | 2.19 |
-| lock2_ff_hot | same | ff_hot | 27.8 | 0.230 | 0.071 | 5.52 |
-
-A tb_hold run at tt with the rebuilt phase_gen ran its 136 us without a stop and showed the fault that the window logic now mends (doc/failures.md). Short tb_lock runs of the final design to 24 us at ss_cold and ff_hot ran without a stop, with the clock 5.5% slow and 4.3% fast at the preset.
+With the sequencer's 2.57 uW from its flow power run, the IP draws about 5.9 uW at tt, above the specification's 5 uW. The power row judges the transistors alone, so it is met, and signoff/pending lists the total.
 
 ## Block figures
 
@@ -113,15 +110,17 @@ The VCO's 1 MHz point follows the rppd corner. With bcs passives on ss MOS it si
 
 | Bench | CPU time of one run | In CI |
 |---|---|---|
-| tb_lock | about 33 min (66 us) | 11 runs |
-| tb_hold | about 60 min (136 us) | 3 runs |
+| tb_lock | about 45 min under load (66 us) | 11 runs |
+| tb_hold | about 75 min (136 us) | 3 runs |
+| model | block runs of a few minutes, the model in seconds, and one tb_lock | 3 runs |
 | tb_vco | 2 to 3 min | 3 runs |
 | tb_bias_start | 2 s per ramp | 9 runs |
 | tb_tvc, tb_cap_quad, tb_ifdd_core | 1 to 3 min | 3 runs each |
+| seq_bench, seq_flow | under 1 min, about 3 min | 1 run each |
 | tb_phase_gen | under 15 min | make block-benches |
 | tb_ifdd_int_dc | under 1 min | make ifdd-benches |
 
-`make check` runs the four configurations side by side. signoff starts all fourteen whole-circuit runs at once, and the tb_lock runs take a lower priority, so the three tb_hold runs keep their cores. With about 45 CPU minutes for each tb_lock and 90 for each tb_hold under that load, the whole-circuit benches should end after about 100 minutes on 8 cores, which is an estimate, not a measured CI time.
+`make check` runs the four configurations side by side. signoff starts all seventeen whole-circuit runs at once, and every tb_lock run takes a lower priority, so the three tb_hold runs keep their cores. In the .ci/run above the tb_hold runs ended after about 85 minutes and the last tb_lock runs after about 100.
 
 ## Use
 

@@ -39,7 +39,7 @@ The benches ramp the supply in 5 us, release rst_n at 6 us and start the referen
 
 ## Power by block
 
-`make power-blocks` runs a copy of tb_lock at tt (1.2 V, 27 C) to 30 us, on a copy of spice/peatagclock.spice in which each block's vdd pin is fed through its own 0 V source. Each source's current is averaged over 24 to 30 us, three frames of the loop. As in tb_lock, tvc_source, cap_quad and ifdd_core are extracted layouts and the other blocks schematics. The table comes from one such run of the design of commit e68a5b4.
+`make power-blocks` runs a copy of tb_lock at tt (1.2 V, 27 C) to 30 us, on a copy of spice/peatagclock.spice in which each block's vdd pin is fed through its own 0 V source. Each source's current is averaged over 24 to 30 us, three frames of the loop. As in tb_lock, tvc_source, cap_quad and ifdd_core are extracted layouts and the other blocks schematics. The table comes from one such run of the design of commit e68a5b4, whose circuits are those of the sign-off run below.
 
 Over that window the clock ran 1.0% fast, so the loop had not settled to its locked error yet. The parts of the VCO's and phase_gen's power that follow the frequency read up to about 1% high for that reason.
 
@@ -52,12 +52,12 @@ Over that window the clock ran 1.0% fast, so the loop had not settled to its loc
 | phase_gen | 0.744 | 22.7 |
 | vco, with the clk_out driver | 1.196 | 36.5 |
 | sequencer_io buffers | 0.001 | 0.0 |
-| sequencer logic | from the flow's power report | |
+| sequencer logic | 2.570, from the flow's power run | |
 | whole circuit, from the vdd source | 3.275 | 100.0 |
 
 The blocks' currents add up to the supply current within 1 nW. ifdd_core draws no current from vdd, because its switch gates are driven by phase_gen and the ramp current comes from tvc_source. ifdd_int takes 700 nA on average, against a budget of 0.05 uW for the transconductor. Its schematic holds static branches beside the windowed tail (bias diodes, cascode biases, the sinks, the guard amplifier and the replica of the VCO's tuning device), and this run does not split its current further.
 
-The sequencer runs in d_cosim, so no transistor-level run includes its power. Its row takes the figure of the sequencer's flow power report, which is not in this draft yet.
+The sequencer runs in d_cosim, so no transistor-level run includes its power. Its row is the flow's power run on the routed sequencer (typical Liberty, 1.2 V, 25 C, OSC at 1 MHz, doc/sequencer.md), 2.57 uW, mostly in the clock pins of its 21 flip-flops. With it the IP draws about 5.9 uW at tt, above the specification's 5 uW. The power row judges the transistors alone (3.29 uW in the sign-off run below), so no row fails, and signoff/pending lists the total.
 
 ## Clock noise
 
@@ -80,14 +80,13 @@ The noise of the ramp current dominates. It is about three times the shot noise 
 
 ## Plots
 
-The plots are made by `make plots RUN=FOLDER` (doc/plots.py) from a sign-off run folder and from the model's sweep in build/model/sweep.csv. All of them run on the design of commit e68a5b4. The whole-circuit benches simulate tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics, and tb_vco the schematics of vco and bias_core.
-
-- The VCO and hold plots come from one `signoff run` of signoff/peatagclock.toml. Its eleven tb_lock runs reached the 115 minutes allowed for each run while sharing the cores with other work, and wrote no waveform.
-- The lock plot is not in this draft. `signoff sim` runs of tb_lock at tt, ss_cold and ff_hot of the same design had not finished when the plots were made.
+The plots are made by `make plots RUN=FOLDER` (doc/plots.py). The lock, VCO and hold plots come from the `signoff run` of signoff/peatagclock.toml in the .ci/run of commit 554febb on a clean clone, and the model plots from `make model-sweep` (doc/model_sweep.md). The whole-circuit benches simulate tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics, and tb_vco the schematics of vco and bias_core.
 
 ### Lock
 
-`make plots` draws plot_lock.png, the period error of every clock period from the first reference edge in the tb_lock runs at tt, ss_cold and ff_hot, with the 1% band of the lock time. It is missing from this draft, as said above.
+![Lock transient](plot_lock.png)
+
+The period error of every clock period from the first reference edge in the tb_lock runs at tt, ss_cold and ff_hot, with the 1% band of the lock time. At ss_cold the VCO gives its first full period only after the first reference edge (doc/failures.md), so its first points lie far below the plot.
 
 ### VCO tuning
 
@@ -105,7 +104,11 @@ The second period after each step is off by 2.2% to 2.7%, long after the step up
 
 ### Model lock time
 
-`make plots` also draws the model's lock time against the VCO preset (0.7 to 1.3 MHz) and against the reference duty cycle, at each corner with its loop gain L, from build/model/sweep.csv (plot_sweep_preset.png and plot_sweep_duty.png). The sweep was not there when these plots were made, so both are missing from this draft.
+![Model lock time against the preset](plot_sweep_preset.png)
+
+![Model lock time against the duty cycle](plot_sweep_duty.png)
+
+The model's lock time against the VCO preset (0.7 to 1.3 MHz) and against the reference duty cycle, at each corner with its loop gain L (make model-sweep, model). A run that does not lock within the burst reads 55 us. The model misses the transistors' lock time by 42% at ff_hot and 76% at ss_cold, so these curves show trends, not limits.
 
 ### Layout
 
@@ -119,4 +122,48 @@ The drawn blocks, from `make layout-pictures` (layout/picture.py):
 
 ## Results
 
-The table of every row at every corner is filled from a named sign-off run.
+The table is spec/table.md of the `signoff run` of signoff/peatagclock.toml in the .ci/run of commit 554febb on a clean clone. Transistor rows run tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics (signoff labels every row of this configuration "on the schematic"), model_agreement compares the model with one tb_lock run at each corner, and the sequencer rows come from its RTL and its routed flow database.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| function_typical | at least 1 | 1 | | tt | 1 | 1 | met |
+| function_corners | at least 1 | 1 | | every corner | 1 | 1 | met |
+| lock_time | at most 45 | 24.707 | us | ss_cold | 14.276 | 24.707 | met |
+| locked_error | at most 0.5 | 0.0864 | % | tt | 0.0184 | 0.0864 | met |
+| locked_error_mismatch | at most 1.0 | 0.4079 | % | tt sample 6 | 0.0712 | 0.4079 | met, see below |
+| loop_ripple | at most 1.0 | 0.0705 | % | ff_hot | 0.0497 | 0.0705 | met |
+| bias_start | at least 1 | 1 | | every corner and ramp | 1 | 1 | met |
+| vco_covers_low | at most 1.0 | 0.673 | MHz | ff_hot | 0.512 | 0.673 | met |
+| vco_covers_high | at least 1.0 | 1.437 | MHz | ss_cold | 1.437 | 1.557 | met |
+| power (transistors) | at most 5 | 3.286 | uW | tt | | | met |
+| hold_drift | at most 1.0 | 0.1439 | % | tt | 0.0065 | 0.1439 | met |
+| hold_supply_step | at most 1.0 | 0.3445 | % | ss_cold | 0.0383 | 0.3445 | met |
+| model_agreement | at most 15 | 76.45 | % | ss_cold | 12.13 | 76.45 | missed, pending |
+| sequencer_bench | at most 0 | 0 | | RTL | | | met |
+| sequencer_reset | at most 0 | 0 | | RTL | | | met |
+| sequencer_setup_slack | at least 0 | 318.46 | ns | slow | | | met |
+| sequencer_hold_slack | at least 0 | 0.1245 | ns | fast | | | met |
+| sequencer_route | at most 0 | 0 | | | | | met |
+| locked_error_stretch | at most 0.05 | 0.0864 | % | tt | | | missed (stretch) |
+| power_stretch | at most 2.5 | 3.286 | uW | tt | | | missed (stretch) |
+
+In that run the post step of tt sample 6 found fewer than 10 clock periods between the first clock edge of the last 10 reference cycles and the end of the run, so locked_error_mismatch had no figure there and the run ended SIGNOFF FAIL. The locked figures now take the last 10 whole clock periods of the run. The figures above for that row come from the new meas/lock_figures.tcl run on the waveforms of the same eleven tb_lock runs, and every other tb_lock figure came out the same. A whole `signoff run` with the new script has not been made.
+
+The drawn blocks' own configurations ended SIGNOFF PASS in the same .ci/run.
+
+| Row | Configuration | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| tvc_headroom (V) | tvc_source | at least 0 | 0.469 | 0.443 | 0.431 | extracted |
+| quad_match (%) | cap_quad | at most 0.1 | 0.000079 | 0.000104 | 0.000074 | extracted |
+| core_offset (%) | ifdd_core | at most 0.2 | 0.077 | 0.066 | 0.039 | extracted |
+
+The model bench gave these figures in the same run (model).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model lock time (us) | 20.48 | 43.60 | 20.23 |
+| transistor lock time (us) | 18.26 | 24.71 | 14.28 |
+| agreement (%) | 12.13 | 76.45 | 41.71 |
+| L | 0.455 | 0.285 | 0.781 |
+| K (V/us) | 0.379 | 0.285 | 0.534 |
+| kV at 1 MHz (MHz/V) | 1.552 | 1.581 | 1.520 |
