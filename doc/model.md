@@ -89,7 +89,7 @@ With the block run's own preset, 50% duty and tb_lock's timing, the model locks 
 
 The model bench at tt (`signoff sim signoff/peatagclock.toml model --corner tt --samples 0`) gave a model lock time of 20.48 us against 18.26 us for tb_lock of the whole circuit at the same corner (schematic, extracted core), so agreement_pct is 12.1, inside the specification's 15%. tb_lock's locked error was 0.086% and the model's 0.163%.
 
-In the .ci/run of commit 554febb the model bench gave the same 12.1% at tt, 76.5% at ss_cold (43.6 against 24.7 us) and 41.7% at ff_hot (20.2 against 14.3 us). model_agreement is missed at those two corners and listed in signoff/pending. At ss_cold the whole circuit's VCO gives its first full period only after the first reference edge (doc/failures.md), which the model's clock start does not follow.
+In the .ci/run of commit 554febb the model bench gave the same 12.1% at tt, 76.5% at ss_cold (43.6 against 24.7 us) and 41.7% at ff_hot (20.2 against 14.3 us). model_agreement is missed at those two corners and listed in signoff/pending. At ss_cold the model starts the clock at the block run's 11.66 us and runs it at the table's frequency from there, while the whole circuit's first periods after that start are 0.38 to 0.8 us long (doc/failures.md).
 
 The first version of the model, without the clock's start time and the integrator's behaviour after init, locked in 12.9 us at tt on the same kind of block figures, 29% short of tb_lock. A tb_lock run to 25 us at tt with the plates and the window saved (schematic, extracted core) showed why. The loop is enabled 5.3 us after the first reference edge, C3 and C4 are then dragged to -0.145 V, and the first two windows move Vh by -6 and -23 mV, as the block run's pull and offset current predict.
 
