@@ -63,6 +63,7 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 
 - **CI's tb_lock runs hit their time limit.** signoff starts the eleven tb_lock runs and the three tb_hold runs at once when it may use 16 jobs, and with fourteen runs on 8 cores a tb_lock run took more than the 75 minutes of wall time it was given. The limit is now 115 minutes, and `make check` lowers the priority of the tb_lock runs so that the longer tb_hold runs keep their cores.
 - **tb_lock runs hit 115 minutes on a shared machine.** A `signoff run` of peatagclock on the design of commit e68a5b4, with other simulations beside it, gave every tb_hold figure but none of tb_lock's: the eleven tb_lock runs, at the lower priority, had about 33 CPU minutes each when the limit stopped them. The limit is now 150 minutes, SIGNOFF_JOBS lets all seventeen whole-circuit runs start together, and the model bench's tb_lock runs are lowered as well.
+- **tb_stop's hold is too short for its own measure.** The reference stops at 51.75 us, hold comes about 10 us after the last edge and the run ends at 66 us, 4.7 us after the freeze, so meas/stop_figures.tcl stops on its 5 us guard in every case (make review-stops). The stop or the end of the run must move before these runs count.
 - **The VCO starts late and unevenly.** In those tb_hold runs the clock's first periods after the supply ramp are 4.2 us at tt, 1.7 us at ff_hot and 6.6 us at ss_cold, where the first full period ends at 11.75 us, after the first reference edge. The preset and the bias are still settling, so first_error_pct reads +68% at ss_cold over the first three reference periods. Lock still comes 18.3, 24.7 and 14.3 us after the first reference edge at tt, ss_cold and ff_hot (measured on the same runs up to the stop). Not mended.
 - **A supply step throws one period off by up to 2.7%.** In the same tb_hold runs the second clock period after each 30 mV step is 2.2 to 2.7% off at every corner, and the clock is back within 0.7% one period later (doc/datasheet.md, hold plot). supply_step_pct compares mean periods before the step and from 1 to 6 us after it, so it reads 0.04 to 0.35%. Not mended.
 
