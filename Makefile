@@ -189,17 +189,19 @@ int-dc-test: netlists build/ifdd/ifdd.toml
 
 # REVIEW RUNS
 # tb_stop cases for the reference stops of the design review, outside CI: the last
-# edge closing a reference pulse (R13), last periods of 0.95 and 0.5 us (R6) at tt
-# and ff_hot, and a reference that returns after 6 us (R14). Each case is one
-# whole-circuit run of about 40 CPU minutes; they run side by side.
+# edge closing a reference pulse (R13) at tt and ff_hot, last periods of 0.95 and
+# 0.5 us (R6) at tt and ff_hot, and a reference that returns 21 us after it stopped,
+# about 10 us into hold (R14). Each case is one whole-circuit run of 35 to 45 CPU
+# minutes; they run side by side.
 # The edge at 51 us closes a reference pulse at tt, so the cut periods end there.
 REVIEW_CASES := \
   stop_close:tt:tstop=51.75u \
+  stop_close_ff:ff_hot:tstop=51.75u \
   runt_950_tt:tt:tstop=51.75u,shift_start=50.95u,shift_turn=50.98u,shift_end=51u,shift_first=-1,shift_second=-1 \
   runt_500_tt:tt:tstop=51.75u,shift_start=50.25u,shift_turn=50.5u,shift_end=51u,shift_first=1,shift_second=-1 \
   runt_950_ff:ff_hot:tstop=51.75u,shift_start=50.95u,shift_turn=50.98u,shift_end=51u,shift_first=-1,shift_second=-1 \
   runt_500_ff:ff_hot:tstop=51.75u,shift_start=50.25u,shift_turn=50.5u,shift_end=51u,shift_first=1,shift_second=-1 \
-  resume_tt:tt:tstop=50.75u,tresume=56.75u,tend=70u
+  resume_tt:tt:tstop=50.75u,tresume=71.75u,tend=86u
 
 .PHONY: review-stops
 

@@ -2,7 +2,7 @@
 
 * SUPPLY AND BIAS
 * The supply ramps as in tb_lock. The preset is still settling when tb_lock enables the loop, so it
-* is read every 2 us from 6 to 30 us.
+* is read every 1 us from 1 to 30 us. The early points set the clock's start in block_start.
 vsupply vdd 0 pwl(0 0 5u {vdd})
 xbias vdd 0 ib_tvc ib_vco ib_int bias_core
 xload_tvc ib_tvc ib_tvc vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -36,8 +36,8 @@ vhold vh_held 0 0.6
 .control
 * Figures are made before the first analysis, so that they outlive its plot.
 let preset_v = -1
-let preset_times = vector(13) * 2u + 6u
-let preset_values = vector(13) * 0 - 1
+let preset_times = (vector(30) + 1) * 1u
+let preset_values = vector(30) * 0 - 1
 let c_h_pf = -1
 let i_tail_na = -1
 let gm_us = -1
@@ -53,7 +53,7 @@ let sweep_high = cm_lock + 10m
 * PRESET IN A POWER-UP TRANSIENT
 tran 20n 31u
 let index = 0
-while index < 13
+while index < 30
   let when = preset_times[index]
   let value = -1
   meas tran value find v(vh) at=$&when
@@ -112,7 +112,7 @@ destroy all
 
 if (vecmin(preset_values) > -1) & (preset_v > 0) & (c_h_pf > 0) & (i_tail_na > 0) & (gm_us > 0) & (vh_min_v > 0) & (vh_max_v > vh_min_v)
   let index = 0
-  while index < 13
+  while index < 30
     let when = preset_times[index] * 1e6
     let value = preset_values[index]
     echo "preset_point $&when $&value"

@@ -49,23 +49,29 @@ vinit_b init_b 0 pwl(0 0 15.6u 0 15.61u {vdd})
 save v(c3) v(c4) i(vmeter)
 
 * C3 AND C4, AND THE INTEGRATOR, AFTER INIT FALLS
-* Read every 0.1 us over 3 us, then every 1 us up to 10 us. The pull is the mean of the two plates.
+* Read every 0.1 us over 3 us, every 1 us up to 10 us and every 2 us up to 24 us. The offset current
+* at ss_cold is still tens of nA 7 us after init and settles over the next 10 us, so the curves run
+* well past it. The pull is the mean of the two plates.
 * Figures are made before the first analysis, so that they outlive its plot.
-let times = vector(38) * 0
-let up = vector(38) * 0
+let points = 45
+let times = vector(points) * 0
+let up = vector(points) * 0
 let up_settled = 0
 let down_settled = 0
 let index = 0
-while index < 38
+while index < points
   let times[index] = index * 0.1u
   if index > 30
     let times[index] = (index - 27) * 1u
   end
+  if index > 37
+    let times[index] = (2 * index - 64) * 1u
+  end
   let index = index + 1
 end
-tran 10n 26u
+tran 10n 42u
 let index = 0
-while index < 38
+while index < points
   let when = t_release + times[index]
   let plate3 = -10
   let plate4 = -10
@@ -83,24 +89,24 @@ end
 
 * OUTPUT CURRENT AT BOTH SIGNS OF THE INPUT
 let index = 0
-while index < 38
+while index < points
   let when = t_release + times[index]
   let current = 0
   meas tran current find i(vmeter) at=$&when
   let up[index] = current
   let index = index + 1
 end
-meas tran up_settled find i(vmeter) at=25.9u
+meas tran up_settled find i(vmeter) at=41.9u
 destroy all
 alter vready_v3 dc = 0.19
-tran 10n 26u
-meas tran down_settled find i(vmeter) at=25.9u
+tran 10n 42u
+meas tran down_settled find i(vmeter) at=41.9u
 if up_settled - down_settled < 1e-10
   echo "block_pull: the integrator gives no settled output current"
   quit 1
 end
 let index = 0
-while index < 38
+while index < points
   let when = t_release + times[index]
   let current = 0
   meas tran current find i(vmeter) at=$&when

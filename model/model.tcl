@@ -40,8 +40,9 @@ proc ::model::run {program parameters args} {
 
 # PARAMETER FILE
 # Block figures as "name = value" lines, and the curves as pairs: the VCO's f(Vh), the preset after
-# power-up, and the pull on C3 and C4, the integrator's gain and its offset current after init.
-proc ::model::write_parameters {path figures curves} {
+# power-up, and the pull on C3 and C4, the integrator's gain and its offset current after init. Then
+# the clock edges of the VCO's start with Vh on the preset.
+proc ::model::write_parameters {path figures curves osc_edges} {
     set channel [open $path w]
     foreach name {k_v_per_us ramp_max_v gm_us i_tail_na c_h_pf preset_v vh_min_v vh_max_v kv_mhz_per_v osc_duty osc_start_us} {
         if {![dict exists $figures $name]} {
@@ -63,6 +64,9 @@ proc ::model::write_parameters {path figures curves} {
         foreach point [lsort -real -index 0 [dict get $curves $name]] {
             puts $channel "$name = [lindex $point 0] [lindex $point 1]"
         }
+    }
+    foreach edge $osc_edges {
+        puts $channel "osc_edge = $edge"
     }
     close $channel
 }

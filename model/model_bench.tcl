@@ -113,6 +113,15 @@ set status [catch {
     set pull_log [run_block block_pull "ifdd_int, ifdd_core and cap_quad after init falls, for the model"]
     set vco_log [run_block block_vco "vco table for the model"]
 
+    set start_log [run_block block_start "vco start on the preset of ifdd_int, for the model"]
+    set osc_edges {}
+    foreach {line edge} [regexp -all -inline -line {^osc_edge_point (\S+)$} [read_file $start_log]] {
+        if {![string is double -strict $edge]} {
+            error "$start_log holds '$line'"
+        }
+        lappend osc_edges $edge
+    }
+
     set figures [dict create]
     foreach name {k_v_per_us ramp_max_v} {
         dict set figures $name [run_log_figure $tvc_log $name]
@@ -132,11 +141,14 @@ set status [catch {
         }
     }
     set parameters [file join $folder model_parameters.txt]
-    ::model::write_parameters $parameters $figures $curves
+    ::model::write_parameters $parameters $figures $curves $osc_edges
 
     # MODEL
+    # From both power-up states of REFD. The tb_lock run tells which one its transistors took.
     set program [::model::compile [file join $folder model]]
-    set model_figures [::model::run $program $parameters]
+    foreach state {0 1} {
+        set model_runs($state) [::model::run $program $parameters +refd_start=$state]
+    }
 } message]
 
 if {$with_lock} {
@@ -150,10 +162,11 @@ if {$status} {
     exit 1
 }
 
-puts [format "L = %.4f" [dict get $model_figures L]]
-puts [format "model_lock_time_us = %.3f" [dict get $model_figures lock_time_us]]
-puts [format "model_locked_error_pct = %.4f" [dict get $model_figures locked_error_pct]]
-puts [format "model_first_error_pct = %.3f" [dict get $model_figures first_error_pct]]
+puts [format "L = %.4f" [dict get $model_runs(0) L]]
+foreach state {0 1} {
+    puts [format "model_lock_time_refd${state}_us = %.3f" [dict get $model_runs($state) lock_time_us]]
+    puts [format "model_locked_error_refd${state}_pct = %.4f" [dict get $model_runs($state) locked_error_pct]]
+}
 puts [format "K_v_per_us = %.4f" [dict get $figures k_v_per_us]]
 puts [format "kv_mhz_per_v = %.4f" [dict get $figures kv_mhz_per_v]]
 puts [format "gm_us = %.4f" [dict get $figures gm_us]]
@@ -182,7 +195,18 @@ if {![regexp -line {^lock_time_us = (\S+)$} $lock_output -> transistor_time] ||
     exit 1
 }
 regexp -line {^locked_error_pct = (\S+)$} $lock_output -> transistor_error
+if {[catch {run_log_figure [file join $lock_folder run.log] refd_start} refd_start]
+        || ($refd_start != 0 && $refd_start != 1)} {
+    puts stderr "model bench: tb_lock gave no power-up state of REFD: $refd_start"
+    exit 1
+}
+set refd_start [expr {$refd_start == 1 ? 1 : 0}]
+set model_figures $model_runs($refd_start)
 set model_time [dict get $model_figures lock_time_us]
+puts "refd_start = $refd_start"
+puts [format "model_lock_time_us = %.3f" $model_time]
+puts [format "model_locked_error_pct = %.4f" [dict get $model_figures locked_error_pct]]
+puts [format "model_first_error_pct = %.3f" [dict get $model_figures first_error_pct]]
 puts [format "transistor_lock_time_us = %.3f" $transistor_time]
 if {[info exists transistor_error]} {
     puts [format "transistor_locked_error_pct = %.4f" $transistor_error]

@@ -28,6 +28,7 @@ module peatagclock_model #(
   real ready_gain[$];
   real offset_t_us[$]; // integrator output current after init falls, whatever the input
   real offset_na[$];
+  real osc_edges_us[$]; // clock edges of the VCO's start with Vh on the preset
   real table_vh[$];    // VCO table, Vh in V
   real table_f[$];     // VCO table, f in MHz
 
@@ -37,6 +38,7 @@ module peatagclock_model #(
   real burst_us = 56.0;
   real fref_mhz = 1.0;
   real forced_preset_mhz = 0.0;
+  int refd_start = 0;  // power-up state of REFD, whose flip-flop has no reset
   string parameter_file;
   string trace_file = "";
 
@@ -96,6 +98,11 @@ module peatagclock_model #(
           $fatal(1, "line %0d of %s: offset points not in rising time", line_number, path);
         offset_t_us.push_back(first);
         offset_na.push_back(second);
+      end else if (name == "osc_edge") begin
+        if (count != 3) $fatal(1, "line %0d of %s needs \"osc_edge = t_us\"", line_number, path);
+        if (osc_edges_us.size() > 0 && first <= osc_edges_us[osc_edges_us.size()-1])
+          $fatal(1, "line %0d of %s: clock edges not in rising time", line_number, path);
+        osc_edges_us.push_back(first);
       end else if (name == "pull") begin
         if (count != 4) $fatal(1, "line %0d of %s needs \"pull = t_us v\"", line_number, path);
         if (pull_t_us.size() > 0 && first <= pull_t_us[pull_t_us.size()-1])
@@ -149,6 +156,7 @@ module peatagclock_model #(
     if (pull_t_us.size() < 2) $fatal(1, "%s holds fewer than two pull points", path);
     if (ready_t_us.size() < 2) $fatal(1, "%s holds fewer than two ready points", path);
     if (offset_t_us.size() < 2) $fatal(1, "%s holds fewer than two offset points", path);
+    if (osc_edges_us.size() < 4) $fatal(1, "%s holds fewer than four clock edges of the start", path);
 
     // The pull is the fall of the tail node. Isolated plates below vss then leak slowly back, which
     // plates above vss do not, so the curve is held at its lowest point from there on.
@@ -287,6 +295,24 @@ module peatagclock_model #(
     settle_logic();
   endtask
 
+  // START OF THE CLOCK
+  // While init holds Vh on the preset, OSC runs on the block run's edges, k cycles at the k-th edge.
+  // Before the first edge the phase stays above -1/2, so no edge comes early.
+  bit on_start_edges;
+
+  function automatic real start_phase(real t_us);
+    int last = osc_edges_us.size() - 1;
+    real early;
+    if (t_us < osc_edges_us[0]) begin
+      early = (t_us - osc_edges_us[0]) / (osc_edges_us[1] - osc_edges_us[0]);
+      return early > -0.5 ? early : -0.5;
+    end
+    for (int i = 0; i < last; i++)
+      if (t_us < osc_edges_us[i+1])
+        return i + (t_us - osc_edges_us[i]) / (osc_edges_us[i+1] - osc_edges_us[i]);
+    return last;
+  endfunction
+
   // RAMPS AND INTEGRATOR
   // One stretch of time with the switches standing still.
   task automatic advance(real seconds);
@@ -393,10 +419,16 @@ module peatagclock_model #(
     void'($value$plusargs("burst_us=%f", burst_us));
     void'($value$plusargs("preset_mhz=%f", forced_preset_mhz));
     void'($value$plusargs("trace=%s", trace_file));
+    void'($value$plusargs("refd_start=%d", refd_start));
+    if (refd_start != 0 && refd_start != 1) $fatal(1, "refd_start %0d is not 0 or 1", refd_start);
+    refd = refd_start == 1;
     if (duty <= 0.0 || duty >= 1.0) $fatal(1, "duty %g is not between 0 and 1", duty);
     if (burst_us < 12.0) $fatal(1, "a reference burst of %g us is shorter than 12 periods", burst_us);
     read_parameters(parameter_file);
+    // A forced preset is not the one the start edges were run on, so the clock then runs on the table
+    // from osc_start_us.
     if (forced_preset_mhz > 0.0) preset_v = vco_vh(forced_preset_mhz);
+    on_start_edges = forced_preset_mhz <= 0.0;
     if (trace_file != "") begin
       trace_channel = $fopen(trace_file, "w");
       if (trace_channel == 0) $fatal(1, "trace file %s cannot be written", trace_file);
@@ -409,7 +441,7 @@ module peatagclock_model #(
     t_end = ref_start_s + burst_us * 1e-6;
     t_stop = t_end + 3e-6;  // room for the tenth locked period
     ref_phase = -fref * ref_start_s;
-    osc_phase = -1e-9;  // the first rising edge comes at osc_start_us
+    osc_phase = on_start_edges ? start_phase(0.0) : -1e-9;
     vh = preset_at(0.0);
     v1 = 0.0;
     v2 = 0.0;
@@ -436,7 +468,12 @@ module peatagclock_model #(
       ref_before = ref_phase;
       osc_before = osc_phase;
       ref_phase = ref_phase + fref * dt;
-      if (t_ns * 1e-3 >= osc_start_us) osc_phase = osc_phase + vco_mhz(vh) * 1e6 * dt;
+      if (on_start_edges && init !== 1'b0 && t_ns * 1e-3 < osc_edges_us[osc_edges_us.size()-1])
+        osc_phase = start_phase(t_ns * 1e-3 + STEP_NS * 1e-3);
+      else if (t_ns * 1e-3 >= osc_start_us) begin
+        on_start_edges = 0;
+        osc_phase = osc_phase + vco_mhz(vh) * 1e6 * dt;
+      end
       ref_fraction = 2.0;
       osc_fraction = 2.0;
       if ($floor(ref_phase) > $floor(ref_before) && ref_phase >= 0.0) begin

@@ -6,8 +6,9 @@ tb_stop reference stops, cut last periods and a resumed reference, in hold
 .options abstol=1e-11 vntol=1e-5
 
 * The reference stops 40 periods after its first edge, in the low half of a period.
-* tresume beyond tend leaves it stopped.
-.param tramp=5u trelease=6u tstart=10u tstop=50.75u tresume=1 tend=66u
+* Hold is asserted about 10.5 us later and lasts about 10 us to tend. tresume beyond
+* tend leaves the reference stopped.
+.param tramp=5u trelease=6u tstart=10u tstop=50.75u tresume=1 tend=72u
 
 * LAST PERIOD
 * vshift adds to the reader's waveform ahead of the demodulator. From shift_start

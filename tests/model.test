@@ -106,6 +106,20 @@ test model_fast_clock_slows_down {from 1.02 MHz the clock is slower 20 us after 
     list [close_to $before 2.0 0.05] [expr {$after > 0.5 && $after < 1.8}]
 } -result {1 1}
 
+# START OF THE CLOCK
+# While init is high the clock runs on the start edges of the parameter file, here every 0.5 us from
+# 7 us. The loop starts well after 12.5 us.
+test model_start_edges {the clock follows the start edges while init is high} -body {
+    set trace [file join $work start.txt]
+    ::model::run $program [file join $cases model_start_edges.txt] +trace=$trace
+    set edges [::clock_meas::edges_between [trace_edges $trace] $::first_edge 12.6e-6]
+    set worst 0.0
+    foreach edge $edges expected {10.0e-6 10.5e-6 11.0e-6 11.5e-6 12.0e-6 12.5e-6} {
+        set worst [expr {max($worst, abs($edge - $expected))}]
+    }
+    list [llength $edges] [expr {$worst < 1e-9}]
+} -result {6 1}
+
 # DUTY CYCLE
 test model_duty_cycle {references of 38% and 63% duty give the same locked period} -body {
     set low [::model::run $program [file join $cases model_tt.txt] +duty=0.38]
@@ -136,5 +150,13 @@ test model_garbled_file {a value that is no number stops the model} -body {
 test model_incomplete_file {a file without gm stops the model} -body {
     ::model::run $program [file join $cases model_incomplete.txt]
 } -returnCodes error -match glob -result {*gm_us missing*}
+
+test model_no_start_edges {a file without the clock edges of the start stops the model} -body {
+    ::model::run $program [file join $cases model_no_start.txt]
+} -returnCodes error -match glob -result {*fewer than four clock edges*}
+
+test model_unordered_start_edges {start edges out of order stop the model} -body {
+    ::model::run $program [file join $cases model_edges_unordered.txt]
+} -returnCodes error -match glob -result {*line 29 of*not in rising time*}
 
 cleanupTests

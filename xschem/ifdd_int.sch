@@ -20,12 +20,13 @@ C {lab_pin.sym} 20 30 0 1 {name=l2 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {diode for the 100 nA from bias_core} -60 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MPT l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MPT l=4u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.374p ad=0.374p ps=2.88u pd=2.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 280 30 0 1 {name=l6 lab=tp}
 C {lab_pin.sym} 240 0 0 0 {name=l7 lab=ib}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vdd}
-T {tail 100 nA, copy of MP0} 200 45 0 0 0.2 0.2 {}
+T {tail 110 nA, 1.1 times MP0, for L of 0.3
+or more at ss_cold} 200 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MPN l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 540 30 0 1 {name=l10 lab=nb}
@@ -172,12 +173,13 @@ C {lab_pin.sym} 20 690 0 1 {name=l98 lab=guard}
 C {lab_pin.sym} -20 660 0 0 {name=l99 lab=window}
 C {lab_pin.sym} 20 660 0 1 {name=l100 lab=vdd}
 T {park switch P half} -60 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 660 0 0 {name=MGT l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 660 0 0 {name=MGT l=10u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.255p ad=0.255p ps=2.18u pd=2.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 280 630 0 1 {name=l101 lab=gt}
 C {lab_pin.sym} 280 690 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 240 660 0 0 {name=l103 lab=nba}
 C {lab_pin.sym} 280 660 0 1 {name=l104 lab=vss}
-T {guard tail 30 nA} 200 705 0 0 0.2 0.2 {}
+T {guard tail 150 nA, 1.4 times the
+OTA tail it must absorb when parked} 200 705 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=MG1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 630 0 1 {name=l105 lab=gm1}
 C {lab_pin.sym} 540 690 0 1 {name=l106 lab=gt}

@@ -77,17 +77,17 @@ The blocks give these figures at the three corners. L is the loop gain per cycle
 | tb_vco | latch input 10 to 90% (ns) | 1.59 | 1.91 | 1.54 | schematic, signoff sim |
 | tb_vco | df/f 3.5 us after a 30 mV step (%) | 0.113 | 0.205 | 0.137 | schematic, signoff sim |
 | tb_tvc | K (V/us) | 0.390 | 0.293 | 0.552 | schematic, make ifdd-benches |
-| tb_ifdd_int_dc | gm (uS) | 1.565 | 1.404 | 1.754 | schematic, make ifdd-benches |
-| tb_ifdd_int_dc | tail current (nA) | 99.6 | 81.2 | 128.9 | schematic, make ifdd-benches |
-| tb_ifdd_int_dc | gain, worse of 0.2 V and 0 V input (dB) | 66.1 | 63.9 | 61.8 | schematic, make ifdd-benches |
-| tb_ifdd_int_dc | preset (V) | 0.600 | 0.604 | 0.615 | schematic, make ifdd-benches |
-| tb_ifdd_hold | Vh drift in 50 us with the output parked at a rail (mV) | 0.07 | 0.15 | 0.22 | schematic, make ifdd-benches |
+| tb_ifdd_int_dc | gm (uS) | 1.693 | 1.526 | 1.889 | schematic, make ifdd-benches |
+| tb_ifdd_int_dc | tail current (nA) | 108.3 | 88.6 | 139.5 | schematic, make ifdd-benches |
+| tb_ifdd_int_dc | gain, worse of 0.2 V and 0 V input (dB) | 66.6 | 64.5 | 62.5 | schematic, make ifdd-benches |
+| tb_ifdd_int_dc | preset (V) | 0.596 | 0.600 | 0.611 | schematic, make ifdd-benches |
+| tb_ifdd_hold | Vh drift in 50 us with the output parked, worse of V3 - V4 = +0.1 and -0.1 V (mV) | 0.18 | 0.018 | 0.054 | schematic, make ifdd-benches |
 | tb_phase_gen | chg1 - chg2 time against Tref - Tosc (ns) | -0.12 | | | schematic, make block-benches |
 | tb_phase_gen | break-before-make gap, share to clear (ns) | 0.43 | | | schematic, make block-benches |
 | tb_phase_gen | power at 1 MHz (uW) | 0.66 | | | schematic, make block-benches |
-| L | loop gain per cycle | 0.47 | 0.32 | 0.74 | gm, K and kV above |
+| L | loop gain per cycle | 0.51 | 0.35 | 0.79 | gm, K and kV above |
 
-The integrator's input-referred offset over 40 seeds at tt has a sigma of 0.737 mV (make int-offset, schematic), 0.19% of frequency at K Tref = 0.39 V.
+The integrator's input-referred offset over 40 seeds at tt has a sigma of 0.706 mV (make int-offset, schematic), 0.18% of frequency at K Tref = 0.39 V.
 
 ## Crossings
 
@@ -98,13 +98,13 @@ The integrator's input-referred offset over 40 seeds at tt has a sigma of 0.737 
 | tb_bias_start | bias_ok, bias current (nA) | 1, 113.9 | 1, 90.2 | 1, 100.2 | 1, 104.2 |
 | tb_tvc | headroom_v (V), at least 0 | 0.294 | 0.622 | 0.307 | 0.603 |
 | tb_ifdd_core | offset_pct (%), at most 0.2 | 0.047 | 0.076 | 0.081 | 0.055 |
-| tb_ifdd_int_dc | gain (dB), gm (uS) | 60.2, 1.56 | 67.1, 1.57 | 63.0, 1.71 | 61.2, 1.45 |
+| tb_ifdd_int_dc | gain (dB), gm (uS) | 60.8, 1.68 | 67.6, 1.71 | 63.5, 1.86 | 62.0, 1.56 |
 | tb_ifdd_int_dc | preset (V) | 0.592 | 0.618 | 0.608 | 0.605 |
 | tb_phase_gen | chg1 - chg2 time against Tref - Tosc (ns) | -0.12 | -0.11 | -0.19 | -0.08 |
 | tb_vco | fmin, fmax (MHz) | 0.541, 1.268 | 0.618, 1.713 | 0.770, 2.068 | 0.444, 1.057 |
 | tb_vco | kV at 1 MHz (MHz/V), Vh there (V) | 1.20, 0.483 | 1.95, 0.661 | 2.40, 0.756 | 0.95, 0.311 |
 
-The VCO's 1 MHz point follows the rppd corner. With bcs passives on ss MOS it sits at 0.76 V with kV of 2.4 MHz/V, above the plan's 2.2, and with wcs passives on ff MOS at 0.31 V, where f(0.25 V) is only 1.057 MHz. Both still cover 1 MHz, but the second leaves 6% of range above the reference. The tb_vco figures come from a second run of the same target's configuration after the VCO's comparators changed, and the rest from make crossings before it.
+The VCO's 1 MHz point follows the rppd corner. With bcs passives on ss MOS it sits at 0.76 V with kV of 2.4 MHz/V, above the plan's 2.2, and with wcs passives on ff MOS at 0.31 V, where f(0.25 V) is only 1.057 MHz. Both still cover 1 MHz, but the second leaves 6% of range above the reference. The tb_vco figures come from a second run of the same target's configuration after the VCO's comparators changed, and the tb_ifdd_int_dc figures from a third after the integrator's tail and guard changed (`make crossings CROSSING_BENCHES=tb_ifdd_int_dc`). The rest come from make crossings before both.
 
 ## CPU time
 

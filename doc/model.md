@@ -4,11 +4,11 @@ model/peatagclock_model.sv is a real-number SystemVerilog model of the whole loo
 
 ## Equations
 
-REF and OSC are phase accumulators. REF advances by fref dt from its first edge and is high for the duty cycle of each period. OSC advances by f(Vh) dt from the VCO's first clock edge after power-up, with f(Vh) interpolated in the VCO table. Rising edges are placed inside a step by interpolation, and the step is split at them, so the ramps and the window start and stop at the edges and not at step boundaries.
+REF and OSC are phase accumulators. REF advances by fref dt from its first edge and is high for the duty cycle of each period. While init is high, OSC runs on the clock edges of a block run of the VCO's start, so its phase is k at the k-th edge. From the first step after init falls it advances by f(Vh) dt, with f(Vh) interpolated in the VCO table. Rising edges are placed inside a step by interpolation, and the step is split at them, so the ramps and the window start and stop at the edges and not at step boundaries.
 
 The frame rules are those of phase_gen's gates and latches:
 
-- REFD toggles on every REF rise, ref4 on every REFD fall, OSCD on every OSC rise once the first reference pulse after loop_en has begun.
+- REFD toggles on every REF rise, ref4 on every REFD fall, OSCD on every OSC rise once the first reference pulse after loop_en has begun. REFD's flip-flop has no reset, and its power-up state is a run setting (+refd_start).
 - C1 charges at K while REFD is high and OSCD low, C2 while OSCD is high and REFD low, both clipped at the top of the ramp.
 - C1 shares with C3 while REFD is low and REF high, and is cleared while REF is low. C2 shares with C4 and is cleared in the same way on OSC. A share leaves both plates at their mean (beta = 1/2), and init clears C3 and C4.
 - The window is a REFD pulse after the first share of C1, shut once an oscillator pulse has begun and ended inside that reference pulse.
@@ -29,7 +29,7 @@ where a (0.5 to 1) is the part of a correction that reaches the oscillator pulse
 
 ## Parameters
 
-The parameter file holds `name = value` lines and the curves (vco, preset, pull, ready, offset) as `name = x y` points. A missing figure, an unknown name or a garbled line stops the model with a non-zero exit.
+The parameter file holds `name = value` lines, the curves (vco, preset, pull, ready, offset) as `name = x y` points, and the start edges as `osc_edge = t_us` lines in rising time. A missing figure, an unknown name or a garbled line stops the model with a non-zero exit.
 
 | Name | Meaning | Measured in |
 |---|---|---|
@@ -38,12 +38,13 @@ The parameter file holds `name = value` lines and the curves (vco, preset, pull,
 | gm_us | transconductance at V3 = 0.2 V, output at the preset | model/block_int.spice, as tb_ifdd_int_dc |
 | i_tail_na | tail current of the input pair | model/block_int.spice |
 | c_h_pf | capacitance of the hold node from its admittance at 1 MHz, window and init low | model/block_int.spice |
-| preset_v, preset | settled preset, and Vh every 2 us from 6 to 30 us after a 5 us supply ramp | model/block_int.spice, as tb_ifdd_hold |
+| preset_v, preset | settled preset, and Vh every 1 us from 1 to 30 us after a 5 us supply ramp | model/block_int.spice, as tb_ifdd_hold |
 | vh_min_v, vh_max_v | Vh where 0.1 V of input drives less than half the tail current | model/block_int.spice |
 | pull | C3 and C4 after init falls, switches open | model/block_pull.spice: ifdd_int, ifdd_core and cap_quad |
-| ready, offset | gain and offset current of a second ifdd_int after init falls, from its output current at +10 and -10 mV of input | model/block_pull.spice |
+| ready, offset | gain and offset current of a second ifdd_int after init falls, from its output current at +10 and -10 mV of input, up to 24 us | model/block_pull.spice |
 | vco, kv_mhz_per_v | f(Vh) from 0.2 to 0.9 V in 50 mV steps, and kV from points 10 mV either side of 1 MHz | model/block_vco.spice, as tb_vco |
 | osc_duty, osc_start_us | VCO duty cycle near 1 MHz, first clock edge after a 5 us supply ramp | model/block_vco.spice |
+| osc_edge | every clock edge from 6 to 24 us after a 5 us supply ramp, with bias_core feeding tvc_source, ifdd_int and the VCO, and ifdd_int holding vh on its preset | model/block_start.spice |
 
 Every run of the model bench makes these runs again at its corner and caches nothing.
 
@@ -51,17 +52,17 @@ Every run of the model bench makes these runs again at its corner and caches not
 
 | Command | What it runs |
 |---|---|
-| `signoff sim signoff/peatagclock.toml model --corner tt --samples 0` | block runs, the model and one tb_lock run; prints agreement_pct |
+| `signoff sim signoff/peatagclock.toml model --corner tt --samples 0` | block runs, the model from both power-up states of REFD and one tb_lock run; prints agreement_pct for the state that tb_lock's REFD took (refd_start) |
 | `make model` | block runs and the model at tt |
 | `make model-sweep` | block runs at tt, ss_cold and ff_hot and the model over presets, duty cycles and a late reference, into build/model/sweep.csv and doc/model_sweep.md |
-| `tclsh model/run_model.tcl FILE +duty=0.38 +wait_us=1000 +preset_mhz=0.8 +burst_us=56 +trace=EDGES` | the model alone on a parameter file |
+| `tclsh model/run_model.tcl FILE +duty=0.38 +wait_us=1000 +preset_mhz=0.8 +burst_us=56 +refd_start=1 +trace=EDGES` | the model alone on a parameter file |
 
 The model's timeline is tb_lock's. rst_n rises at 6 us, the reference starts wait_us later (4 us by default) and runs for 56 us. The lock time and the locked error follow meas/lock_figures.tcl: lock from the first reference edge to the first clock edge after which every period lies within 1% of the reference period, and the error of the 10 clock periods that start at the first clock edge of the last 10 reference cycles.
 
 ## Limits
 
 - The VCO follows Vh at once. Its tuning node settles in about 1.5 us after a step, which the model leaves out.
-- The first microseconds of the VCO, while bias_core settles, run at the table's frequency, not at the faster start that tb_lock shows at ss_cold.
+- With a forced preset (+preset_mhz) the start edges do not apply, so the clock runs on the table from osc_start_us, without the faster start that bias_core gives at ss_cold.
 - Switch charge injection and the coupling between plates are left out.
 - The pull is taken on open plates, which fall below vss and then leak slowly back. Plates above vss do not leak back, so the model holds the curve at its lowest point from there on. The pull also depends a little on the plates' own voltage, which the model ignores.
 - REF's duty cycle only sets how long C1 shares with C3 and is cleared. The locked period does not depend on it, and the lock transient only through the part of the pull that C1 takes during the share.
@@ -76,21 +77,17 @@ The block runs of `make model-sweep` gave these figures (bias_core, ifdd_int and
 |---|---|---|---|
 | K (V/us) | 0.379 | 0.285 | 0.534 |
 | top of the ramp (V) | 1.15 | 1.04 | 1.26 |
-| gm (uS) | 1.565 | 1.405 | 1.754 |
-| I_tail (nA) | 99.6 | 81.2 | 128.9 |
+| gm (uS) | 1.693 | 1.526 | 1.888 |
+| I_tail (nA) | 108.3 | 88.6 | 139.5 |
 | C_H (pF) | 2.022 | 2.223 | 1.822 |
 | preset, settled (V) | 0.596 | 0.600 | 0.611 |
 | kV at 1 MHz (MHz/V) | 1.552 | 1.581 | 1.520 |
-| first clock edge (us) | 7.24 | 11.66 | 3.11 |
-| integrator gain below 4% after init (us) | 2.8 | 7.0 | 1.1 |
-| L | 0.455 | 0.285 | 0.781 |
+| first clock edge after 6 us, block_start (us) | 7.35 | 11.82 | 6.72 |
+| integrator gain below 4% after init (us) | 3 to 4 | 6 to 7 | 1.7 |
+| L | 0.492 | 0.310 | 0.841 |
 
-With the block run's own preset, 50% duty and tb_lock's timing, the model locks in 20.5 us at tt, 43.6 us at ss_cold and 20.2 us at ff_hot, with locked errors of 0.16, 0.66 and 0.09% (model).
+With the block run's own preset, 50% duty and tb_lock's timing, the model locks in 20.4 us at tt, 42.6 us at ss_cold and 22.5 us at ff_hot with REFD powering up low, and in 18.3, 37.7 and 21.4 us with REFD high (model).
 
-The model bench at tt (`signoff sim signoff/peatagclock.toml model --corner tt --samples 0`) gave a model lock time of 20.48 us against 18.26 us for tb_lock of the whole circuit at the same corner (schematic, extracted core), so agreement_pct is 12.1, inside the specification's 15%. tb_lock's locked error was 0.086% and the model's 0.163%.
+The model was compared with the transistors three times (doc/failures.md, model). The first version, without the clock's start, the integrator's behaviour after init and REFD's power-up state, locked in 12.9 us at tt on the same kind of block figures, 29% short of tb_lock. A tb_lock run to 25 us at tt with the plates and the window saved (schematic, extracted core) showed why. The loop is enabled 5.3 us after the first reference edge, C3 and C4 are then dragged to -0.145 V, and the first two windows move Vh by -6 and -23 mV, as the block run's pull and offset current predict. With those curves added, the .ci/run of commit 554febb gave agreement of 12.1% at tt, 76.5% at ss_cold and 41.7% at ff_hot. With the offset current read to 24 us, REFD's state from tb_lock and the start edges of block_start, the same design gave 5.2, 23.7 and 57.7% against that run's tb_lock lock times.
 
-In the .ci/run of commit 554febb the model bench gave the same 12.1% at tt, 76.5% at ss_cold (43.6 against 24.7 us) and 41.7% at ff_hot (20.2 against 14.3 us). model_agreement is missed at those two corners and listed in signoff/pending. At ss_cold the model starts the clock at the block run's 11.66 us and runs it at the table's frequency from there, while the whole circuit's first periods after that start are 0.38 to 0.8 us long (doc/failures.md).
-
-The first version of the model, without the clock's start time and the integrator's behaviour after init, locked in 12.9 us at tt on the same kind of block figures, 29% short of tb_lock. A tb_lock run to 25 us at tt with the plates and the window saved (schematic, extracted core) showed why. The loop is enabled 5.3 us after the first reference edge, C3 and C4 are then dragged to -0.145 V, and the first two windows move Vh by -6 and -23 mV, as the block run's pull and offset current predict.
-
-doc/model_sweep.md lists the sweep over presets, duty cycles and a 1 ms wait (model). At ss_cold the model does not lock within the 56 us burst from presets of 1.1 MHz and above, and at ff_hot from 0.7 MHz. In these runs the clock settles a few percent off, where C4's share falls inside the window and cancels most of each correction. No transistor run has checked these cases.
+doc/model_sweep.md lists the sweep over presets, duty cycles and a 1 ms wait (model). At tt the model locks within 45 us from presets of 0.7 to 1.1 MHz, and at ff_hot from 0.7 to 1.1 MHz, with 1.2 and 1.3 MHz at 48 to 49 us. At ss_cold it locks within 45 us from 0.7, 0.9 and 1.0 MHz at 50% duty, in 51.8 us from 0.8 MHz, and not within the 56 us burst from 1.1 MHz and above, where the clock settles 5 to 11% off as C4's share falls inside the window and cancels most of each correction. No transistor run has checked these cases.
