@@ -209,7 +209,7 @@ build/review/review.toml: signoff/peatagclock.toml Makefile
 	@mkdir -p build/review
 	@{ echo 'include = "signoff/peatagclock.limits.toml"'; \
 	   sed -n '/^\[library\]/,/^options/p' signoff/peatagclock.toml; \
-	   printf '[[bench]]\nname = "tb_stop"\ndeck = "tb/tb_stop.spice"\npost = "tclsh meas/stop_figures.tcl"\nminutes = 115\n'; \
+	   printf '[[bench]]\nname = "tb_stop"\ndeck = "tb/tb_stop.spice"\npost = "tclsh meas/stop_figures.tcl"\nminutes = 240\n'; \
 	 } >$@
 
 review-stops: all build/review/review.toml

@@ -49,22 +49,22 @@ The whole circuit holds 516 MOS, against 855 in the first cut. The three drawn b
 
 ## Results
 
-The .ci/run of commit 554febb on a clean clone took 103 minutes on 8 cores. cap_quad, ifdd_core and tvc_source ended SIGNOFF PASS on their extracted layouts, and peatagclock met 16 of its 18 binding rows at tt, ss_cold and ff_hot and over 8 mismatch samples, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics. Its faults group caught all three faults of that configuration. doc/datasheet.md holds the whole table, power by block, the clock-noise estimate and the plots.
+The .ci/run of commit 3a8e23d on a clean clone took 117 minutes on 8 cores, with up to nine other whole-circuit runs beside it (review runs of tb_stop and the power-by-block run) for most of that time. cap_quad, ifdd_core and tvc_source ended SIGNOFF PASS on their extracted layouts, and peatagclock ended SIGNOFF OPEN. It met 17 of its 18 binding rows at tt, ss_cold and ff_hot and over 8 mismatch samples, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics, and its faults group caught all three faults of that configuration. doc/datasheet.md holds the whole table, power by block, the clock-noise estimate and the plots.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| lock_time | at most 45 us | 24.7 us | ss_cold |
-| locked_error | at most 0.5% | 0.086% | tt |
-| locked_error_mismatch | at most 1.0% | 0.408% | tt sample 6 |
-| loop_ripple | at most 1.0% | 0.071% | ff_hot |
-| hold_drift | at most 1.0% | 0.144% | tt |
-| hold_supply_step | at most 1.0% | 0.345% | ss_cold |
-| power (transistors) | at most 5 uW | 3.29 uW | tt |
-| model_agreement | at most 15% | 76.5% | ss_cold, pending |
+| lock_time | at most 45 us | 24.9 us | ss_cold |
+| locked_error | at most 0.5% | 0.079% | tt |
+| locked_error_mismatch | at most 1.0% | 0.553% | tt sample 6 |
+| loop_ripple | at most 1.0% | 0.054% | ss_cold |
+| hold_drift | at most 1.0% | 0.079% | tt |
+| hold_supply_step | at most 1.0% | 0.358% | ss_cold |
+| power (transistors) | at most 5 uW | 3.41 uW | tt |
+| model_agreement | at most 15% | 51.6% | ss_cold, pending |
 
-Two rows failed in that run. model_agreement misses at ss_cold and ff_hot and is listed in signoff/pending. locked_error_mismatch had no figure at tt sample 6, because 10 clock periods counted from the first clock edge of the last 10 reference cycles did not fit before the end of the run. The locked figures now take the last 10 whole clock periods of the run, and the figure above comes from the new script on the waveforms of that run. The whole configuration has not been run again with it.
+model_agreement is met at tt (11.4%) and missed at ss_cold and ff_hot (39.7%), after three recorded attempts (doc/failures.md). It stays in signoff/pending.
 
-With the sequencer's 2.57 uW from its flow power run, the IP draws about 5.9 uW at tt, above the specification's 5 uW. The power row judges the transistors alone, so it is met, and signoff/pending lists the total.
+With the sequencer's 2.57 uW from its flow power run, the IP draws about 6.0 uW at tt, above the specification's 5 uW. The power row judges the transistors alone, so it is met, and signoff/pending lists the total.
 
 ## Block figures
 
@@ -120,7 +120,7 @@ The VCO's 1 MHz point follows the rppd corner. With bcs passives on ss MOS it si
 | tb_phase_gen | under 15 min | make block-benches |
 | tb_ifdd_int_dc | under 1 min | make ifdd-benches |
 
-`make check` runs the four configurations side by side. signoff starts all seventeen whole-circuit runs at once, and every tb_lock run takes a lower priority, so the three tb_hold runs keep their cores. In the .ci/run above the tb_hold runs ended after about 85 minutes and the last tb_lock runs after about 100.
+`make check` runs the four configurations side by side. signoff starts all seventeen whole-circuit runs at once, and every tb_lock run takes a lower priority, so the three tb_hold runs keep their cores. In the .ci/run of commit 554febb, on an otherwise idle machine, the tb_hold runs ended after about 85 minutes and the last tb_lock runs after about 100, and the whole run took 103 minutes.
 
 ## Use
 
@@ -146,7 +146,7 @@ Longer runs sit outside CI:
 | make layout-pictures | the PNGs of the drawn blocks in doc/ |
 | make model, make model-sweep | the real-number model at tt, and over presets, duty cycles and a 1 ms wait at every corner (doc/model_sweep.md) |
 | make seq-bench, make seq-flow | the sequencer's bench and reset test in Icarus, and its OpenROAD flow |
-| make review-stops | tb_stop, the reference stops of the design review (R6, R13, R14), six whole-circuit runs |
+| make review-stops | tb_stop, the reference stops of the design review (R6, R13, R14), seven whole-circuit runs |
 | make noise | the .noise estimate of the clock's period jitter at three corners |
 | make power-blocks | power by block, one whole-circuit run at tt to 30 us |
 | make plots RUN=FOLDER | the datasheet's plots from a sign-off run folder (matplotlib from PyPI into a venv under build/) |

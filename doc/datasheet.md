@@ -39,25 +39,25 @@ The benches ramp the supply in 5 us, release rst_n at 6 us and start the referen
 
 ## Power by block
 
-`make power-blocks` runs a copy of tb_lock at tt (1.2 V, 27 C) to 30 us, on a copy of spice/peatagclock.spice in which each block's vdd pin is fed through its own 0 V source. Each source's current is averaged over 24 to 30 us, three frames of the loop. As in tb_lock, tvc_source, cap_quad and ifdd_core are extracted layouts and the other blocks schematics. The table comes from one such run of the design of commit e68a5b4, whose circuits are those of the sign-off run below.
+`make power-blocks` runs a copy of tb_lock at tt (1.2 V, 27 C) to 30 us, on a copy of spice/peatagclock.spice in which each block's vdd pin is fed through its own 0 V source. Each source's current is averaged over 24 to 30 us, three frames of the loop. As in tb_lock, tvc_source, cap_quad and ifdd_core are extracted layouts and the other blocks schematics. The table comes from one such run of the design of commit 3a8e23d, whose circuits are those of the sign-off run below.
 
-Over that window the clock ran 1.0% fast, so the loop had not settled to its locked error yet. The parts of the VCO's and phase_gen's power that follow the frequency read up to about 1% high for that reason.
+Over that window the clock ran 1.3% fast, so the loop had not settled to its locked error yet. The parts of the VCO's and phase_gen's power that follow the frequency read up to about 1.3% high for that reason.
 
 | Block | Power (uW) | Share (%) |
 |---|---|---|
-| bias_core | 0.185 | 5.7 |
-| tvc_source | 0.308 | 9.4 |
+| bias_core | 0.185 | 5.4 |
+| tvc_source | 0.308 | 9.1 |
 | ifdd_core and cap_quad | 0.000 | 0.0 |
-| ifdd_int | 0.842 | 25.7 |
-| phase_gen | 0.744 | 22.7 |
-| vco, with the clk_out driver | 1.196 | 36.5 |
+| ifdd_int | 0.964 | 28.4 |
+| phase_gen | 0.743 | 21.9 |
+| vco, with the clk_out driver | 1.196 | 35.2 |
 | sequencer_io buffers | 0.001 | 0.0 |
 | sequencer logic | 2.570, from the flow's power run | |
-| whole circuit, from the vdd source | 3.275 | 100.0 |
+| whole circuit, from the vdd source | 3.397 | 100.0 |
 
-The blocks' currents add up to the supply current within 1 nW. ifdd_core draws no current from vdd, because its switch gates are driven by phase_gen and the ramp current comes from tvc_source. ifdd_int takes 700 nA on average, against a budget of 0.05 uW for the transconductor. Its schematic holds static branches beside the windowed tail (bias diodes, cascode biases, the sinks, the guard amplifier and the replica of the VCO's tuning device), and this run does not split its current further.
+The blocks' currents add up to the supply current within 1 nW. ifdd_core draws no current from vdd, because its switch gates are driven by phase_gen and the ramp current comes from tvc_source. ifdd_int takes 800 nA on average, against a budget of 0.05 uW for the transconductor. Its schematic holds static branches beside the transconductor's tail (bias diodes, cascode biases, the sinks, the guard amplifier with its 150 nA tail and the replica of the VCO's tuning device), and this run does not split its current further.
 
-The sequencer runs in d_cosim, so no transistor-level run includes its power. Its row is the flow's power run on the routed sequencer (typical Liberty, 1.2 V, 25 C, OSC at 1 MHz, doc/sequencer.md), 2.57 uW, mostly in the clock pins of its 21 flip-flops. With it the IP draws about 5.9 uW at tt, above the specification's 5 uW. The power row judges the transistors alone (3.29 uW in the sign-off run below), so no row fails, and signoff/pending lists the total.
+The sequencer runs in d_cosim, so no transistor-level run includes its power. Its row is the flow's power run on the routed sequencer (typical Liberty, 1.2 V, 25 C, OSC at 1 MHz, doc/sequencer.md), 2.57 uW, mostly in the clock pins of its 21 flip-flops. With it the IP draws about 6.0 uW at tt, above the specification's 5 uW. The power row judges the transistors alone (3.41 uW in the sign-off run below), so no row fails, and signoff/pending lists the total.
 
 ## Clock noise
 
@@ -80,7 +80,7 @@ The noise of the ramp current dominates. It is about three times the shot noise 
 
 ## Plots
 
-The plots are made by `make plots RUN=FOLDER` (doc/plots.py). The lock, VCO and hold plots come from the `signoff run` of signoff/peatagclock.toml in the .ci/run of commit 554febb on a clean clone, and the model plots from `make model-sweep` (doc/model_sweep.md). The whole-circuit benches simulate tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics, and tb_vco the schematics of vco and bias_core.
+The plots are made by `make plots RUN=FOLDER` (doc/plots.py). The lock, VCO and hold plots come from the `signoff run` of signoff/peatagclock.toml in the .ci/run of commit 3a8e23d on a clean clone, and the model plots from `make model-sweep` (doc/model_sweep.md). The whole-circuit benches simulate tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics, and tb_vco the schematics of vco and bias_core.
 
 ### Lock
 
@@ -108,7 +108,7 @@ The second period after each step is off by 2.2% to 2.7%, long after the step up
 
 ![Model lock time against the duty cycle](plot_sweep_duty.png)
 
-The model's lock time against the VCO preset (0.7 to 1.3 MHz) and against the reference duty cycle, at each corner with its loop gain L (make model-sweep, model). A run that does not lock within the burst reads 55 us. The model misses the transistors' lock time by 42% at ff_hot and 76% at ss_cold, so these curves show trends, not limits.
+The model's lock time against the VCO preset (0.7 to 1.3 MHz) and against the reference duty cycle, at each corner with its loop gain L (make model-sweep, model). A run that does not lock within the burst reads 55 us. The model misses the transistors' lock time by 40% at ff_hot and 52% at ss_cold, so these curves show trends, not limits.
 
 ### Layout
 
@@ -122,32 +122,32 @@ The drawn blocks, from `make layout-pictures` (layout/picture.py):
 
 ## Results
 
-The table is spec/table.md of the `signoff run` of signoff/peatagclock.toml in the .ci/run of commit 554febb on a clean clone. Transistor rows run tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics (signoff labels every row of this configuration "on the schematic"), model_agreement compares the model with one tb_lock run at each corner, and the sequencer rows come from its RTL and its routed flow database.
+The table is spec/table.md of the `signoff run` of signoff/peatagclock.toml in the .ci/run of commit 3a8e23d on a clean clone. Transistor rows run tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics (signoff labels every row of this configuration "on the schematic"), model_agreement compares the model with one tb_lock run at each corner, and the sequencer rows come from its RTL and its routed flow database.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | function_typical | at least 1 | 1 | | tt | 1 | 1 | met |
 | function_corners | at least 1 | 1 | | every corner | 1 | 1 | met |
-| lock_time | at most 45 | 24.707 | us | ss_cold | 14.276 | 24.707 | met |
-| locked_error | at most 0.5 | 0.0864 | % | tt | 0.0184 | 0.0864 | met |
-| locked_error_mismatch | at most 1.0 | 0.4079 | % | tt sample 6 | 0.0712 | 0.4079 | met, see below |
-| loop_ripple | at most 1.0 | 0.0705 | % | ff_hot | 0.0497 | 0.0705 | met |
+| lock_time | at most 45 | 24.868 | us | ss_cold | 16.123 | 24.868 | met |
+| locked_error | at most 0.5 | 0.0791 | % | tt | 0.0025 | 0.0791 | met |
+| locked_error_mismatch | at most 1.0 | 0.5534 | % | tt sample 6 | 0.0710 | 0.5534 | met |
+| loop_ripple | at most 1.0 | 0.0544 | % | ss_cold | 0.0461 | 0.0544 | met |
 | bias_start | at least 1 | 1 | | every corner and ramp | 1 | 1 | met |
 | vco_covers_low | at most 1.0 | 0.673 | MHz | ff_hot | 0.512 | 0.673 | met |
 | vco_covers_high | at least 1.0 | 1.437 | MHz | ss_cold | 1.437 | 1.557 | met |
-| power (transistors) | at most 5 | 3.286 | uW | tt | | | met |
-| hold_drift | at most 1.0 | 0.1439 | % | tt | 0.0065 | 0.1439 | met |
-| hold_supply_step | at most 1.0 | 0.3445 | % | ss_cold | 0.0383 | 0.3445 | met |
-| model_agreement | at most 15 | 76.45 | % | ss_cold | 12.13 | 76.45 | missed, pending |
+| power (transistors) | at most 5 | 3.407 | uW | tt | | | met |
+| hold_drift | at most 1.0 | 0.0787 | % | tt | 0.0038 | 0.0787 | met |
+| hold_supply_step | at most 1.0 | 0.3579 | % | ss_cold | 0.0655 | 0.3579 | met |
+| model_agreement | at most 15 | 51.62 | % | ss_cold | 11.43 | 51.62 | missed, pending |
 | sequencer_bench | at most 0 | 0 | | RTL | | | met |
 | sequencer_reset | at most 0 | 0 | | RTL | | | met |
 | sequencer_setup_slack | at least 0 | 318.46 | ns | slow | | | met |
 | sequencer_hold_slack | at least 0 | 0.1245 | ns | fast | | | met |
 | sequencer_route | at most 0 | 0 | | | | | met |
-| locked_error_stretch | at most 0.05 | 0.0864 | % | tt | | | missed (stretch) |
-| power_stretch | at most 2.5 | 3.286 | uW | tt | | | missed (stretch) |
+| locked_error_stretch | at most 0.05 | 0.0791 | % | tt | | | missed (stretch) |
+| power_stretch | at most 2.5 | 3.407 | uW | tt | | | missed (stretch) |
 
-In that run the post step of tt sample 6 found fewer than 10 clock periods between the first clock edge of the last 10 reference cycles and the end of the run, so locked_error_mismatch had no figure there and the run ended SIGNOFF FAIL. The locked figures now take the last 10 whole clock periods of the run. The figures above for that row come from the new meas/lock_figures.tcl run on the waveforms of the same eleven tb_lock runs, and every other tb_lock figure came out the same. A whole `signoff run` with the new script has not been made.
+The run ended SIGNOFF OPEN, with model_agreement the one open row (signoff/pending).
 
 The drawn blocks' own configurations ended SIGNOFF PASS in the same .ci/run.
 
@@ -161,9 +161,10 @@ The model bench gave these figures in the same run (model).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model lock time (us) | 20.48 | 43.60 | 20.23 |
-| transistor lock time (us) | 18.26 | 24.71 | 14.28 |
-| agreement (%) | 12.13 | 76.45 | 41.71 |
-| L | 0.455 | 0.285 | 0.781 |
+| model lock time (us) | 20.36 | 37.70 | 22.53 |
+| REFD at power-up, from tb_lock | low | high | low |
+| transistor lock time (us) | 18.27 | 24.87 | 16.12 |
+| agreement (%) | 11.43 | 51.62 | 39.71 |
+| L | 0.492 | 0.310 | 0.841 |
 | K (V/us) | 0.379 | 0.285 | 0.534 |
 | kV at 1 MHz (MHz/V) | 1.552 | 1.581 | 1.520 |

@@ -66,6 +66,7 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 - **tb_stop's hold was too short for its own measure.** The reference stopped at 51.75 us, hold came about 10 us after the last edge and the run ended at 66 us, 4.7 us after the freeze, so meas/stop_figures.tcl stopped on its 5 us guard in every case (make review-stops). tb_stop now ends at 72 us, about 10 us into hold, and its resume case returns the reference at 71.75 us and ends at 86 us.
 - **A stop in the closing phase let Vh walk at ff_hot.** With the last reference edge closing a reference pulse, REFD stays low after the stop, so C2 goes on charging and sharing into C4 while V3 keeps its last sample. In tb_stop at ff_hot (extracted core) Vh then fell at about 0.4 mV/us from 4 us after the stop and on through hold, 6.4 and 7.0 mV by the end of the run, and the clock was 0.95 and 1.02% off (last periods of 0.95 and 0.5 us). tb_ifdd_hold had only driven V3 - V4 = +0.1 V. With -0.1 V the ifdd_int block alone drifted 11.4 mV in 50 us at ff_hot, against 0.18 mV for +0.1 V (schematic). Parked on the guard, the transconductor drives its whole tail current into the guard buffer, whose 30 nA tail cannot hold it. For -0.1 V the guard fell to 0.09 V, so the off hold switch saw all of Vh (for +0.1 V it rose to 1.21 V, where the off switches leak little). The guard tail is now 150 nA, 1.4 times the transconductor's 110 nA, and tb_ifdd_hold drives both signs. It reads 0.054 mV at ff_hot for -0.1 V.
 - **The VCO starts late and unevenly.** In those tb_hold runs the clock's first periods after the supply ramp are 4.2 us at tt, 1.7 us at ff_hot and 6.6 us at ss_cold, where the first full period ends at 11.75 us, after the first reference edge. The preset and the bias are still settling, so first_error_pct reads +68% at ss_cold over the first three reference periods. Lock still comes 18.3, 24.7 and 14.3 us after the first reference edge at tt, ss_cold and ff_hot (measured on the same runs up to the stop). Not mended.
+- **A returning reference throws the clock 12% slow.** In tb_stop at tt (make review-stops, extracted core, the design before the guard and tail change of ifdd_int) the reference stopped at 50.75 us and returned at 71.75 us. Hold ended 4.3 us after its first edge, the next two windows raised Vh by 20 and 23 mV, and the period grew from 1.001 to 1.12 us before it came back by about 1% a period. On the present design the same case reads 9.8% (resume_error_pct). The design review's R14 expected this from a half-charged C1, which the design now clears in hold. We have not traced which sample carries the error this time, and it is not mended.
 - **A supply step throws one period off by up to 2.7%.** In the same tb_hold runs the second clock period after each 30 mV step is 2.2 to 2.7% off at every corner, and the clock is back within 0.7% one period later (doc/datasheet.md, hold plot). supply_step_pct compares mean periods before the step and from 1 to 6 us after it, so it reads 0.04 to 0.35%. Not mended.
 
 ## Flow
@@ -94,7 +95,7 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 
 ## sequencer
 
-- **The sequencer draws twice the power the plan gave it.** The plan counted 1.3 uW at 1 MHz for 40 flip-flops. The routed sequencer has 21, and the flow's power run at 1 MHz with the typical Liberty gives 2.570 uW, 1.666 uW of it in the flip-flops, which draw 47 to 83 nW each, mostly on their clock pins (`signoff sim signoff/peatagclock.toml seq_flow`). With the 3.2 uW that tb_lock measured at tt in earlier runs the IP would draw about 5.8 uW, above its 5 uW. The power row is judged on transistors without the sequencer, so no row fails. Not mended yet.
+- **The sequencer draws twice the power the plan gave it.** The plan counted 1.3 uW at 1 MHz for 40 flip-flops. The routed sequencer has 21, and the flow's power run at 1 MHz with the typical Liberty gives 2.570 uW, 1.666 uW of it in the flip-flops, which draw 47 to 83 nW each, mostly on their clock pins (`signoff sim signoff/peatagclock.toml seq_flow`). With the 3.41 uW that tb_lock measured at tt in the .ci/run of commit 3a8e23d the IP draws about 6.0 uW, above its 5 uW. The power row is judged on transistors without the sequencer, so no row fails. Not mended yet.
 
 ## model
 
@@ -103,4 +104,4 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 - **The model's lock time misses the transistors' at ss_cold and ff_hot.** The CI run of commit 554febb gave model_agreement of 12.1% at tt, 76.5% at ss_cold and 41.7% at ff_hot (limit 15%). We compared the model's clock and windows with tb_lock runs to 36 us at ss_cold and 30 us at ff_hot, and to 24 us at tt, that save C3, C4, Vh, the window, init and REFD (extracted core). Three attempts are recorded, each against the tb_lock lock times of that CI run (18.26, 24.71 and 14.28 us at tt, ss_cold and ff_hot), with block runs of the same design, before the guard and tail change of ifdd_int (Whole circuit, below).
   - Attempt 1 (the model as built) is the CI figure above.
   - Attempt 2. The offset-current curve ended 10 us after init, where at ss_cold it still read -2.75 nA, and the model held that value for ever, which left a static error of 0.66%. block_pull now reads the curves to 24 us. REFD has no reset, and it powered up high at ss_cold and low at tt and ff_hot, which moves the loop's start by one reference period. The model now takes REFD's state from the same corner's tb_lock run. The VCO's first periods after its start are 2 to 3 times shorter than the table gives at ss_cold, so the model takes the clock edges of a VCO block run whose vh follows block_int's preset curve. The model then gave 20.30, 34.71 and 21.55 us, 11.2, 40.5 and 50.9% off.
-  - Attempt 3. That block run's edges were 2 to 3% slow against tb_lock, which put init's fall 0.45 us late at ss_cold and the first working window 16.8 mV short of the transistors' 30 mV. block_start now runs bias_core with its own consumers, and ifdd_int sets vh from its own preset. Its edges lie within 0.06 us of tb_lock's up to the loop's start at tt and ss_cold, and 0.3 us late at ff_hot. The model gave 19.21, 30.57 and 22.52 us, 5.2, 23.7 and 57.7% off. At ss_cold the model's first working window now moves Vh by -30.8 mV against tb_lock's -30.0 mV, but the next two move it by -20.5 and -10.4 mV against -13.4 and -1.5 mV, so the model overshoots. At ff_hot its first window moves Vh by -24.2 mV against -8.1 mV and the clock overshoots 1.9%, where tb_lock settles within 0.3%. The ready and offset curves come from a copy of ifdd_int fed from ib_vco with its inputs at 0.2 V, while in the loop C3 and C4 are pulled below vss after init, which may explain part of this. We have not checked it. The lock time also depends steeply on the oscillator's phase at the loop's start. Model runs with the first periods' speed-up scaled by 0.4 and 0.6 moved the loop's start by about 0.35 us and the lock time at ss_cold from 27 to 47 us. model_agreement stays unmet, with the figures of the CI run in signoff/pending.
+  - Attempt 3. That block run's edges were 2 to 3% slow against tb_lock, which put init's fall 0.45 us late at ss_cold and the first working window 16.8 mV short of the transistors' 30 mV. block_start now runs bias_core with its own consumers, and ifdd_int sets vh from its own preset. Its edges lie within 0.06 us of tb_lock's up to the loop's start at tt and ss_cold, and 0.3 us late at ff_hot. The model gave 19.21, 30.57 and 22.52 us, 5.2, 23.7 and 57.7% off. At ss_cold the model's first working window now moves Vh by -30.8 mV against tb_lock's -30.0 mV, but the next two move it by -20.5 and -10.4 mV against -13.4 and -1.5 mV, so the model overshoots. At ff_hot its first window moves Vh by -24.2 mV against -8.1 mV and the clock overshoots 1.9%, where tb_lock settles within 0.3%. The ready and offset curves come from a copy of ifdd_int fed from ib_vco with its inputs at 0.2 V, while in the loop C3 and C4 are pulled below vss after init, which may explain part of this. We have not checked it. The lock time also depends steeply on the oscillator's phase at the loop's start. Model runs with the first periods' speed-up scaled by 0.4 and 0.6 moved the loop's start by about 0.35 us and the lock time at ss_cold from 27 to 47 us. The .ci/run of commit 3a8e23d, with the code of attempt 3 on the present design (the guard and tail change raised L by 8%), gave 11.4, 51.6 and 39.7% (model 20.4, 37.7 and 22.5 us against tb_lock 18.3, 24.9 and 16.1 us). model_agreement stays unmet.

@@ -88,6 +88,6 @@ The block runs of `make model-sweep` gave these figures (bias_core, ifdd_int and
 
 With the block run's own preset, 50% duty and tb_lock's timing, the model locks in 20.4 us at tt, 42.6 us at ss_cold and 22.5 us at ff_hot with REFD powering up low, and in 18.3, 37.7 and 21.4 us with REFD high (model).
 
-The model was compared with the transistors three times (doc/failures.md, model). The first version, without the clock's start, the integrator's behaviour after init and REFD's power-up state, locked in 12.9 us at tt on the same kind of block figures, 29% short of tb_lock. A tb_lock run to 25 us at tt with the plates and the window saved (schematic, extracted core) showed why. The loop is enabled 5.3 us after the first reference edge, C3 and C4 are then dragged to -0.145 V, and the first two windows move Vh by -6 and -23 mV, as the block run's pull and offset current predict. With those curves added, the .ci/run of commit 554febb gave agreement of 12.1% at tt, 76.5% at ss_cold and 41.7% at ff_hot. With the offset current read to 24 us, REFD's state from tb_lock and the start edges of block_start, the same design gave 5.2, 23.7 and 57.7% against that run's tb_lock lock times.
+The model was compared with the transistors three times (doc/failures.md, model). The first version, without the clock's start, the integrator's behaviour after init and REFD's power-up state, locked in 12.9 us at tt on the same kind of block figures, 29% short of tb_lock. A tb_lock run to 25 us at tt with the plates and the window saved (schematic, extracted core) showed why. The loop is enabled 5.3 us after the first reference edge, C3 and C4 are then dragged to -0.145 V, and the first two windows move Vh by -6 and -23 mV, as the block run's pull and offset current predict. With those curves added, the .ci/run of commit 554febb gave agreement of 12.1% at tt, 76.5% at ss_cold and 41.7% at ff_hot. With the offset current read to 24 us, REFD's state from tb_lock and the start edges of block_start, the same design gave 5.2, 23.7 and 57.7% against that run's tb_lock lock times. On the present design, whose transconductor tail is 1.1 times the bias current, the .ci/run of commit 3a8e23d gave 11.4% at tt, 51.6% at ss_cold and 39.7% at ff_hot (model 20.4, 37.7 and 22.5 us against tb_lock 18.3, 24.9 and 16.1 us), so model_agreement stays in signoff/pending.
 
 doc/model_sweep.md lists the sweep over presets, duty cycles and a 1 ms wait (model). At tt the model locks within 45 us from presets of 0.7 to 1.1 MHz, and at ff_hot from 0.7 to 1.1 MHz, with 1.2 and 1.3 MHz at 48 to 49 us. At ss_cold it locks within 45 us from 0.7, 0.9 and 1.0 MHz at 50% duty, in 51.8 us from 0.8 MHz, and not within the 56 us burst from 1.1 MHz and above, where the clock settles 5 to 11% off as C4's share falls inside the window and cancels most of each correction. No transistor run has checked these cases.
