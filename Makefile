@@ -312,13 +312,13 @@ build/power/tb_power_blocks.spice: spice/peatagclock.spice tb/tb_lock.spice Make
 	@test $$(grep -c '^x[a-z]* vdd_' build/power/peatagclock_blocks.spice) -eq $(words $(POWER_BLOCKS)) || \
 	  { echo "not every block's supply is split in build/power/peatagclock_blocks.spice"; exit 1; }
 	sed -e 's|\$$ROOT/spice/peatagclock.spice|$$ROOT/build/power/peatagclock_blocks.spice|' \
-	    -e 's/ tend=66u/ tend=30u/' -e '/^\.control/,$$d' tb/tb_lock.spice >$@.head
+	    -e 's/ tend=44u/ tend=30u/' -e '/^\.control/,$$d' tb/tb_lock.spice >$@.head
 	@grep -q 'peatagclock_blocks' $@.head && grep -q ' tend=30u' $@.head || \
 	  { echo "tb/tb_lock.spice no longer has the include or the end time that power-blocks replaces"; exit 1; }
 	@{ cat $@.head; \
 	   echo '.control'; echo 'set num_threads=1'; \
 	   echo 'save v(clk_out) i(vsupply)$(foreach block,$(POWER_BLOCKS), i(v.xdut.vpower_$(block)))'; \
-	   echo 'tran 10n 30u 0 2n uic'; \
+	   echo 'tran 10n 30u 0 5n uic'; \
 	   echo 'meas tran clock_first when v(clk_out)=$$&supply*0.5 rise=1 td=24u'; \
 	   echo 'meas tran clock_last when v(clk_out)=$$&supply*0.5 rise=6 td=24u'; \
 	   echo 'let window_error_pct = ((clock_last - clock_first) / 5u - 1) * 100'; \

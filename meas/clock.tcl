@@ -1,7 +1,7 @@
 package provide peatagclock::clock 1.0
 
 namespace eval ::clock_meas {
-    namespace export read_waves rising_edges periods lock_time window_error window_ripple worst_error mean_period periods_from overshoot
+    namespace export read_waves rising_edges periods lock_time window_error window_ripple worst_error mean_period periods_from overshoot lowest_after first_pulse
 }
 
 # WAVEFORM FILE
@@ -178,4 +178,36 @@ proc ::clock_meas::overshoot {edges from to reference} {
         }
     }
     return $largest
+}
+
+# START OF THE LOOP
+# Lowest sample of a waveform at or after a time.
+proc ::clock_meas::lowest_after {times values from} {
+    set lowest ""
+    foreach time $times value $values {
+        if {$time >= $from && ($lowest eq "" || $value < $lowest)} {
+            set lowest $value
+        }
+    }
+    if {$lowest eq ""} {
+        error "no sample at or after $from"
+    }
+    return $lowest
+}
+
+# Start and end of the first high pulse that begins at or after a time.
+proc ::clock_meas::first_pulse {times values threshold from} {
+    set start ""
+    set previous [lindex $values 0]
+    foreach time $times value $values {
+        if {$start eq ""} {
+            if {$time >= $from && $previous < $threshold && $value >= $threshold} {
+                set start $time
+            }
+        } elseif {$value < $threshold} {
+            return [list $start $time]
+        }
+        set previous $value
+    }
+    error "no whole pulse after $from"
 }

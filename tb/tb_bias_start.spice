@@ -19,6 +19,7 @@ xload_int diode_int diode_int vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1 as=2.72p a
 * The time step scales with the ramp, so the 1 ms ramp runs in about 2000 steps.
 .tran {(tramp+settle)/2000} {tramp+settle}
 .csparam tend={tramp+settle}
+.csparam ramp_end={tramp}
 .csparam supply={vdd}
 
 .control
@@ -47,6 +48,24 @@ meas tran iint_early avg i(vmeter_int) from=$&early_start to=$&early_end
 meas tran isupply avg i(vsupply) from=$&late_start to=$&tend
 meas tran ikick avg @n.xbias.xmkick.nsg13_lv_nmos[ids] from=$&late_start to=$&tend
 
+* START TIME
+* Each current's first crossing of 90% of its settled value, counted from the end of the ramp.
+* A bias that starts during the ramp reads 0. A failed measure leaves its preset, so a current
+* that never reaches 90% reads as a start after the run.
+let start_tvc = 2 * tend
+let start_vco = 2 * tend
+let start_int = 2 * tend
+meas tran start_tvc when i(vmeter_tvc)=$&itvc*0.9 cross=1
+meas tran start_vco when i(vmeter_vco)=$&ivco*0.9 cross=1
+meas tran start_int when i(vmeter_int)=$&iint*0.9 cross=1
+let starts = vector(3)
+let starts[0] = start_tvc
+let starts[1] = start_vco
+let starts[2] = start_int
+let start_s = vecmax(starts)
+let late = start_s - ramp_end
+let start_us = (late + abs(late)) * 0.5e6
+
 * SETTLED WITHIN THE WINDOW
 let currents = vector(3)
 let early = vector(3)
@@ -67,6 +86,10 @@ let startup_leak_na = abs(ikick) * 1e9
 let power_uw = -isupply * supply * 1e6
 let core_power_uw = (-isupply - itvc - ivco - iint) * supply * 1e6
 echo "bias_ok = $&bias_ok"
+
+* A bias that never settles reads as starting at the end of the run.
+let start_us = bias_ok * start_us + (1 - bias_ok) * tend * 1e6
+echo "start_us = $&start_us"
 echo "bias_na = $&bias_na"
 echo "vco_na = $&vco_na"
 echo "int_na = $&int_na"

@@ -2,12 +2,15 @@ tb_hold hold after the reference stops, and supply steps in hold
 .include $ROOT/spice/peatagclock.spice
 .include $ROOT/spice/sequencer_io.spice
 
-* Simulator settings as in tb_lock: trtol 1, a 2 ns largest step, and abstol and
+* Simulator settings as in tb_lock: trtol 1, a 5 ns largest step, and abstol and
 * vntol at 10 pA and 10 uV.
 .options abstol=1e-11 vntol=1e-5
 
-.param tramp=5u trelease=6u tstart=10u tstop=60.75u
-.param tup=122u tdown=130u tend=136u
+* TIMELINE
+* Start as in tb_lock. The loop settles within about 20 us of the first reference
+* edge, hold rises about 10.5 us after the stop, and the steps follow its 50 us.
+.param tramp=2u trelease=3u tstart=5u tstop=31.75u
+.param tup=93u tdown=101u tend=107u
 
 * SUPPLY RAMP AND STEPS
 * Baseband logic moves the supply by 30 mV with 10 ns edges, up and then down.
@@ -27,7 +30,7 @@ vbench bench 0 {vdd}
 vshift reference_shift 0 0
 
 * REFERENCE STOP
-* The reader stops 50 reference cycles after the first edge, in the low half of a
+* The reader stops 26 reference cycles after the first edge, in the low half of a
 * period, and ref_in stays low.
 vstop reference_stop 0 pwl(0 0 {tstop} 0
 + {tstop+0.5n} {0.025*vdd} {tstop+1n} {0.05*vdd} {tstop+1.5n} {0.075*vdd} {tstop+2n} {0.1*vdd}
@@ -50,7 +53,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk_out) v(ref_in) v(hold) v(vdd) v(xdut.vh)
-tran 10n $&tend 0 2n uic
+tran 10n $&tend 0 5n uic
+
+* CPU TIME AND TIME POINTS
+rusage time
+rusage tranpoints
 
 let clk = v(clk_out)
 let ref = v(ref_in)

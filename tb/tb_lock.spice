@@ -3,12 +3,18 @@ tb_lock power-up and lock of the whole circuit
 .include $ROOT/spice/sequencer_io.spice
 
 * trtol stays at the 1 that the XSPICE devices set: a looser one puts 1.4 to 2.8%
-* of error on the clock period. A 2 ns largest step keeps every trial step shorter
-* than an edge into a flip-flop, where a swallowed edge stops the run.
+* of error on the clock period. A 5 ns largest step keeps every trial step shorter
+* than an edge into a flip-flop, where a swallowed edge stops the run, and gives the
+* periods of a 2 ns step within 0.01% (doc/failures.md).
 * abstol and vntol at 10 pA and 10 uV lie far below the loop's currents and steps.
 .options abstol=1e-11 vntol=1e-5
 
-.param tramp=5u trelease=6u tstart=10u tend=66u
+* TIMELINE
+* bias_core starts within about 1 us of the ramp's end and the preset settles in
+* about 1 us more, so the reference starts 3 us after the ramp. The sequencer decides
+* lock about 21 and 37 us after the first reference edge, and the run ends after the
+* second decision.
+.param tramp=2u trelease=3u tstart=5u tend=44u
 
 * SUPPLY RAMP
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
@@ -27,8 +33,12 @@ vshift reference_shift 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk_out) v(ref_in) v(lock) v(xdut.vh) v(xdut.ib_int) v(xdut.ib_vco) v(xdut.ib_tvc) v(xdut.xphase.refd) i(vsupply)
-tran 10n $&tend 0 2n uic
+save v(clk_out) v(ref_in) v(lock) v(xdut.vh) v(xdut.ib_int) v(xdut.ib_vco) v(xdut.ib_tvc) v(xdut.xphase.refd) i(vsupply) v(xdut.loop_en) v(xdut.c3) v(xdut.c4) v(xdut.window)
+tran 10n $&tend 0 5n uic
+
+* CPU TIME AND TIME POINTS
+rusage time
+rusage tranpoints
 
 * BIAS AND POWER
 meas tran bias_drop_int find v(xdut.ib_int) at=tlocked
@@ -59,6 +69,11 @@ echo "ref_edge_ns = $&ref_edge_ns"
 let clk = v(clk_out)
 let ref = v(ref_in)
 let lock = v(lock)
-wrdata lock_wave.txt clk ref lock
+let loop_en = v(xdut.loop_en)
+let v3 = v(xdut.c3)
+let v4 = v(xdut.c4)
+let vh = v(xdut.vh)
+let window = v(xdut.window)
+wrdata lock_wave.txt clk ref lock loop_en v3 v4 vh window
 .endc
 .end

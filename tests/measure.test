@@ -129,16 +129,30 @@ test run_log_known {a printed figure is read} -body {
 } -result 12.5
 
 # WHOLE POST SCRIPTS ON WRITTEN RUNS
-proc write_run {folder clock_edges reference_edges lock_rise {hold_rise {}} {steps {}}} {
+# The loop's analog nodes are breakpoint lists in start, keyed loop_en, v3, v4, vh and
+# window. By default loop_en rises 4.2 us after the first reference edge, the first
+# window spans 5 to 5.5 us after it, V3 and V4 sit at 0.2 V and Vh at 0.6 V.
+proc write_run {folder clock_edges reference_edges lock_rise {hold_rise {}} {steps {}} {start {}}} {
     file mkdir $folder
     set channel [open [file join $folder run.log] w]
     puts $channel "bias_ok = 1"
     close $channel
     lassign [square_wave $clock_edges 0.5 1.2] clock_times clock
     lassign [square_wave $reference_edges 0.5 1.2] reference_times reference
+    set first [lindex $reference_edges 0]
+    set enable [expr {$first + 4.2e-6}]
+    set nodes [dict create \
+        loop_en [list [list 0 [expr {$enable - 1e-9}] [expr {$enable + 1e-9}]] {0 0 1.2}] \
+        v3 {{0} {0.2}} v4 {{0} {0.2}} vh {{0} {0.6}} \
+        window [list [list 0 [expr {$first + 5e-6 - 1e-9}] [expr {$first + 5e-6 + 1e-9}] \
+            [expr {$first + 5.5e-6 - 1e-9}] [expr {$first + 5.5e-6 + 1e-9}]] {0 0 1.2 1.2 0}]]
+    set nodes [dict merge $nodes $start]
     set marks [concat $lock_rise $hold_rise $steps]
     foreach mark $marks {
         lappend extra [expr {$mark - 1e-9}] [expr {$mark + 1e-9}]
+    }
+    dict for {name wave} $nodes {
+        lappend extra {*}[lindex $wave 0]
     }
     set times [lsort -real -unique [concat $clock_times $reference_times $extra]]
     set rows {}
@@ -153,11 +167,15 @@ proc write_run {folder clock_edges reference_edges lock_rise {hold_rise {}} {ste
                 set supply 1.23
             }
         }
-        lappend rows "$time $value $ref $lock $hold $supply"
+        set row "$time $value $ref $lock $hold $supply"
+        foreach name {loop_en v3 v4 vh window} {
+            append row " " [level_at {*}[dict get $nodes $name] $time]
+        }
+        lappend rows $row
     }
     foreach name {lock_wave.txt hold_wave.txt} {
         set channel [open [file join $folder $name] w]
-        puts $channel " time clk ref lock hold supply"
+        puts $channel " time clk ref lock hold supply loop_en v3 v4 vh window"
         puts $channel [join $rows "\n"]
         close $channel
     }
@@ -203,6 +221,55 @@ test lock_post_slow_clock {a clock 2% slow never locks and fails its function} -
     lassign [run_post lock_figures.tcl $folder] code output
     list $code [figure $output function_ok] [close_to [figure $output locked_error_pct] 1.96 0.02]
 } -result {0 0 1}
+
+test lock_post_start {a preset 4 mV off at the first edge, V4 dipping to -30 mV and a first window that raises Vh 5 mV on a fast clock} -body {
+    set folder [makeDirectory lock_start]
+    set reference [edges_from_periods 2e-6 [lrepeat 30 1e-6]]
+    set clock [edges_from_periods 2.4e-6 [concat [lrepeat 8 [expr {1e-6 / 1.05}]] [lrepeat 25 1e-6]]]
+    set start [dict create \
+        vh {{0 2e-6 6e-6 7e-6 7.5e-6} {0.5 0.596 0.6 0.6 0.605}} \
+        v4 {{0 6.3e-6 6.5e-6 7e-6} {0.0 0.0 -0.03 0.1}}]
+    write_run $folder $clock $reference 20e-6 {} {} $start
+    lassign [run_post lock_figures.tcl $folder] code output
+    list $code [close_to [figure $output preset_error_mv] 4.0 0.1] [close_to [figure $output preset_error_signed_mv] -4.0 0.1] \
+         [close_to [figure $output v34_min_mv] -30 0.5] [close_to [figure $output first_window_step_mv] 5.0 0.1] \
+         [close_to [figure $output first_window_error_pct] 5.0 0.01] [figure $output first_window_toward] \
+         [close_to [figure $output enable_us] 6.2 0.01] \
+         [close_to [figure $output lock_time_enable_us] [expr {[figure $output lock_time_us] - 4.2}] 0.002]
+} -result {0 1 1 1 1 1 1 1 1}
+
+test lock_post_window_away {a first window that lowers Vh on a fast clock pushes away} -body {
+    set folder [makeDirectory lock_away]
+    set reference [edges_from_periods 2e-6 [lrepeat 30 1e-6]]
+    set clock [edges_from_periods 2.4e-6 [concat [lrepeat 8 [expr {1e-6 / 1.05}]] [lrepeat 25 1e-6]]]
+    write_run $folder $clock $reference 20e-6 {} {} [dict create vh {{0 7e-6 7.5e-6} {0.6 0.6 0.59}}]
+    lassign [run_post lock_figures.tcl $folder] code output
+    list $code [figure $output first_window_toward] [close_to [figure $output first_window_step_mv] -10.0 0.1]
+} -result {0 0 1}
+
+test lock_post_no_enable {a run in which loop_en never rises fails} -body {
+    set folder [makeDirectory lock_no_enable]
+    set reference [edges_from_periods 2e-6 [lrepeat 30 1e-6]]
+    set clock [edges_from_periods 2.4e-6 [lrepeat 30 1e-6]]
+    write_run $folder $clock $reference 20e-6 {} {} [dict create loop_en {{0} {0}}]
+    lindex [run_post lock_figures.tcl $folder] 0
+} -result 1
+
+test first_pulse_open {a pulse still high at the end of the run is no whole pulse} -body {
+    ::clock_meas::first_pulse {0 1e-6 2e-6 3e-6} {0 0 1.2 1.2} 0.6 0
+} -returnCodes error -match glob -result {no whole pulse*}
+
+test lowest_after_known {the lowest sample after a time ignores a lower one before it} -body {
+    ::clock_meas::lowest_after {0 1e-6 2e-6 3e-6} {-0.3 0.1 -0.02 0.05} 0.5e-6
+} -result -0.02
+
+test lock_post_no_window {a run in which the window never opens fails} -body {
+    set folder [makeDirectory lock_no_window]
+    set reference [edges_from_periods 2e-6 [lrepeat 30 1e-6]]
+    set clock [edges_from_periods 2.4e-6 [lrepeat 30 1e-6]]
+    write_run $folder $clock $reference 20e-6 {} {} [dict create window {{0} {0}}]
+    lindex [run_post lock_figures.tcl $folder] 0
+} -result 1
 
 test lock_post_missing_wave {a run without its waveform fails} -body {
     set folder [makeDirectory lock_empty]

@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what failed, why, and what we changed. The figures come from schematic runs of the block benches named.
+Each note gives what failed, why, and what we changed, with the bench that showed it and whether it ran on schematics or on extracted layouts.
 
 ## bias_core
 
@@ -8,6 +8,7 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 - **Output ratio drifting by 6% over corners.** The outputs sat at other drain voltages than the diode, and output conductance is high even at L = 8 um. The stacked diode now puts every NMOS mirror unit at Vds = Vgs.
 - **0.45% bias change for 30 mV at ff_hot.** The start-up pull-up had its 30 um2 gate on cascode_n, and its gate leakage fed 0.45 nA into the core. Its gate now sits on vss, and the output moves 0.07%.
 - **Start-up injector leaking 2.5 nA.** The 0.15/100 um pull-up drew 56 nA and left the start-up node at 0.25 V. We lengthened it to 200 um and widened the sense device to 4/8 um.
+- **Bias 5.9 us late after a fast ramp at ss_cold.** tb_bias_start (schematic) read the three output currents at 90% of their final value 5.9 us after a 100 ns ramp at ss_cold, 3.0 us at tt and 4.1 us at ff_hot. The start-up node carries the 30 um2 channel of the 0.15/200 um pull-up, and 25 nA or less takes microseconds to lift it. A 17 by 17 um cap_cmim from vdd to that node now lifts it with the ramp, and the core starts within 1.07 us of the ramp's end for every ramp and corner (worst tt, 10 us ramp). A 12 um capacitor gave 1.93 us at ss_cold, too close to the 2 us allowed. The planted fault bias_sense_gate is still caught: with the sense gate on gate_p, bias_ok is 0 at ss_cold for the 100 ns and 10 us ramps.
 
 ## tvc_source
 
@@ -68,6 +69,8 @@ Each note gives what failed, why, and what we changed. The figures come from sch
 - **The VCO starts late and unevenly.** In those tb_hold runs the clock's first periods after the supply ramp are 4.2 us at tt, 1.7 us at ff_hot and 6.6 us at ss_cold, where the first full period ends at 11.75 us, after the first reference edge. The preset and the bias are still settling, so first_error_pct reads +68% at ss_cold over the first three reference periods. Lock still comes 18.3, 24.7 and 14.3 us after the first reference edge at tt, ss_cold and ff_hot (measured on the same runs up to the stop). Not mended.
 - **A returning reference throws the clock 12% slow.** In tb_stop at tt (make review-stops, extracted core, the design before the guard and tail change of ifdd_int) the reference stopped at 50.75 us and returned at 71.75 us. Hold ended 4.3 us after its first edge, the next two windows raised Vh by 20 and 23 mV, and the period grew from 1.001 to 1.12 us before it came back by about 1% a period. On the present design the same case reads 9.8% (resume_error_pct). The design review's R14 expected this from a half-charged C1, which the design now clears in hold. We have not traced which sample carries the error this time, and it is not mended.
 - **A supply step throws one period off by up to 2.7%.** In the same tb_hold runs the second clock period after each 30 mV step is 2.2 to 2.7% off at every corner, and the clock is back within 0.7% one period later (doc/datasheet.md, hold plot). supply_step_pct compares mean periods before the step and from 1 to 6 us after it, so it reads 0.04 to 0.35%. Not mended.
+
+- **CI simulated about 1,330 us of whole circuit.** Every tb_lock ran 66 us although the lock came within 25 us, tb_hold ran 136 us, and CI took 95 to 117 minutes on 8 cores. We measured what a larger step buys on tb_lock runs to 50 us of the present design (bias_core with its start-up capacitor, tvc_source, cap_quad and ifdd_core extracted, the other blocks schematic), a 2 ns and a 5 ns largest step side by side at each corner with six other simulations on the machine. The 5 ns runs took 58,072, 58,368 and 60,382 time points at tt, ss_cold and ff_hot against 70,525, 70,586 and 72,991, and about 8.8 to 9.9 CPU minutes against 9.6 to 11.0. Their mean period over the last 12 clock periods agrees with the 2 ns runs within 0.0003%, every single period within 0.006%, and the lock time within 0.01 us. No run stopped. The decks now take a 5 ns step. The supply ramps in 2 us and the reference starts at 5 us, which bias_core's start within 1.1 us of the ramp's end allows, tb_lock ends at 44 us after the sequencer's second lock decision, and tb_hold's reference stops at 31.75 us.
 
 ## Flow
 
