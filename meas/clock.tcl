@@ -1,7 +1,7 @@
 package provide peatagclock::clock 1.0
 
 namespace eval ::clock_meas {
-    namespace export read_waves rising_edges periods lock_time window_error window_ripple worst_error mean_period periods_from overshoot lowest_after first_pulse
+    namespace export read_waves rising_edges periods lock_time window_error window_ripple worst_error mean_period periods_from overshoot lowest_after first_pulse mean_phase
 }
 
 # WAVEFORM FILE
@@ -210,4 +210,25 @@ proc ::clock_meas::first_pulse {times values threshold from} {
         set previous $value
     }
     error "no whole pulse after $from"
+}
+
+# PHASE IN LOCK
+# Mean delay from each reference edge to the next clock edge, as a fraction of the
+# reference period.
+proc ::clock_meas::mean_phase {clock_edges reference_edges reference} {
+    set total 0.0
+    set count 0
+    foreach reference_edge $reference_edges {
+        foreach clock_edge $clock_edges {
+            if {$clock_edge >= $reference_edge} {
+                set total [expr {$total + ($clock_edge - $reference_edge) / $reference}]
+                incr count
+                break
+            }
+        }
+    }
+    if {$count < [llength $reference_edges] || $count == 0} {
+        error "a reference edge has no clock edge after it"
+    }
+    return [expr {$total / $count}]
 }

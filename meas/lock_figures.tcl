@@ -30,6 +30,10 @@ set locked_start [lindex $clock_edges end-10]
 set error_pct [::clock_meas::window_error $clock_edges $locked_start 10 $reference_period]
 set ripple_pct [::clock_meas::window_ripple $clock_edges $locked_start 10 $reference_period]
 
+# The phase of the clock against the reference sets where V3 and V4 sit in lock
+# (design review, R5).
+set locked_phase [::clock_meas::mean_phase $clock_edges [lrange $reference_edges end-10 end-1] $reference_period]
+
 # START OF THE LOOP
 # The loop is enabled about 4 us after the first reference edge, so the first
 # three periods show the preset alone.
@@ -73,6 +77,7 @@ puts [format "lock_time_us = %.3f" [expr {$lock_time * 1e6}]]
 puts [format "locked_error_pct = %.4f" [expr {abs($error_pct)}]]
 puts [format "locked_error_signed_pct = %.4f" $error_pct]
 puts [format "ripple_pct = %.4f" $ripple_pct]
+puts [format "locked_phase = %.3f" $locked_phase]
 puts [format "first_error_pct = %.3f" $first_error_pct]
 puts [format "overshoot_pct = %.3f" $overshoot_pct]
 puts [format "lock_time_enable_us = %.3f" [expr {($first_edge + $lock_time - $enable) * 1e6}]]

@@ -255,6 +255,22 @@ test lock_post_no_enable {a run in which loop_en never rises fails} -body {
     lindex [run_post lock_figures.tcl $folder] 0
 } -result 1
 
+test mean_phase_known {clock edges 0.3 us after each reference edge read 0.3, whatever came before} -body {
+    set reference [edges_from_periods 2e-6 [lrepeat 10 1e-6]]
+    set clock [edges_from_periods 1.05e-6 [concat {1.25e-6} [lrepeat 12 1e-6]]]
+    close_to [::clock_meas::mean_phase $clock $reference 1e-6] 0.3 1e-9
+} -result 1
+
+test mean_phase_late {clock edges 0.9 us after reference edges read 0.9, not -0.1} -body {
+    set reference [edges_from_periods 2e-6 [lrepeat 10 1e-6]]
+    set clock [edges_from_periods 2.9e-6 [lrepeat 12 1e-6]]
+    close_to [::clock_meas::mean_phase $clock $reference 1e-6] 0.9 1e-9
+} -result 1
+
+test mean_phase_no_clock {a reference edge after the last clock edge fails} -body {
+    ::clock_meas::mean_phase {1e-6 2e-6} {1.5e-6 2.5e-6} 1e-6
+} -returnCodes error -match glob -result {*no clock edge*}
+
 test first_pulse_open {a pulse still high at the end of the run is no whole pulse} -body {
     ::clock_meas::first_pulse {0 1e-6 2e-6 3e-6} {0 0 1.2 1.2} 0.6 0
 } -returnCodes error -match glob -result {no whole pulse*}
