@@ -40,9 +40,9 @@ test:
 # The configurations run side by side, each into its own log, printed when all are
 # done. signoff starts the eleven tb_lock runs, the three tb_hold runs and the
 # model bench's three tb_lock runs of peatagclock at once, and tb_hold simulates
-# twice as long, so every tb_lock run takes a lower priority: the tb_hold runs then
-# keep their cores and CI ends about half an hour sooner on 8 cores. Priority
-# changes no figure.
+# more than twice as long, so every tb_lock run takes a lower priority and the
+# tb_hold runs keep their cores. Priority changes no figure, and it orders only the
+# runs of this session.
 SIGNOFF_JOBS ?= 24
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
