@@ -222,6 +222,32 @@ review-stops: all build/review/review.toml
 	for case in $(REVIEW_CASES); do name=$${case%%:*}; echo "== $$name"; \
 	  grep -h '^tb_stop ' build/review/$$name.log; done; exit $$status
 
+# R5: tb_lock at the crossing of ff, 1.08 V and 70 C, where V3 and V4 sit highest when
+# the clock's edge comes late in the reference period. Each run starts the reference
+# a quarter period later, which moves the locked phase (locked_phase) by about as much,
+# so one of the four lands within 0.125 of 0.9 Tref.
+PHASE_STARTS := 5u 5.25u 5.5u 5.75u
+
+.PHONY: review-phase
+
+build/review/crossing.toml: signoff/peatagclock.toml tb/crossings.toml Makefile
+	@mkdir -p build/review
+	@{ sed -n '/^kind/,/^# CROSSINGS/p' tb/crossings.toml | grep -v '^# CROSSINGS'; \
+	   sed -n '/^\[\[corner\]\]/,$$p' tb/crossings.toml | sed -n '/name = "ff_low_hot"/,/^$$/p' | \
+	     sed '1i [[corner]]'; \
+	   sed -n '/^\[library\]/,/^options/p' signoff/peatagclock.toml; \
+	   printf '[[bench]]\nname = "tb_lock"\ndeck = "tb/tb_lock.spice"\npost = "tclsh meas/lock_figures.tcl"\nminutes = 120\n'; \
+	 } >$@
+
+review-phase: all build/review/crossing.toml
+	@pids=; for start in $(PHASE_STARTS); do \
+	  end=$$(echo $$start | awk '{ printf "%gu", $$1 + 39 }'); \
+	  signoff sim build/review/crossing.toml tb_lock --corner ff_low_hot --samples 0 \
+	    --at tstart=$$start --at tend=$$end --out build/review/phase_$$start >build/review/phase_$$start.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for start in $(PHASE_STARTS); do echo "== reference from $$start"; \
+	  grep -h '^tb_lock ' build/review/phase_$$start.log; done; exit $$status
+
 # SEQUENCER
 # The sequencer's bench and reset test in Icarus, and its OpenROAD flow, whose work
 # and results land in build/flow.
