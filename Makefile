@@ -248,6 +248,42 @@ review-phase: all build/review/crossing.toml
 	for start in $(PHASE_STARTS); do echo "== reference from $$start"; \
 	  grep -h '^tb_lock ' build/review/phase_$$start.log; done; exit $$status
 
+# R1: tb_lock from a preset at each end of the range that the integrator drives (Vh of
+# 0.25 and 0.85 V) at ss_cold and ff_hot, with 45 us of reference and 10 locked periods.
+# A copy of ifdd_int's netlist takes the preset buffer's input from a bench source in
+# place of the replica of the VCO's tuning device. The runs lie outside CI.
+PRESET_ENDS := low:0.25 high:0.85
+PRESET_CORNERS := ss_cold,ff_hot
+
+.PHONY: review-preset-ends
+
+build/review/preset/ifdd_int.spice: build/xschem/ifdd_int.spice $(NETLISTS)
+	@mkdir -p build/review/preset
+	cp $(NETLISTS) build/review/preset/
+	sed 's/^XMB1 bm pre bt /XMB1 bm preset_end bt /' $< >$@
+	@grep -q '^XMB1 bm preset_end bt ' $@ || { echo "the preset buffer's input XMB1 was not found in $<"; exit 1; }
+
+build/review/preset.toml: signoff/peatagclock.toml tb/tb_lock.spice Makefile
+	@mkdir -p build/review
+	@{ echo 'include = "signoff/peatagclock.limits.toml"'; \
+	   sed -n '/^\[library\]/,/^options/p' signoff/peatagclock.toml | \
+	     sed 's|^schematic = .*|schematic = "build/review/preset/{cell}.spice"|'; \
+	   printf '[[bench]]\nname = "tb_lock"\ndeck = "build/review/tb_lock_preset.spice"\npost = "tclsh meas/lock_figures.tcl"\nminutes = 120\n'; \
+	 } >$@
+	sed -e 's/ tend=44u/ tend=61u vpreset=0.55/' \
+	    -e 's|^\.include \$$ROOT/tb/tag_stimulus.spice|.global preset_end\nvpreset preset_end 0 {vpreset}\n&|' \
+	    tb/tb_lock.spice >build/review/tb_lock_preset.spice
+	@grep -q 'tend=61u' build/review/tb_lock_preset.spice && grep -q '^vpreset preset_end' build/review/tb_lock_preset.spice || \
+	  { echo "tb/tb_lock.spice no longer has the end time or the include that review-preset-ends edits"; exit 1; }
+
+review-preset-ends: all build/review/preset/ifdd_int.spice build/review/preset.toml
+	@pids=; for end in $(PRESET_ENDS); do \
+	  signoff sim build/review/preset.toml tb_lock --corner $(PRESET_CORNERS) --samples 0 -j 2 \
+	    --at vpreset=$${end#*:} --out build/review/preset_$${end%%:*} >build/review/preset_$${end%%:*}.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for end in $(PRESET_ENDS); do echo "== preset $${end#*:} V"; \
+	  grep -h '^tb_lock ' build/review/preset_$${end%%:*}.log; done; exit $$status
+
 # SEQUENCER
 # The sequencer's bench and reset test in Icarus, and its OpenROAD flow, whose work
 # and results land in build/flow.
