@@ -10,11 +10,11 @@ tb_lock power-up and lock of the whole circuit
 .options abstol=1e-11 vntol=1e-5
 
 * TIMELINE
-* bias_core starts within about 1 us of the ramp's end and the preset settles in
-* about 1 us more, so the reference starts 3 us after the ramp. The sequencer decides
-* lock about 21 and 37 us after the first reference edge, and the run ends after the
+* bias_core starts within about 1 us of the ramp's end and the preset settles within
+* 2 us more, so the reference starts 4 us after the ramp. The sequencer decides lock
+* about 21 and 37 us after the first reference edge, and the run ends after the
 * second decision.
-.param tramp=2u trelease=3u tstart=5u tend=44u
+.param tramp=1u trelease=2u tstart=5u tend=43.5u
 
 * SUPPLY RAMP
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
