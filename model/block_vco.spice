@@ -146,6 +146,31 @@ while k < total
   let k = k + 1
 end
 
+* TUNING LAG
+* Vh ramps 50 mV down over 1 us, as a window moves it, and the clock runs on for 13.5 us. The edges 7
+* and 12 periods after the last edge before the ramp give the new frequency. Their phase behind a clock
+* that follows f(Vh) at once, over the change of frequency, is the lag. It comes out negative where the
+* clock leads.
+let f_before = f_points[total - 1] * 1e6
+let vh_step_to = vh_now - 0.05
+let t_step = t_close + 10n
+let t_stop = t_last + 13.5u
+alter @vvh[pulse] = [ $&vh_now $&vh_step_to $&t_step 1u 10n 1 2 ]
+stop when time = $&t_stop
+resume
+let t_edge_from = t_last + 10n
+let t_seventh = 0
+let t_twelfth = 0
+meas tran t_seventh when v(osc)=$&vhalf rise=7 td=$&t_edge_from
+meas tran t_twelfth when v(osc)=$&vhalf rise=12 td=$&t_edge_from
+if (t_seventh <= t_step + 4u) | (t_twelfth <= t_seventh)
+  echo "block_vco: no settled clock after the ramp of Vh"
+  quit 1
+end
+let f_after = 5 / (t_twelfth - t_seventh)
+let phase_instant = (t_step - t_last) * f_before + (f_before + f_after) / 2 * 1u + f_after * (t_seventh - t_step - 1u)
+let vco_lag_us = (phase_instant - 7) / (f_after - f_before) * 1e6
+
 * FIGURES
 let kv_mhz_per_v = (f_points[points] - f_points[points + 1]) / (vh_points[points + 1] - vh_points[points])
 let k = 0
@@ -160,5 +185,6 @@ echo "kv_mhz_per_v = $&kv_mhz_per_v"
 let osc_start_us = osc_start * 1e6
 echo "osc_duty = $&osc_duty"
 echo "osc_start_us = $&osc_start_us"
+echo "vco_lag_us = $&vco_lag_us"
 .endc
 .end

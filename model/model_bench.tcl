@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root meas run_log.tcl]
+source [file join $root meas clock.tcl]
 source [file join $root model model.tcl]
 
 # With -blocks the bench makes the parameter file and runs the model, without the tb_lock run.
@@ -70,85 +70,72 @@ proc run_block {name title} {
     return [file join $run_folder run.log]
 }
 
-# Lines "word x y" of a log, as pairs.
-proc log_points {path word} {
-    set points {}
-    foreach {line x y} [regexp -all -inline -line "^$word (\\S+) (\\S+)\$" [read_file $path]] {
-        if {![string is double -strict $x] || ![string is double -strict $y]} {
-            error "$path holds '$line'"
-        }
-        lappend points [list $x $y]
-    }
-    return $points
-}
-
 # TB_LOCK OF THE WHOLE CIRCUIT
 # It runs in the background beside the block runs. The deck is tb_lock's own, with the top level and
-# the sequencer's bridges read in and ROOT set.
+# the sequencer's bridges read in, ROOT set, loop_en saved, and its end moved to lock_span_us after the
+# first reference edge. That span holds a lock time of up to 20 us with 10 us of locked periods after
+# it, which the bench checks.
+set lock_span_us 30
+set locked_periods_us 10.0
+
 proc lock_deck {} {
-    global root
+    global root lock_span_us
+    set lines [split [read_file [file join $root tb tb_lock.spice]] "\n"]
     set body {}
-    foreach line [lrange [split [read_file [file join $root tb tb_lock.spice]] "\n"] 1 end] {
+    set start_us ""
+    set saved 0
+    set written 0
+    foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include \$ROOT/(\S+)$} $line -> path]} {
-            set text [read_file [file join $root $path]]
-            lappend body [string map [list {$ROOT} $root] $text]
-        } else {
-            lappend body [string map [list {$ROOT} $root] $line]
+            lappend body [string map [list {$ROOT} $root] [read_file [file join $root $path]]]
+            continue
         }
+        if {[regexp {^\.param .*\mtstart=([0-9.]+)u\M} $line -> start_us]} {
+            if {![regsub {\mtend=\S+} $line "tend=[expr {$start_us + $lock_span_us}]u" line]} {
+                error "tb/tb_lock.spice sets tstart but no tend on its .param line"
+            }
+        }
+        if {[regexp {^save } $line]} {
+            append line " v(xdut.loop_en)"
+            set saved 1
+        }
+        if {$line eq ".endc"} {
+            lappend body "let enable = v(xdut.loop_en)" "wrdata enable_wave.txt enable"
+            set written 1
+        }
+        lappend body [string map [list {$ROOT} $root] $line]
     }
-    return [deck_text "tb_lock of the whole circuit, for the model bench" [join $body "\n"]]
+    if {$start_us eq "" || !$saved || !$written} {
+        error "tb/tb_lock.spice has no tstart and tend, save line or .endc that the model bench can follow"
+    }
+    return [list $start_us [deck_text "tb_lock of the whole circuit, for the model bench" [join $body "\n"]]]
 }
 
 if {$with_lock} {
     set lock_folder [deck_folder tb_lock]
-    write_file [file join $lock_folder run.sp] [lock_deck]
-    set lock_pipe [open "|[ngspice_command $lock_folder]" r]
+    lassign [lock_deck] lock_start_us lock_text
+    write_file [file join $lock_folder run.sp] $lock_text
+    set lock_pipe [open "|nice -n 10 [ngspice_command $lock_folder]" r]
     puts "tb_lock started in $lock_folder"
 }
 
 # BLOCK RUNS
 set status [catch {
     set tvc_log [run_block block_tvc "tvc_source and cap_quad C1 ramp for the model"]
-    set int_log [run_block block_int "ifdd_int transconductor, hold capacitor and preset for the model"]
-    set pull_log [run_block block_pull "ifdd_int, ifdd_core and cap_quad after init falls, for the model"]
-    set vco_log [run_block block_vco "vco table for the model"]
+    set int_log [run_block block_int "ifdd_int transconductor against common mode, hold capacitor and preset for the model"]
+    set share_log [run_block block_share "plates of the quad with their switches and the integrator's pair, for the model"]
+    set vco_log [run_block block_vco "vco table and tuning lag for the model"]
 
-    set start_log [run_block block_start "vco start on the preset of ifdd_int, for the model"]
-    set osc_edges {}
-    foreach {line edge} [regexp -all -inline -line {^osc_edge_point (\S+)$} [read_file $start_log]] {
-        if {![string is double -strict $edge]} {
-            error "$start_log holds '$line'"
-        }
-        lappend osc_edges $edge
-    }
-
-    set figures [dict create]
-    foreach name {k_v_per_us ramp_max_v} {
-        dict set figures $name [run_log_figure $tvc_log $name]
-    }
-    foreach name {gm_us i_tail_na c_h_pf preset_v vh_min_v vh_max_v} {
-        dict set figures $name [run_log_figure $int_log $name]
-    }
-    foreach name {kv_mhz_per_v osc_duty osc_start_us} {
-        dict set figures $name [run_log_figure $vco_log $name]
-    }
-    set curves [dict create vco [log_points $vco_log vco_point] preset [log_points $int_log preset_point] \
-        pull [log_points $pull_log pull_point] ready [log_points $pull_log ready_point] \
-        offset [log_points $pull_log offset_point]]
-    dict for {name points} $curves {
-        if {[llength $points] < 10} {
-            error "block runs gave [llength $points] points of the $name curve"
-        }
-    }
+    set blocks [::model::block_figures $tvc_log $int_log $share_log $vco_log]
+    set figures [dict get $blocks figures]
+    set curves [dict get $blocks curves]
     set parameters [file join $folder model_parameters.txt]
-    ::model::write_parameters $parameters $figures $curves $osc_edges
+    ::model::write_parameters $parameters $figures $curves
 
     # MODEL
-    # From both power-up states of REFD. The tb_lock run tells which one its transistors took.
+    # Over the same reference burst as the tb_lock run.
     set program [::model::compile [file join $folder model]]
-    foreach state {0 1} {
-        set model_runs($state) [::model::run $program $parameters +refd_start=$state]
-    }
+    set model_figures [::model::run $program $parameters +burst_us=[expr {$lock_span_us + 0.5}]]
 } message]
 
 if {$with_lock} {
@@ -162,17 +149,18 @@ if {$status} {
     exit 1
 }
 
-puts [format "L = %.4f" [dict get $model_runs(0) L]]
-foreach state {0 1} {
-    puts [format "model_lock_time_refd${state}_us = %.3f" [dict get $model_runs($state) lock_time_us]]
-    puts [format "model_locked_error_refd${state}_pct = %.4f" [dict get $model_runs($state) locked_error_pct]]
+foreach name {L L_low L_high gm_us i_tail_na beta} {
+    puts [format "%s = %.4f" $name [dict get $model_figures $name]]
 }
 puts [format "K_v_per_us = %.4f" [dict get $figures k_v_per_us]]
 puts [format "kv_mhz_per_v = %.4f" [dict get $figures kv_mhz_per_v]]
-puts [format "gm_us = %.4f" [dict get $figures gm_us]]
-puts [format "i_tail_na = %.2f" [dict get $figures i_tail_na]]
+puts [format "vco_lag_us = %.4f" [dict get $figures vco_lag_us]]
 puts [format "c_h_pf = %.4f" [dict get $figures c_h_pf]]
 puts [format "preset_v = %.4f" [dict get $figures preset_v]]
+puts [format "model_lock_time_us = %.3f" [dict get $model_figures lock_time_us]]
+puts [format "model_lock_time_enable_us = %.3f" [dict get $model_figures lock_time_enable_us]]
+puts [format "model_locked_error_pct = %.4f" [dict get $model_figures locked_error_pct]]
+puts [format "model_first_error_pct = %.3f" [dict get $model_figures first_error_pct]]
 if {!$with_lock} {
     puts "parameters in $parameters"
     exit 0
@@ -194,21 +182,36 @@ if {![regexp -line {^lock_time_us = (\S+)$} $lock_output -> transistor_time] ||
     puts stderr "model bench: tb_lock gave no lock time: $lock_output"
     exit 1
 }
-regexp -line {^locked_error_pct = (\S+)$} $lock_output -> transistor_error
-if {[catch {run_log_figure [file join $lock_folder run.log] refd_start} refd_start]
-        || ($refd_start != 0 && $refd_start != 1)} {
-    puts stderr "model bench: tb_lock gave no power-up state of REFD: $refd_start"
+
+# The lock time is shown once 10 us of periods within 1% follow it.
+if {$transistor_time > $lock_span_us - $locked_periods_us} {
+    puts stderr "model bench: tb_lock's lock time of $transistor_time us leaves less than $locked_periods_us us of its run to show it"
     exit 1
 }
-set refd_start [expr {$refd_start == 1 ? 1 : 0}]
-set model_figures $model_runs($refd_start)
-set model_time [dict get $model_figures lock_time_us]
-puts "refd_start = $refd_start"
-puts [format "model_lock_time_us = %.3f" $model_time]
-puts [format "model_locked_error_pct = %.4f" [dict get $model_figures locked_error_pct]]
-puts [format "model_first_error_pct = %.3f" [dict get $model_figures first_error_pct]]
-puts [format "transistor_lock_time_us = %.3f" $transistor_time]
-if {[info exists transistor_error]} {
-    puts [format "transistor_locked_error_pct = %.4f" $transistor_error]
+
+# LOCK TIME FROM LOOP_EN
+# The first reference edge and loop_en's rise, both at half the supply.
+if {[catch {
+    set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
+    set waves [::clock_meas::read_waves [file join $lock_folder lock_wave.txt]]
+    set enable_waves [::clock_meas::read_waves [file join $lock_folder enable_wave.txt]]
+    set first_reference [lindex [::clock_meas::rising_edges [dict get $waves time] [dict get $waves ref] $threshold] 0]
+    set enable_rise [lindex [::clock_meas::rising_edges [dict get $enable_waves time] [dict get $enable_waves enable] $threshold] 0]
+    if {$first_reference eq "" || $enable_rise eq ""} {
+        error "no first reference edge or no rise of loop_en"
+    }
+} enable_message]} {
+    puts stderr "model bench: $enable_message"
+    exit 1
 }
+set transistor_enable_time [expr {$transistor_time - ($enable_rise - $first_reference) * 1e6}]
+puts [format "transistor_lock_time_us = %.3f" $transistor_time]
+puts [format "transistor_lock_time_enable_us = %.3f" $transistor_enable_time]
+puts [format "transistor_enable_us = %.3f" [expr {($enable_rise - $first_reference) * 1e6}]]
+puts [format "model_enable_us = %.3f" [dict get $model_figures enable_us]]
+if {[regexp -line {^locked_error_pct = (\S+)$} $lock_output -> transistor_error]} {
+    puts "transistor_locked_error_pct = $transistor_error"
+}
+set model_time [dict get $model_figures lock_time_us]
+puts [format "agreement_enable_pct = %.2f" [expr {100.0 * abs([dict get $model_figures lock_time_enable_us] - $transistor_enable_time) / $transistor_enable_time}]]
 puts [format "agreement_pct = %.2f" [expr {100.0 * abs($model_time - $transistor_time) / $transistor_time}]]

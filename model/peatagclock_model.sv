@@ -11,26 +11,22 @@ module peatagclock_model #(
   // BLOCK FIGURES
   real k_v_per_us;     // tvc_source into C1: K
   real ramp_max_v;     // highest voltage a ramp of tvc_source reaches
-  real gm_us;          // transconductor at the locked common mode
-  real i_tail_na;      // transconductor tail
   real c_h_pf;         // hold capacitor with the integrator's own wiring
-  real preset_v;       // Vh while init is high, settled
-  real preset_t_us[$]; // Vh while init is high, after power-up
-  real preset_vh[$];
+  real preset_v;       // Vh while init is high
   real vh_min_v;       // range that the integrator can drive
   real vh_max_v;
+  real c1_ff, c2_ff;   // plates with their switches, as seen between shares
+  real c3_ff, c4_ff;   // the same with the integrator's input pair and wire
   real kv_mhz_per_v;   // |df/dVh| at 1 MHz
   real osc_duty;       // VCO high time over its period near 1 MHz
   real osc_start_us;   // first clock edge after power-up
-  real pull_t_us[$];   // C3 and C4 after init falls, with their switches open
-  real pull_v[$];
-  real ready_t_us[$];  // integrator gain after init falls, against the settled gain
-  real ready_gain[$];
-  real offset_t_us[$]; // integrator output current after init falls, whatever the input
-  real offset_na[$];
-  real osc_edges_us[$]; // clock edges of the VCO's start with Vh on the preset
+  real vco_lag_us;     // VCO's phase behind f(Vh) per change of frequency, negative where it leads
+  bit lag_given;
   real table_vh[$];    // VCO table, Vh in V
   real table_f[$];     // VCO table, f in MHz
+  real cm_v[$];        // transconductor against input common mode
+  real cm_gm_us[$];
+  real cm_tail_na[$];
 
   // RUN SETTINGS
   real duty = 0.5;
@@ -38,7 +34,6 @@ module peatagclock_model #(
   real burst_us = 56.0;
   real fref_mhz = 1.0;
   real forced_preset_mhz = 0.0;
-  int refd_start = 0;  // power-up state of REFD, whose flip-flop has no reset
   string parameter_file;
   string trace_file = "";
 
@@ -49,25 +44,28 @@ module peatagclock_model #(
   endtask
 
   // PARAMETER FILE
-  // Every line is "name = value" or a curve point "name = x y". Every figure starts negative, so one that the file
-  // lacks is caught with those that are not positive.
+  // Every line is "name = value" or a curve point "name = x y" or "name = x y z". Every figure starts
+  // negative, so one that the file lacks is caught with those that are not positive.
   task automatic read_parameters(input string path);
-    int channel, count, line_number;
-    string line, name, equals, first_text, second_text, rest;
-    real first, second;
-    bit first_ok, second_ok;
+    int channel, count, line_number, values;
+    string line, name, equals, first_text, second_text, third_text, rest;
+    real first, second, third;
+    bit first_ok, second_ok, third_ok;
 
     k_v_per_us = -1.0;
     ramp_max_v = -1.0;
-    gm_us = -1.0;
-    i_tail_na = -1.0;
     c_h_pf = -1.0;
     preset_v = -1.0;
     vh_min_v = -1.0;
     vh_max_v = -1.0;
+    c1_ff = -1.0;
+    c2_ff = -1.0;
+    c3_ff = -1.0;
+    c4_ff = -1.0;
     kv_mhz_per_v = -1.0;
     osc_duty = -1.0;
     osc_start_us = -1.0;
+    lag_given = 0;
 
     channel = $fopen(path, "r");
     if (channel == 0) $fatal(1, "parameter file %s cannot be read", path);
@@ -79,62 +77,51 @@ module peatagclock_model #(
       name = "";
       count = $sscanf(line, "%s", name);
       if (count < 1 || name.substr(0, 0) == "#") continue;
-      count = $sscanf(line, "%s %s %s %s %s", name, equals, first_text, second_text, rest);
+      count = $sscanf(line, "%s %s %s %s %s %s", name, equals, first_text, second_text, third_text, rest);
+      values = count - 2;
       first_ok = 0;
       second_ok = 1;
-      if (count >= 3) read_number(first_text, first, first_ok);
-      if (count == 4) read_number(second_text, second, second_ok);
-      if (equals != "=" || count < 3 || count > 4 || !first_ok || !second_ok)
-        $fatal(1, "line %0d of %s is not \"name = value\" or \"name = value value\": %s", line_number, path, line);
-      if (name == "ready") begin
-        if (count != 4) $fatal(1, "line %0d of %s needs \"ready = t_us gain\"", line_number, path);
-        if (ready_t_us.size() > 0 && first <= ready_t_us[ready_t_us.size()-1])
-          $fatal(1, "line %0d of %s: ready points not in rising time", line_number, path);
-        ready_t_us.push_back(first);
-        ready_gain.push_back(second);
-      end else if (name == "offset") begin
-        if (count != 4) $fatal(1, "line %0d of %s needs \"offset = t_us na\"", line_number, path);
-        if (offset_t_us.size() > 0 && first <= offset_t_us[offset_t_us.size()-1])
-          $fatal(1, "line %0d of %s: offset points not in rising time", line_number, path);
-        offset_t_us.push_back(first);
-        offset_na.push_back(second);
-      end else if (name == "osc_edge") begin
-        if (count != 3) $fatal(1, "line %0d of %s needs \"osc_edge = t_us\"", line_number, path);
-        if (osc_edges_us.size() > 0 && first <= osc_edges_us[osc_edges_us.size()-1])
-          $fatal(1, "line %0d of %s: clock edges not in rising time", line_number, path);
-        osc_edges_us.push_back(first);
-      end else if (name == "pull") begin
-        if (count != 4) $fatal(1, "line %0d of %s needs \"pull = t_us v\"", line_number, path);
-        if (pull_t_us.size() > 0 && first <= pull_t_us[pull_t_us.size()-1])
-          $fatal(1, "line %0d of %s: pull points not in rising time", line_number, path);
-        pull_t_us.push_back(first);
-        pull_v.push_back(second);
-      end else if (name == "preset") begin
-        if (count != 4) $fatal(1, "line %0d of %s needs \"preset = t_us vh\"", line_number, path);
-        if (preset_t_us.size() > 0 && first <= preset_t_us[preset_t_us.size()-1])
-          $fatal(1, "line %0d of %s: preset points not in rising time", line_number, path);
-        preset_t_us.push_back(first);
-        preset_vh.push_back(second);
-      end else if (name == "vco") begin
-        if (count != 4) $fatal(1, "line %0d of %s needs \"vco = vh f\"", line_number, path);
+      third_ok = 1;
+      if (values >= 1) read_number(first_text, first, first_ok);
+      if (values >= 2) read_number(second_text, second, second_ok);
+      if (values == 3) read_number(third_text, third, third_ok);
+      if (equals != "=" || values < 1 || values > 3 || !first_ok || !second_ok || !third_ok)
+        $fatal(1, "line %0d of %s is not \"name = value\" or a curve point: %s", line_number, path, line);
+      if (name == "vco") begin
+        if (values != 2) $fatal(1, "line %0d of %s needs \"vco = vh f\"", line_number, path);
         if (table_vh.size() > 0 && first <= table_vh[table_vh.size()-1])
           $fatal(1, "line %0d of %s: VCO table not in rising Vh", line_number, path);
         if (second <= 0.0) $fatal(1, "line %0d of %s: VCO frequency not positive", line_number, path);
         table_vh.push_back(first);
         table_f.push_back(second);
+      end else if (name == "transconductor") begin
+        if (values != 3) $fatal(1, "line %0d of %s needs \"transconductor = cm gm tail\"", line_number, path);
+        if (cm_v.size() > 0 && first <= cm_v[cm_v.size()-1])
+          $fatal(1, "line %0d of %s: transconductor points not in rising common mode", line_number, path);
+        if (second <= 0.0 || third <= 0.0)
+          $fatal(1, "line %0d of %s: gm or tail current not positive", line_number, path);
+        cm_v.push_back(first);
+        cm_gm_us.push_back(second);
+        cm_tail_na.push_back(third);
       end else begin
-        if (count != 3) $fatal(1, "line %0d of %s has more than one value", line_number, path);
+        if (values != 1) $fatal(1, "line %0d of %s has more than one value", line_number, path);
         if (name == "k_v_per_us") k_v_per_us = first;
         else if (name == "ramp_max_v") ramp_max_v = first;
-        else if (name == "gm_us") gm_us = first;
-        else if (name == "i_tail_na") i_tail_na = first;
         else if (name == "c_h_pf") c_h_pf = first;
         else if (name == "preset_v") preset_v = first;
         else if (name == "vh_min_v") vh_min_v = first;
         else if (name == "vh_max_v") vh_max_v = first;
+        else if (name == "c1_ff") c1_ff = first;
+        else if (name == "c2_ff") c2_ff = first;
+        else if (name == "c3_ff") c3_ff = first;
+        else if (name == "c4_ff") c4_ff = first;
         else if (name == "kv_mhz_per_v") kv_mhz_per_v = first;
         else if (name == "osc_duty") osc_duty = first;
         else if (name == "osc_start_us") osc_start_us = first;
+        else if (name == "vco_lag_us") begin
+          vco_lag_us = first;
+          lag_given = 1;
+        end
         else $fatal(1, "line %0d of %s: unknown name %s", line_number, path, name);
       end
     end
@@ -142,26 +129,19 @@ module peatagclock_model #(
 
     if (k_v_per_us <= 0.0) $fatal(1, "%s: k_v_per_us missing or not positive", path);
     if (ramp_max_v <= 0.0) $fatal(1, "%s: ramp_max_v missing or not positive", path);
-    if (gm_us <= 0.0) $fatal(1, "%s: gm_us missing or not positive", path);
-    if (i_tail_na <= 0.0) $fatal(1, "%s: i_tail_na missing or not positive", path);
     if (c_h_pf <= 0.0) $fatal(1, "%s: c_h_pf missing or not positive", path);
     if (preset_v <= 0.0) $fatal(1, "%s: preset_v missing or not positive", path);
     if (vh_min_v <= 0.0) $fatal(1, "%s: vh_min_v missing or not positive", path);
     if (vh_max_v <= vh_min_v) $fatal(1, "%s: vh_max_v missing or not above vh_min_v", path);
+    if (c1_ff <= 0.0 || c2_ff <= 0.0 || c3_ff <= 0.0 || c4_ff <= 0.0)
+      $fatal(1, "%s: a plate capacitance c1_ff to c4_ff missing or not positive", path);
     if (kv_mhz_per_v <= 0.0) $fatal(1, "%s: kv_mhz_per_v missing or not positive", path);
     if (osc_duty <= 0.0 || osc_duty >= 1.0) $fatal(1, "%s: osc_duty missing or not between 0 and 1", path);
     if (osc_start_us <= 0.0) $fatal(1, "%s: osc_start_us missing or not positive", path);
+    if (!lag_given || vco_lag_us < -2.0 || vco_lag_us > 2.0)
+      $fatal(1, "%s: vco_lag_us missing or beyond 2 us", path);
     if (table_vh.size() < 2) $fatal(1, "%s holds fewer than two VCO points", path);
-    if (preset_t_us.size() < 2) $fatal(1, "%s holds fewer than two preset points", path);
-    if (pull_t_us.size() < 2) $fatal(1, "%s holds fewer than two pull points", path);
-    if (ready_t_us.size() < 2) $fatal(1, "%s holds fewer than two ready points", path);
-    if (offset_t_us.size() < 2) $fatal(1, "%s holds fewer than two offset points", path);
-    if (osc_edges_us.size() < 4) $fatal(1, "%s holds fewer than four clock edges of the start", path);
-
-    // The pull is the fall of the tail node. Isolated plates below vss then leak slowly back, which
-    // plates above vss do not, so the curve is held at its lowest point from there on.
-    for (int i = 1; i < pull_v.size(); i++)
-      if (pull_v[i] > pull_v[i-1]) pull_v[i] = pull_v[i-1];
+    if (cm_v.size() < 2) $fatal(1, "%s holds fewer than two transconductor points", path);
   endtask
 
   // VCO TABLE
@@ -185,40 +165,27 @@ module peatagclock_model #(
     return 0.0;
   endfunction
 
-  // PRESET
-  // The preset follows its power-up curve and then sits at its settled value.
-  function automatic real preset_at(real t_us);
-    int last = preset_t_us.size() - 1;
-    if (forced_preset_mhz > 0.0) return preset_v;
-    if (t_us <= preset_t_us[0]) return preset_vh[0];
-    if (t_us > preset_t_us[last]) return preset_v;
+  // TRANSCONDUCTOR
+  // gm and the tail current at a common mode, linear between points and held at the end points.
+  function automatic real transconductor_at(real cm, bit tail);
+    int last = cm_v.size() - 1;
+    real low, high;
+    if (cm <= cm_v[0]) return tail ? cm_tail_na[0] : cm_gm_us[0];
+    if (cm >= cm_v[last]) return tail ? cm_tail_na[last] : cm_gm_us[last];
     for (int i = 0; i < last; i++)
-      if (t_us <= preset_t_us[i+1])
-        return preset_vh[i] + (preset_vh[i+1] - preset_vh[i]) * (t_us - preset_t_us[i]) / (preset_t_us[i+1] - preset_t_us[i]);
-    return preset_v;
+      if (cm <= cm_v[i+1]) begin
+        low = tail ? cm_tail_na[i] : cm_gm_us[i];
+        high = tail ? cm_tail_na[i+1] : cm_gm_us[i+1];
+        return low + (high - low) * (cm - cm_v[i]) / (cm_v[i+1] - cm_v[i]);
+      end
+    return tail ? cm_tail_na[last] : cm_gm_us[last];
   endfunction
 
-  // CURVES AFTER INIT
-  // Linear between points, and held at the end points outside them.
-  localparam int PULL = 0, READY = 1, OFFSET = 2;
-
-  function automatic real curve_time(int which, int i);
-    return which == PULL ? pull_t_us[i] : (which == READY ? ready_t_us[i] : offset_t_us[i]);
-  endfunction
-
-  function automatic real curve_value(int which, int i);
-    return which == PULL ? pull_v[i] : (which == READY ? ready_gain[i] : offset_na[i]);
-  endfunction
-
-  function automatic real curve(int which, real t_us);
-    int last = (which == PULL ? pull_t_us.size() : (which == READY ? ready_t_us.size() : offset_t_us.size())) - 1;
-    if (t_us <= curve_time(which, 0)) return curve_value(which, 0);
-    if (t_us >= curve_time(which, last)) return curve_value(which, last);
-    for (int i = 0; i < last; i++)
-      if (t_us <= curve_time(which, i+1))
-        return curve_value(which, i) + (curve_value(which, i+1) - curve_value(which, i)) *
-               (t_us - curve_time(which, i)) / (curve_time(which, i+1) - curve_time(which, i));
-    return curve_value(which, last);
+  // Loop gain per frame at a common mode of V3 and V4.
+  function automatic real loop_gain_at(real cm);
+    real fref = fref_mhz * 1e6;
+    return (transconductor_at(cm, 0) * 1e-6 / fref / (c_h_pf * 1e-12)) * (k_v_per_us * 1e6 / fref) *
+           kv_mhz_per_v * 1e6 / fref;
   endfunction
 
   function automatic real magnitude(real value);
@@ -249,27 +216,36 @@ module peatagclock_model #(
   bit ref_level, ref_late, ref_later;
   bit osc_level, osc_late, osc_later;
   bit refd, en1, started, oscd;
-  bit valid, charged, oscin, stuck;
+  bit pulsed1, pulsed2, sampled3, sampled4, charged, oscin, stuck;
   bit chg1, chg2, window;
+  logic hold_before = 1'b0;
 
   // ANALOG STATE
   real ref_phase, osc_phase;  // cycles
+  real f_osc_mhz;             // f(Vh) at the last step
   real v1, v2, v3, v4, vh;
   real t_ns;
   real ref_start_s;           // first reference edge
-  real since_init_us;         // time since init fell
 
-  // Latches and gates of phase_gen, after any change of their inputs.
+  // Latches and gates of phase_gen, after any change of their inputs. REFD and the reference divider
+  // are reset while rst_n is low, and OSCD until the loop has started.
   task automatic settle_logic();
+    if (rst_n !== 1'b1) begin
+      refd = 0;
+      ref4 = 0;
+    end
     if (loop_en !== 1'b1) begin
       en1 = 0;
       started = 0;
-      valid = 0;
+      sampled3 = 0;
+      sampled4 = 0;
     end else if (en1 && refd) started = 1;
     if (!started) oscd = 0;
 
     chg1 = en1 && refd && !oscd;
     chg2 = oscd && !refd;
+    if (en1 && refd) pulsed1 = 1;
+    if (oscd) pulsed2 = 1;
 
     if (!refd) begin
       charged = 0;
@@ -280,12 +256,14 @@ module peatagclock_model #(
       if (charged && oscd) oscin = 1;
       if (oscin && !oscd) stuck = 1;
     end
-    window = refd && valid && !stuck;
+    window = refd && sampled3 && sampled4 && !stuck;
   endtask
 
   task automatic reference_rise();
-    if (refd) ref4 = !ref4;
-    refd = !refd;
+    if (rst_n === 1'b1) begin
+      if (refd) ref4 = !ref4;
+      refd = !refd;
+    end
     en1 = loop_en === 1'b1;
     settle_logic();
   endtask
@@ -295,42 +273,27 @@ module peatagclock_model #(
     settle_logic();
   endtask
 
-  // START OF THE CLOCK
-  // While init holds Vh on the preset, OSC runs on the block run's edges, k cycles at the k-th edge.
-  // Before the first edge the phase stays above -1/2, so no edge comes early.
-  bit on_start_edges;
-
-  function automatic real start_phase(real t_us);
-    int last = osc_edges_us.size() - 1;
-    real early;
-    if (t_us < osc_edges_us[0]) begin
-      early = (t_us - osc_edges_us[0]) / (osc_edges_us[1] - osc_edges_us[0]);
-      return early > -0.5 ? early : -0.5;
-    end
-    for (int i = 0; i < last; i++)
-      if (t_us < osc_edges_us[i+1])
-        return i + (t_us - osc_edges_us[i]) / (osc_edges_us[i+1] - osc_edges_us[i]);
-    return last;
-  endfunction
-
   // RAMPS AND INTEGRATOR
-  // One stretch of time with the switches standing still.
+  // One stretch of time with the switches standing still. The transconductor takes gm and its tail
+  // at the common mode of V3 and V4.
   task automatic advance(real seconds);
     real k = k_v_per_us * 1e6;
-    real i_tail = i_tail_na * 1e-9;
-    real gain, offset;
+    real cm, gm, i_tail;
     if (chg1) v1 = clip(v1 + k * seconds, 0.0, ramp_max_v);
     if (chg2) v2 = clip(v2 + k * seconds, 0.0, ramp_max_v);
     if (window) begin
-      gain = curve(READY, since_init_us);
-      offset = curve(OFFSET, since_init_us) * 1e-9;
-      vh = vh + seconds / (c_h_pf * 1e-12) * (gain * i_tail * $tanh(gm_us * 1e-6 * (v3 - v4) / i_tail) + offset);
+      cm = (v3 + v4) / 2.0;
+      gm = transconductor_at(cm, 0) * 1e-6;
+      i_tail = transconductor_at(cm, 1) * 1e-9;
+      vh = vh + seconds / (c_h_pf * 1e-12) * i_tail * $tanh(gm * (v3 - v4) / i_tail);
       vh = clip(vh, vh_min_v, vh_max_v);
     end
   endtask
 
   // SHARES AND CLEARS
-  // C1 = C3 and C2 = C4, so a share leaves both plates at their mean (beta = 1/2).
+  // A share leaves both plates at their charge-weighted mean, with the plates' own capacitances. A plate
+  // holds a sample once it has shared a capacitor that was open to its pulse, so a share of C2 before the
+  // first oscillator pulse does not count.
   task automatic share_and_clear();
     bit share1, share2, clear1, clear2;
     real mean;
@@ -339,22 +302,34 @@ module peatagclock_model #(
     clear1 = !started || !(refd || ref_level || ref_later);
     clear2 = !started || !(oscd || osc_level || osc_later);
     if (share1) begin
-      mean = (v1 + v3) / 2.0;
+      mean = (c1_ff * v1 + c3_ff * v3) / (c1_ff + c3_ff);
       v1 = mean;
       v3 = mean;
-      if (loop_en === 1'b1) valid = 1;
+      if (pulsed1) sampled3 = 1;
     end
     if (share2) begin
-      mean = (v2 + v4) / 2.0;
+      mean = (c2_ff * v2 + c4_ff * v4) / (c2_ff + c4_ff);
       v2 = mean;
       v4 = mean;
+      if (pulsed2) sampled4 = 1;
     end
-    if (clear1) v1 = 0.0;
-    if (clear2) v2 = 0.0;
-    if (init !== 1'b0) begin
+    if (clear1) begin
+      v1 = 0.0;
+      pulsed1 = 0;
+    end
+    if (clear2) begin
+      v2 = 0.0;
+      pulsed2 = 0;
+    end
+
+    // C3 and C4 are cleared by init and on a return from hold.
+    if (init !== 1'b0 || (hold_before === 1'b1 && hold === 1'b0)) begin
       v3 = 0.0;
       v4 = 0.0;
+      sampled3 = 0;
+      sampled4 = 0;
     end
+    hold_before = hold;
     settle_logic();
   endtask
 
@@ -374,11 +349,11 @@ module peatagclock_model #(
   // LOCK FIGURES
   // The rules of meas/lock_figures.tcl: lock from the first reference edge to the first clock edge after
   // which every period up to the last reference edge lies within 1% of the reference period, and the
-  // locked error of the 10 clock periods from the first clock edge of the last 10 reference cycles.
+  // locked error of the last 10 whole clock periods of the run.
   real lock_time_s, locked_error_pct, first_error_pct;
   bit locked;
 
-  task automatic lock_figures(real first_edge, real last_edge, real window_start, real reference);
+  task automatic lock_figures(real first_edge, real last_edge, real reference);
     int first = -1, last = -1, settled, from;
     for (int i = 0; i < clock_count; i++) begin
       if (clock_edges[i] >= first_edge && clock_edges[i] <= last_edge) begin
@@ -393,25 +368,20 @@ module peatagclock_model #(
     locked = settled != last;
     lock_time_s = locked ? clock_edges[settled] - first_edge : last_edge - first_edge;
 
-    from = -1;
-    for (int i = 0; i < clock_count && from < 0; i++)
-      if (clock_edges[i] >= window_start) from = i;
-    if (from < 0 || from + 10 >= clock_count) $fatal(1, "fewer than 10 whole clock periods after %g s", window_start);
+    if (clock_count < 11) $fatal(1, "fewer than 11 clock edges after the first reference edge");
+    from = clock_count - 11;
     locked_error_pct = (reference / ((clock_edges[from+10] - clock_edges[from]) / 10.0) - 1.0) * 100.0;
 
     // The first three periods show the preset alone.
-    from = -1;
-    for (int i = 0; i < clock_count && from < 0; i++)
-      if (clock_edges[i] >= first_edge) from = i;
-    first_error_pct = (reference / ((clock_edges[from+3] - clock_edges[from]) / 3.0) - 1.0) * 100.0;
+    first_error_pct = (reference / ((clock_edges[first+3] - clock_edges[first]) / 3.0) - 1.0) * 100.0;
   endtask
 
   // RUN
   initial begin
-    real dt, fref, t_release, t_end, t_stop, loop_gain, enable_s, vh_enable, pull_step;
+    real dt, fref, t_release, t_end, cm, loop_gain, loop_low, loop_high, enable_s;
     real ref_before, osc_before, ref_fraction, osc_fraction, done;
     int reference_edges;
-    real first_edge, last_edge, window_start;
+    real first_edge, last_edge;
 
     if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "no +params=FILE given");
     void'($value$plusargs("duty=%f", duty));
@@ -419,16 +389,10 @@ module peatagclock_model #(
     void'($value$plusargs("burst_us=%f", burst_us));
     void'($value$plusargs("preset_mhz=%f", forced_preset_mhz));
     void'($value$plusargs("trace=%s", trace_file));
-    void'($value$plusargs("refd_start=%d", refd_start));
-    if (refd_start != 0 && refd_start != 1) $fatal(1, "refd_start %0d is not 0 or 1", refd_start);
-    refd = refd_start == 1;
     if (duty <= 0.0 || duty >= 1.0) $fatal(1, "duty %g is not between 0 and 1", duty);
     if (burst_us < 12.0) $fatal(1, "a reference burst of %g us is shorter than 12 periods", burst_us);
     read_parameters(parameter_file);
-    // A forced preset is not the one the start edges were run on, so the clock then runs on the table
-    // from osc_start_us.
     if (forced_preset_mhz > 0.0) preset_v = vco_vh(forced_preset_mhz);
-    on_start_edges = forced_preset_mhz <= 0.0;
     if (trace_file != "") begin
       trace_channel = $fopen(trace_file, "w");
       if (trace_channel == 0) $fatal(1, "trace file %s cannot be written", trace_file);
@@ -439,41 +403,34 @@ module peatagclock_model #(
     t_release = RELEASE_US * 1e-6;
     ref_start_s = t_release + wait_us * 1e-6;
     t_end = ref_start_s + burst_us * 1e-6;
-    t_stop = t_end + 3e-6;  // room for the tenth locked period
     ref_phase = -fref * ref_start_s;
-    osc_phase = on_start_edges ? start_phase(0.0) : -1e-9;
-    vh = preset_at(0.0);
+    osc_phase = -1e-9;
+    vh = preset_v;
+    f_osc_mhz = vco_mhz(vh);
+    enable_s = -1.0;
     v1 = 0.0;
     v2 = 0.0;
     v3 = 0.0;
     v4 = 0.0;
     reference_edges = 0;
 
-    for (t_ns = 0.0; t_ns * 1e-9 < t_stop; t_ns += STEP_NS) begin
+    // The run ends with the burst, which leaves 10 whole clock periods before it at any locked frequency.
+    for (t_ns = 0.0; t_ns * 1e-9 < t_end; t_ns += STEP_NS) begin
       rst_n = t_ns * 1e-9 >= t_release;
-      if (init !== 1'b0) begin
-        vh = preset_at(t_ns * 1e-3);
-        enable_s = t_ns * 1e-9;
-        vh_enable = vh;
-        since_init_us = 0.0;
-      end else begin
-        since_init_us = (t_ns - enable_s * 1e9) * 1e-3;
-        pull_step = curve(PULL, since_init_us) - curve(PULL, since_init_us - STEP_NS * 1e-3);
-        v3 = v3 + pull_step;
-        v4 = v4 + pull_step;
-      end
+      if (init !== 1'b0) vh = preset_v;
+      else if (enable_s < 0.0) enable_s = t_ns * 1e-9;
       settle_logic();
 
       // REFERENCE AND OSCILLATOR PHASES
+      // The clock starts at osc_start_us and runs at f(Vh), with its phase set back by the lag times
+      // each change of f(Vh). For changes slower than the lag that is a first-order response, and a
+      // negative lag puts the phase ahead.
       ref_before = ref_phase;
       osc_before = osc_phase;
       ref_phase = ref_phase + fref * dt;
-      if (on_start_edges && init !== 1'b0 && t_ns * 1e-3 < osc_edges_us[osc_edges_us.size()-1])
-        osc_phase = start_phase(t_ns * 1e-3 + STEP_NS * 1e-3);
-      else if (t_ns * 1e-3 >= osc_start_us) begin
-        on_start_edges = 0;
-        osc_phase = osc_phase + vco_mhz(vh) * 1e6 * dt;
-      end
+      if (t_ns * 1e-3 >= osc_start_us)
+        osc_phase = osc_phase + vco_mhz(vh) * 1e6 * dt - vco_lag_us * (vco_mhz(vh) - f_osc_mhz);
+      f_osc_mhz = vco_mhz(vh);
       ref_fraction = 2.0;
       osc_fraction = 2.0;
       if ($floor(ref_phase) > $floor(ref_before) && ref_phase >= 0.0) begin
@@ -511,27 +468,41 @@ module peatagclock_model #(
       ref_level = ref_phase >= 0.0 && t_ns * 1e-9 < t_end && (ref_phase - $floor(ref_phase)) < duty;
       osc_later = osc_late;
       osc_late = osc_level;
-      osc_level = (osc_phase - $floor(osc_phase)) < osc_duty;
+      osc_level = t_ns * 1e-3 >= osc_start_us && (osc_phase - $floor(osc_phase)) < osc_duty;
       share_and_clear();
       osc = osc_level;
       #(STEP_NS);
     end
 
     // FIGURES
+    // L at the middle of the range that V3 and V4 can hold in lock, and its ends over that range.
+    if (enable_s < 0.0) $fatal(1, "the loop was never enabled");
     first_edge = ref_start_s;
     last_edge = ref_start_s + (reference_edges - 1) / fref;
-    window_start = last_edge - 10.0 / fref;
-    lock_figures(first_edge, last_edge, window_start, 1.0 / fref);
-    loop_gain = (gm_us * 1e-6 / fref / (c_h_pf * 1e-12)) * (k_v_per_us * 1e6 / fref) * kv_mhz_per_v * 1e6 / fref;
+    lock_figures(first_edge, last_edge, 1.0 / fref);
+    loop_gain = loop_gain_at(k_v_per_us / fref_mhz / 2.0);
+    loop_low = loop_gain;
+    loop_high = loop_gain;
+    for (int i = 0; i <= 20; i++) begin
+      cm = i * k_v_per_us / fref_mhz / 20.0;
+      if (loop_gain_at(cm) < loop_low) loop_low = loop_gain_at(cm);
+      if (loop_gain_at(cm) > loop_high) loop_high = loop_gain_at(cm);
+    end
     if (!locked) $display("note: the clock is not within 1%% at the end of the reference burst");
     $display("lock_time_us = %.3f", lock_time_s * 1e6);
+    $display("lock_time_enable_us = %.3f", (lock_time_s + ref_start_s - enable_s) * 1e6);
     $display("locked_error_pct = %.4f", magnitude(locked_error_pct));
     $display("locked_error_signed_pct = %.4f", locked_error_pct);
     $display("L = %.4f", loop_gain);
+    $display("L_low = %.4f", loop_low);
+    $display("L_high = %.4f", loop_high);
+    $display("gm_us = %.4f", transconductor_at(k_v_per_us / fref_mhz / 2.0, 0));
+    $display("i_tail_na = %.3f", transconductor_at(k_v_per_us / fref_mhz / 2.0, 1));
+    $display("beta = %.4f", c1_ff / (c1_ff + c3_ff));
     $display("first_error_pct = %.3f", first_error_pct);
     $display("enable_us = %.3f", (enable_s - ref_start_s) * 1e6);
-    $display("vh_enable_v = %.4f", vh_enable);
-    $display("enable_mhz = %.4f", vco_mhz(vh_enable));
+    $display("vh_enable_v = %.4f", preset_v);
+    $display("enable_mhz = %.4f", vco_mhz(preset_v));
     $display("vh_end_v = %.4f", vh);
     $display("lock_flag = %0d", lock);
     if (trace_channel != 0) $fclose(trace_channel);

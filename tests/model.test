@@ -34,19 +34,20 @@ proc span_error_pct {edges from to} {
 }
 
 # FRAME EQUATION
-# A frame lasts two reference periods. The share into C3 has its pole at 1/2, and the window
+# A frame lasts two reference periods. The share into C3 has its pole at 1 - beta, and the window
 # integrates while the next oscillator pulse runs, so a fraction a of each correction reaches that
-# pulse. The error then follows z^2 - (3/2 - aL/2) z + (1/2 + (1 - a) L / 2) = 0. For small L the
-# larger root, about 1 - L, barely depends on a (0.5 to 1).
-proc frame_root {loop_gain fraction} {
-    set b [expr {1.5 - $fraction * $loop_gain / 2.0}]
-    set c [expr {0.5 + (1.0 - $fraction) * $loop_gain / 2.0}]
+# pulse. The error then follows z^2 - (2 - beta - a beta L) z + (1 - beta + (1 - a) beta L) = 0. For
+# small L the larger root, about 1 - L, barely depends on a (0.5 to 1) or on beta.
+proc frame_root {loop_gain fraction {beta 0.5}} {
+    set b [expr {2.0 - $beta - $fraction * $beta * $loop_gain}]
+    set c [expr {1.0 - $beta + (1.0 - $fraction) * $beta * $loop_gain}]
     return [expr {($b + sqrt($b * $b - 4.0 * $c)) / 2.0}]
 }
 
 test model_frame_root {the frame equation's root for L = 0.05 lies between 0.945 and 0.947} -body {
-    list [close_to [frame_root 0.05 0.5] 0.9454 0.0005] [close_to [frame_root 0.05 1.0] 0.9470 0.0005]
-} -result {1 1}
+    list [close_to [frame_root 0.05 0.5] 0.9454 0.0005] [close_to [frame_root 0.05 1.0] 0.9470 0.0005] \
+        [close_to [frame_root 0.05 0.75 0.45] [frame_root 0.05 0.75] 0.002]
+} -result {1 1 1}
 
 # DECAY OF A SMALL STEP
 test model_decay_rate {a 2% step decays per frame at the root that L gives} -body {
@@ -84,9 +85,7 @@ test model_decay_rate {a 2% step decays per frame at the root that L gives} -bod
 } -result {1 1 1}
 
 # SIGN OF THE CORRECTION
-# The VCO's slope is negative, so the loop must raise a slow clock and slow a fast one. The small
-# loop gain of the decay case keeps the clock close to its preset for the first frames, where a
-# window can open before C4's first share.
+# The VCO's slope is negative, so the loop must raise a slow clock and slow a fast one.
 proc error_after_start {preset} {
     set trace [file join $::work sign.txt]
     set figures [::model::run $::program [file join $::cases model_slow_loop.txt] +preset_mhz=$preset +trace=$trace]
@@ -106,19 +105,35 @@ test model_fast_clock_slows_down {from 1.02 MHz the clock is slower 20 us after 
     list [close_to $before 2.0 0.05] [expr {$after > 0.5 && $after < 1.8}]
 } -result {1 1}
 
-# START OF THE CLOCK
-# While init is high the clock runs on the start edges of the parameter file, here every 0.5 us from
-# 7 us. The loop starts well after 12.5 us.
-test model_start_edges {the clock follows the start edges while init is high} -body {
-    set trace [file join $work start.txt]
-    ::model::run $program [file join $cases model_start_edges.txt] +trace=$trace
-    set edges [::clock_meas::edges_between [trace_edges $trace] $::first_edge 12.6e-6]
-    set worst 0.0
-    foreach edge $edges expected {10.0e-6 10.5e-6 11.0e-6 11.5e-6 12.0e-6 12.5e-6} {
-        set worst [expr {max($worst, abs($edge - $expected))}]
+# TUNING LAG
+# Two runs alike but for a lag of +1 and -1 us see the same Vh until their second window, so at the
+# first clock edge after Vh moves their phases differ by 2 us times the change of f(Vh), the lagging
+# clock ahead when f falls. Vh still moves in the window, so the bounds take f at either run's edge.
+proc line_mhz {vh} {
+    expr {0.969 + ($vh - 0.596) * (0.557 - 0.969) / (0.85 - 0.596)}
+}
+
+test model_tuning_lag {a lag of 1 us puts the clock 2 us times the change of f ahead of a lead of 1 us} -body {
+    foreach name {lag lead} {
+        set trace [file join $work $name.txt]
+        ::model::run $program [file join $cases model_$name.txt] +preset_mhz=0.9 +trace=$trace
+        set channel [open $trace r]
+        set rows($name) [split [string trim [read $channel]] "\n"]
+        close $channel
     }
-    list [llength $edges] [expr {$worst < 1e-9}]
-} -result {6 1}
+    set preset [lindex $rows(lag) 0 1]
+    set index 0
+    while {abs([lindex $rows(lag) $index 1] - $preset) < 1e-3} {
+        incr index
+    }
+    lassign [lindex $rows(lag) $index] lag_edge lag_vh
+    lassign [lindex $rows(lead) $index] lead_edge lead_vh
+    set f0 [line_mhz $preset]
+    set low [expr {2.0 * ($f0 - [line_mhz $lag_vh]) / [line_mhz $lag_vh] * 1e-6}]
+    set high [expr {2.0 * ($f0 - [line_mhz $lead_vh]) / [line_mhz $lead_vh] * 1e-6}]
+    set ahead [expr {$lead_edge - $lag_edge}]
+    list [expr {$low > 10e-9}] [expr {$ahead > 0.95 * $low && $ahead < 1.05 * $high}]
+} -result {1 1}
 
 # DUTY CYCLE
 test model_duty_cycle {references of 38% and 63% duty give the same locked period} -body {
@@ -138,6 +153,23 @@ test model_lock_time_as_bench {the model's lock time is the one meas/clock.tcl f
     list [expr {$bench > 5e-6}] [close_to [dict get $figures lock_time_us] [expr {$bench * 1e6}] 0.002]
 } -result {1 1}
 
+test model_lock_time_from_enable {the lock time from loop_en is the one from the first reference edge less the enable delay} -body {
+    set figures [::model::run $program [file join $cases model_tt.txt] +preset_mhz=0.8]
+    set enable [dict get $figures enable_us]
+    list [expr {$enable > 3.0 && $enable < 6.0}] \
+        [close_to [dict get $figures lock_time_enable_us] [expr {[dict get $figures lock_time_us] - $enable}] 0.002]
+} -result {1 1}
+
+# LOOP GAIN
+# L is taken at half of K Tref (0.195 V), and its ends over 0 to K Tref.
+test model_loop_gain {the model prints L from gm at the middle of the common-mode range} -body {
+    set flat [::model::run $program [file join $cases model_slow_loop.txt]]
+    set falling [::model::run $program [file join $cases model_common_mode.txt]]
+    list [close_to [dict get $flat L] 0.05 0.0005] [close_to [dict get $flat L_low] 0.05 0.0005] \
+        [close_to [dict get $falling L] 0.05 0.0005] [close_to [dict get $falling L_low] 0.025 0.0005] \
+        [close_to [dict get $falling L_high] 0.05 0.0005] [close_to [dict get $flat beta] 0.5 0.0001]
+} -result {1 1 1 1 1 1}
+
 # PARAMETER FILES
 test model_missing_file {a parameter file that is not there stops the model} -body {
     ::model::run $program [file join $cases model_absent.txt]
@@ -147,16 +179,69 @@ test model_garbled_file {a value that is no number stops the model} -body {
     ::model::run $program [file join $cases model_garbled.txt]
 } -returnCodes error -match glob -result {*line 2 of*is not*}
 
-test model_incomplete_file {a file without gm stops the model} -body {
+test model_incomplete_file {a file without the transconductor stops the model} -body {
     ::model::run $program [file join $cases model_incomplete.txt]
-} -returnCodes error -match glob -result {*gm_us missing*}
+} -returnCodes error -match glob -result {*fewer than two transconductor points*}
 
-test model_no_start_edges {a file without the clock edges of the start stops the model} -body {
-    ::model::run $program [file join $cases model_no_start.txt]
-} -returnCodes error -match glob -result {*fewer than four clock edges*}
+test model_no_plate {a file without C3's plate stops the model} -body {
+    ::model::run $program [file join $cases model_no_plate.txt]
+} -returnCodes error -match glob -result {*plate capacitance*}
 
-test model_unordered_start_edges {start edges out of order stop the model} -body {
-    ::model::run $program [file join $cases model_edges_unordered.txt]
-} -returnCodes error -match glob -result {*line 29 of*not in rising time*}
+test model_short_point {a transconductor point without its tail current stops the model} -body {
+    ::model::run $program [file join $cases model_short_point.txt]
+} -returnCodes error -match glob -result {*line 22 of*needs*transconductor = cm gm tail*}
+
+test model_unordered_points {transconductor points out of order stop the model} -body {
+    ::model::run $program [file join $cases model_unordered_point.txt]
+} -returnCodes error -match glob -result {*line 23 of*not in rising common mode*}
+
+test model_no_lag {a file without the VCO lag stops the model} -body {
+    ::model::run $program [file join $cases model_no_lag.txt]
+} -returnCodes error -match glob -result {*vco_lag_us missing or beyond 2 us*}
+
+test model_lag_beyond {a VCO lag of 3 us stops the model} -body {
+    ::model::run $program [file join $cases model_lag_beyond.txt]
+} -returnCodes error -match glob -result {*vco_lag_us missing or beyond 2 us*}
+
+# BLOCK RUNS
+proc block_logs {args} {
+    set logs {}
+    foreach name {tvc int share vco} {
+        set log model_block_$name.log
+        foreach {from to} $args {
+            if {$log eq $from} {
+                set log $to
+            }
+        }
+        lappend logs [file join $::cases $log]
+    }
+    return $logs
+}
+
+test model_block_logs {the block runs' logs give a parameter file that the model runs on} -body {
+    set blocks [::model::block_figures {*}[block_logs]]
+    set parameters [file join $work block_parameters.txt]
+    ::model::write_parameters $parameters [dict get $blocks figures] [dict get $blocks curves]
+    set figures [::model::run $program $parameters]
+    list [dict size [dict get $blocks figures]] [llength [dict get $blocks curves transconductor]] \
+        [close_to [dict get $blocks figures c3_ff] 465.765 0.001] [close_to [dict get $figures beta] 0.4554 0.0005] \
+        [close_to [dict get $figures gm_us] 1.690 0.002] [expr {[dict get $figures locked_error_pct] < 0.1}]
+} -result {14 17 1 1 1 1}
+
+test model_block_missing_plate {a plate log without C3 stops the bench} -body {
+    ::model::block_figures {*}[block_logs model_block_share.log model_block_share_missing.log]
+} -returnCodes error -match glob -result {*no number for c3_ff*}
+
+test model_block_garbled_point {a transconductor point that is no number stops the bench} -body {
+    ::model::block_figures {*}[block_logs model_block_int.log model_block_int_garbled.log]
+} -returnCodes error -match glob -result {*holds 'transconductor_point 0.3 1.68277 108,04'*}
+
+test model_block_short_point {a transconductor point without its tail current stops the bench} -body {
+    ::model::block_figures {*}[block_logs model_block_int.log model_block_int_short.log]
+} -returnCodes error -match glob -result {*transconductor curve holds '0.5 1.66318', not 3 numbers*}
+
+test model_block_missing_log {a block run without a log stops the bench} -body {
+    ::model::block_figures {*}[block_logs model_block_vco.log model_block_absent.log]
+} -returnCodes error -match glob -result {*model_block_absent.log is missing*}
 
 cleanupTests

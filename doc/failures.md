@@ -108,3 +108,9 @@ Each note gives what failed, why, and what we changed, with the bench that showe
   - Attempt 1 (the model as built) is the CI figure above.
   - Attempt 2. The offset-current curve ended 10 us after init, where at ss_cold it still read -2.75 nA, and the model held that value for ever, which left a static error of 0.66%. block_pull now reads the curves to 24 us. REFD has no reset, and it powered up high at ss_cold and low at tt and ff_hot, which moves the loop's start by one reference period. The model now takes REFD's state from the same corner's tb_lock run. The VCO's first periods after its start are 2 to 3 times shorter than the table gives at ss_cold, so the model takes the clock edges of a VCO block run whose vh follows block_int's preset curve. The model then gave 20.30, 34.71 and 21.55 us, 11.2, 40.5 and 50.9% off.
   - Attempt 3. That block run's edges were 2 to 3% slow against tb_lock, which put init's fall 0.45 us late at ss_cold and the first working window 16.8 mV short of the transistors' 30 mV. block_start now runs bias_core with its own consumers, and ifdd_int sets vh from its own preset. Its edges lie within 0.06 us of tb_lock's up to the loop's start at tt and ss_cold, and 0.3 us late at ff_hot. The model gave 19.21, 30.57 and 22.52 us, 5.2, 23.7 and 57.7% off. At ss_cold the model's first working window now moves Vh by -30.8 mV against tb_lock's -30.0 mV, but the next two move it by -20.5 and -10.4 mV against -13.4 and -1.5 mV, so the model overshoots. At ff_hot its first window moves Vh by -24.2 mV against -8.1 mV and the clock overshoots 1.9%, where tb_lock settles within 0.3%. The ready and offset curves come from a copy of ifdd_int fed from ib_vco with its inputs at 0.2 V, while in the loop C3 and C4 are pulled below vss after init, which may explain part of this. We have not checked it. The lock time also depends steeply on the oscillator's phase at the loop's start. Model runs with the first periods' speed-up scaled by 0.4 and 0.6 moved the loop's start by about 0.35 us and the lock time at ss_cold from 27 to 47 us. The .ci/run of commit 3a8e23d, with the code of attempt 3 on the present design (the guard and tail change raised L by 8%), gave 11.4, 51.6 and 39.7% (model 20.4, 37.7 and 22.5 us against tb_lock 18.3, 24.9 and 16.1 us). model_agreement stays unmet.
+  - Attempt 4. The model went back to its equations (design review R28). It replays no block curve and copies no state bit, and REFD and the reference divider start from reset. gm and I_tail come from a sweep of the input common mode, the share from the measured plate capacitances (beta 0.455 at tt), and the VCO's response from a ramp of Vh in the VCO's block run. The model bench's tb_lock now ends 36.5 us after the first reference edge. On the present circuit it gave 36.3, 17.1 and 35.3% at tt, ss_cold and ff_hot (model 11.64, 20.63 and 10.43 us against tb_lock 18.27, 24.87 and 16.12 us; from loop_en 6.14, 12.53 and 4.85 us against 12.91, 18.25 and 10.54 us; build/model_tt, build/model_ss_cold, build/model_ff_hot). The rest of this item explains the gap.
+  - Attempt 4, tt and ff_hot. loop_en rises within 0.15 us of tb_lock's, and the model's preset error (-3.1% at tt, +4.2% at ff_hot) matches the transistors' (-2.9% and +4.5%). In the first two windows the transistors' clock then jumps the wrong way, to +6.6% at tt and +11.0% at ff_hot, which is the integrator's offset current and the pull on C3 and C4 after init (ifdd_int above). From there both decay at about the same rate per frame, and at ff_hot both undershoot to -0.5%.
+  - Attempt 4, ss_cold. The transistors' first periods are 64% fast while bias_core settles, so loop_en rises 1.5 us sooner than in the model. After an overshoot to +2.2% the transistors' error falls only by a factor of about 0.83 every 2 us, from 1.2% at 18 us to 0.25% at 34 us, where the model's falls by about 0.55. The integrator's offset current at ss_cold settles over about 10 us after init, which fits this tail. tb_lock's locked error at 36.5 us is 0.52% at ss_cold, so this span shows the lock time but not a settled locked error.
+  - The model now leaves out what the circuit should not do, so its agreement must be judged on the circuit that mends R25 to R27. model_agreement stays unmet on this circuit.
+- **A window integrates a pair of samples from different frames.** In the model at tt from a 0.9 MHz preset, C3 takes its second sample while C4 still holds its first, because the second oscillator pulse ends after the next reference rise. The second and third windows then move Vh up by 42 mV, which slows a slow clock further, before the loop turns. The sweep has cases that may share this cause, which we have not checked: at ss_cold the model does not lock within 55 us from presets of 0.7, 1.1 and 1.3 MHz, and at ff_hot it settles 10.6% off from 1.2 MHz (doc/model_sweep.md, model). Fix: C3 and C4 take their samples only as a pair from the same frame (design review R26). The model counts a sample only after a share that follows its pulse, but it does not yet hold the pair rule, which must follow phase_gen's mended frame logic.
+- **The VCO leads its control voltage.** After Vh ramps down by 50 mV over 1 us, the clock's next period is 4.3% shorter than the new frequency gives, and the clock stays about 0.1 period ahead of one that follows f(Vh) at once (model/block_vco.spice, schematic vco with bias_core, tt). The lag is -1.30, -1.42 and -1.20 us at tt, ss_cold and ff_hot. We have not traced its cause in the VCO. The model takes it as a phase offset proportional to the change of f(Vh).
