@@ -83,6 +83,7 @@ module sequencer #(
           init    <= 1'b0;
           hold    <= 1'b0;
           loop_en <= 1'b1;
+          lock    <= 1'b0;  // the clock may have drifted in HOLD
           changes <= '0;
         end else begin
           changes <= changes + 3'd1;

@@ -323,10 +323,32 @@ module sequencer_tb;
     expect_steady(1'b0, 1'b1, 20, "HOLD without reference");
     start_reference(24, 0.5, STOP_LOW);
     expect_track_after_changes(2, "return");
-    if (lock !== 1'b1) fail("lock dropped on the return to TRACK");
+    if (lock !== 1'b0) fail("lock kept on the return to TRACK");
     expect_lock_decision(1, "lock after the return");
     expect_hold_after_stop("second stop");
-    end_case("HOLD after 8 quiet OSC cycles with lock kept, TRACK after 2 changes, twice");
+    end_case("HOLD after 8 quiet OSC cycles with lock kept, TRACK after 2 changes with lock low until the next decision, twice");
+  endtask
+
+  // The clock drifts to 18 counts in HOLD, so lock stays low after the return until the
+  // rule is met again.
+  task automatic case_return_off_frequency();
+    begin_case("return_off_frequency", 1000.0);
+    #(8137.0);
+    start_reference(24, 0.5, STOP_LOW);
+    expect_track_after_changes(2, "start");
+    expect_lock_decision(1, "lock");
+    expect_hold_after_stop("stop");
+    if (lock !== 1'b1) fail("lock dropped in HOLD");
+    osc_period = 16000.0 / 18;
+    expect_steady(1'b0, 1'b1, 20, "HOLD without reference");
+    start_reference(60, 0.5, STOP_LOW);
+    expect_track_after_changes(2, "return");
+    if (lock !== 1'b0) fail("lock kept on the return to TRACK");
+    expect_lock_decision(0, "decision at 18 counts");
+    osc_period = 1000.0;
+    expect_lock_decision(-1, "decision over the frequency step");
+    expect_lock_decision(1, "decision at 16 counts");
+    end_case("return at 18 OSC counts: lock low from the return, through a decision at 18 counts, high again at 16");
   endtask
 
   task automatic case_frames(input int length, input real duty);
@@ -413,6 +435,7 @@ module sequencer_tb;
     case_osc_range("osc_2p5mhz", 400.0,
                    "OSC at 2.5 MHz: TRACK, no false HOLD, no lock, HOLD on stop, TRACK on return");
     case_stop_and_return();
+    case_return_off_frequency();
     case_frames(2, 0.38);
     case_frames(3, 0.63);
     case_stop_phase("stop_on_frame_start", STOP_HIGH,
@@ -422,7 +445,7 @@ module sequencer_tb;
     case_lock_lost();
     case_reset_in_track();
     case_release_in_reference();
-    $display("cases = 17");
+    $display("cases = 18");
     $display("failures = %0d", failures);
     $finish;
   end

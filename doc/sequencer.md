@@ -2,6 +2,8 @@
 
 The sequencer (rtl/sequencer.sv) is the start-up state machine of the plan. It is clocked by OSC, reset by rst_n, and watches ref4, the reference divided by four, through a two-stage synchroniser. It holds 21 flip-flops: the synchroniser and the previous ref4 sample (3), a warm-up count that keeps reset levels from counting as changes (2), the change count (3), the OSC cycle count of the lock window (5), the quiet count of the loss check (4), and init, loop_en, lock and hold.
 
+lock rises only at a lock decision in TRACK. It stays high through HOLD, so the tag's logic can see that the clock was locked before the reference went away, and falls on the return to TRACK, because the clock may have drifted in hold. It rises again only by the lock rule.
+
 We check it in Icarus Verilog with a self-checking testbench and a reset test, and take it through the kit's stock OpenROAD flow. `make seq-bench` and `make seq-flow` run them by hand, and the benches seq_bench and seq_flow of signoff/peatagclock.toml run the same scripts for the rows sequencer_bench, sequencer_reset, sequencer_setup_slack, sequencer_hold_slack and sequencer_route.
 
 ## Testbench
@@ -28,7 +30,8 @@ Each case then checks its own sequence against the state table and prints one li
 | lock_window_18 | 18 counts give no lock at either decision | pass |
 | osc_0p5mhz | OSC at 0.5 MHz (R9). TRACK, no false HOLD over 40 us of reference, no lock at 8 counts, HOLD on the stop, TRACK when the reference returns | pass |
 | osc_2p5mhz | The same at 2.5 MHz (R9), with 40 counts that saturate the window count | pass |
-| stop_and_return | Reference stops and returns twice (R14). HOLD with lock kept, 20 OSC cycles of steady HOLD, TRACK on the 2nd change after the return, lock kept and confirmed | pass |
+| stop_and_return | Reference stops and returns twice (R14, R29). HOLD with lock kept, 20 OSC cycles of steady HOLD, TRACK on the 2nd change after the return with lock low, lock again at the next decision | pass |
+| return_off_frequency | OSC moves to 18 counts in HOLD (R29). lock low from the return, low at the decision at 18 counts, high again at the first decision wholly at 16 | pass |
 | frames_of_2 | OSC period steps between 985 and 1015 ns at each frame of 2 reference periods (R7), duty 38%. Lock at the 8th change and again at the 16th | pass |
 | frames_of_3 | The same with frames of 3 periods, duty 63% | pass |
 | stop_on_frame_start | REF stops high on a rise that opens a reference pulse, where a frame starts (R13). HOLD 8 cycles after the change before that rise, lock kept | pass |
@@ -37,7 +40,7 @@ Each case then checks its own sequence against the state table and prints one li
 | reset_in_track | rst_n falls between OSC edges in TRACK with lock. RESET outputs within 1 ns, WAIT_REF after the release | pass |
 | release_in_reference | rst_n rises with ref4 high inside a running reference, OSC at 2.5 MHz. TRACK on the 2nd change after the release, not on the synchroniser's reset level | pass |
 
-We checked that the bench catches slips in the RTL by running it on edited copies (build/mutants, not kept). It failed on each of them: the lock window one count wider or narrower at either end, the loss check armed in WAIT_REF, TRACK after 1 or 3 changes, loss after 7 or 9 quiet cycles, lock decided every 7 changes, lock cleared in HOLD, a HOLD that never returns to TRACK, init dropped before TRACK, one synchroniser stage, and no warm-up count.
+We checked that the bench catches slips in the RTL by running it on edited copies (build/mutants, not kept). It failed on each of them: the lock window one count wider or narrower at either end, the loss check armed in WAIT_REF, TRACK after 1 or 3 changes, loss after 7 or 9 quiet cycles, lock decided every 7 changes, lock cleared in HOLD, lock kept on the return from HOLD, a HOLD that never returns to TRACK, init dropped before TRACK, one synchroniser stage, and no warm-up count.
 
 ## Reset test
 
