@@ -10,11 +10,10 @@ tb_lock power-up and lock of the whole circuit
 .options abstol=1e-11 vntol=1e-5
 
 * TIMELINE
-* bias_core starts within about 1 us of the ramp's end and the preset settles within
-* 2 us more, so the reference starts 4 us after the ramp. The sequencer decides lock
-* about 21 and 37 us after the first reference edge, and the run ends after the
-* second decision.
-.param tramp=1u trelease=2u tstart=5u tend=43.5u
+* The preset settles on C_H about 4 us after bias_core has started. The sequencer
+* decides lock about 21 and 37 us after the first reference edge, and the run ends
+* after the second decision.
+.param tramp=5u trelease=6u tstart=10u tend=49u
 
 * SUPPLY RAMP
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
