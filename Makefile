@@ -124,7 +124,7 @@ layout-pictures: layout
 # IFDD BENCHES
 # The iFDD benches outside the sign-off configuration, at one corner (CORNER as above), the integrator's
 # offset over fixed seeds at tt, and known-answer runs of the measures of tb_ifdd_core and tb_ifdd_int_dc.
-IFDD_BENCHES := tb_tvc tb_ifdd_core tb_ifdd_int_dc tb_ifdd_hold
+IFDD_BENCHES := tb_tvc tb_ifdd_core tb_ifdd_int_dc tb_ifdd_hold tb_int_start
 OFFSET_SAMPLES := 40
 
 .PHONY: ifdd-benches int-offset core-offset-test int-dc-test
