@@ -23,7 +23,7 @@ Neither path waits for the other. No share or clear is timed by a resistor or a 
 
 | Block | View | MOS | File |
 |---|---|---|---|
-| bias_core | xschem, sg13_lv MOS and rppd | 32 | xschem/bias_core.sch |
+| bias_core | xschem, sg13_lv MOS, rppd and a cap_cmim start-up capacitor | 32 | xschem/bias_core.sch |
 | tvc_source | xschem, drawn | 10 | xschem/tvc_source.sch, layout/tvc_source.tcl |
 | cap_quad | xschem, four 375 fF cap_cmim, drawn | | xschem/cap_quad.sch, layout/cap_quad.tcl |
 | ifdd_core | xschem, drawn | 22 | xschem/ifdd_core.sch, layout/ifdd_core.tcl |
@@ -139,7 +139,7 @@ Longer runs sit outside CI:
 | Target | What it runs |
 |---|---|
 | make block-benches | tb_tvc, tb_ifdd_hold, tb_phase_gen and tb_sequencer_cosim at CORNER (tt by default) |
-| make ifdd-benches | tb_tvc, tb_ifdd_core, tb_ifdd_int_dc and tb_ifdd_hold at CORNER |
+| make ifdd-benches | tb_tvc, tb_ifdd_core, tb_ifdd_int_dc, tb_ifdd_hold and tb_int_start (the integrator through init's fall) at CORNER |
 | make int-offset | the integrator's offset over 40 seeds at tt, with its sigma in build/ifdd/int_offset_sigma.txt |
 | make core-offset-test, make int-dc-test | known-answer runs of the measures of tb_ifdd_core and tb_ifdd_int_dc |
 | make crossings | each block's shortest bench at the four crossings of tb/crossings.toml |
@@ -147,6 +147,8 @@ Longer runs sit outside CI:
 | make model, make model-sweep | the real-number model at tt, and over presets, duty cycles and a 1 ms wait at every corner (doc/model_sweep.md) |
 | make seq-bench, make seq-flow | the sequencer's bench and reset test in Icarus, and its OpenROAD flow |
 | make review-stops | tb_stop, the reference stops of the design review (R6, R13, R14), seven whole-circuit runs |
+| make review-preset-ends | tb_lock from a preset at each end of the integrator's range at ss_cold and ff_hot (R1), four whole-circuit runs |
+| make review-phase | tb_lock at the crossing of ff, 1.08 V and 70 C with the reference started a quarter period apart, so the locked phase comes near 0.9 Tref (R5), four whole-circuit runs |
 | make noise | the .noise estimate of the clock's period jitter at three corners |
 | make power-blocks | power by block, one whole-circuit run at tt to 30 us |
 | make plots RUN=FOLDER | the datasheet's plots from a sign-off run folder (matplotlib from PyPI into a venv under build/) |
