@@ -322,10 +322,14 @@ module peatagclock_model #(
       pulsed2 = 0;
     end
 
-    // C3 and C4 are cleared by init and on a return from hold.
-    if (init !== 1'b0 || (hold_before === 1'b1 && hold === 1'b0)) begin
+    // C3 and C4 are cleared by init alone. A return from hold keeps their voltages, and the window
+    // waits for new samples.
+    if (init !== 1'b0) begin
       v3 = 0.0;
       v4 = 0.0;
+      sampled3 = 0;
+      sampled4 = 0;
+    end else if (hold_before === 1'b1 && hold === 1'b0) begin
       sampled3 = 0;
       sampled4 = 0;
     end

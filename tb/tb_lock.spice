@@ -53,8 +53,8 @@ meas tran vh_locked avg v(xdut.vh) from=tlocked to=tend
 echo "vh_locked_v = $&vh_locked"
 
 * POWER-UP STATE OF REFD
-* REFD's flip-flop has no reset, so it powers up either way. The model bench starts the model from
-* the state it took here.
+* REFD's flip-flop has no reset, so it powers up either way, and the start of the loop
+* follows that state.
 meas tran refd_level find v(xdut.xphase.refd) at=tfirst
 let refd_start = refd_level gt supply / 2
 echo "refd_start = $&refd_start"
