@@ -42,7 +42,7 @@ test:
 # model bench's three tb_lock runs of peatagclock at once, and tb_hold simulates
 # more than twice as long, so every tb_lock run takes a lower priority and the
 # tb_hold runs keep their cores. Priority changes no figure, and it orders only the
-# runs of this session.
+# runs that make check starts, not other work on the machine.
 SIGNOFF_JOBS ?= 24
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
