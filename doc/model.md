@@ -58,7 +58,7 @@ The model's timeline is tb_lock's. rst_n rises at 6 us, the reference starts wai
 
 ## Comparison with the transistors
 
-The model bench runs tb_lock of the whole circuit beside its block runs, at a lower priority. Its deck is tb/tb_lock.spice with loop_en saved and its end moved to 36.5 us after the first reference edge, which holds the worst lock time seen at any corner (24.9 us at ss_cold) with 10 us of locked periods after it. A lock time that leaves less than 10 us of the run after it fails the bench. The model then runs over the same 37 us burst.
+The model bench runs tb_lock of the whole circuit beside its block runs, at a lower priority. Its deck is tb/tb_lock.spice with loop_en saved and its end moved to 30 us after the first reference edge, which holds a lock time of up to 20 us with 10 us of locked periods after it. A lock time that leaves less than 10 us of the run after it fails the bench. The model then runs over the same 30 us burst.
 
 The bench prints the model's and tb_lock's lock times from the first reference edge (model_lock_time_us, transistor_lock_time_us) and from loop_en (model_lock_time_enable_us, transistor_lock_time_enable_us), and each side's delay from the first reference edge to loop_en, so that the start and the loop can be judged apart. agreement_pct compares the lock times from the first reference edge, and agreement_enable_pct those from loop_en.
 
@@ -68,6 +68,7 @@ The bench prints the model's and tb_lock's lock times from the first reference e
 - The VCO runs on its table from its first clock edge. Its faster start while bias_core settles is left out, so the oscillator's phase at the loop's start is that of a settled clock.
 - Switch charge injection, the coupling between plates and the plates' change of capacitance with their voltage are left out.
 - REF's duty cycle only sets how long C1 shares with C3 and is cleared. The locked period does not depend on it.
+- The window waits for a sample in both C3 and C4, which is the pair rule of design review R26. phase_gen's window still waits for the first share of C1 alone.
 - C_H leaves out the gate of the VCO's tuning device (about 1% of C_H).
 - Thermal noise and mismatch are not modelled, so the locked error is that of the frame rules alone.
 
