@@ -73,7 +73,7 @@ Each note gives what failed, why, and what we changed, with the bench that showe
 - **CI simulated about 1,330 us of whole circuit.** Every tb_lock ran 66 us although the lock came within 25 us, tb_hold ran 136 us, and CI took 95 to 117 minutes on 8 cores. We measured what a larger step buys on tb_lock runs to 50 us of the present design (bias_core with its start-up capacitor, tvc_source, cap_quad and ifdd_core extracted, the other blocks schematic), a 2 ns and a 5 ns largest step side by side at each corner with six other simulations on the machine. The 5 ns runs took 58,072, 58,368 and 60,382 time points at tt, ss_cold and ff_hot against 70,525, 70,586 and 72,991, and about 8.8 to 9.9 CPU minutes against 9.6 to 11.0. Their mean period over the last 12 clock periods agrees with the 2 ns runs within 0.0003%, every single period within 0.006%, and the lock time within 0.01 us. No run stopped. The decks now take a 5 ns step, tb_lock ends at 49 us, after the sequencer's second lock decision, and tb_hold's reference stops at 40.75 us.
 
 - **A reference from 5 us left the preset unsettled and the loop slow at ss_cold.** With bias_core starting within 1.1 us of the ramp's end we tried a 1 us ramp and the reference from 5 us, which would have held CI to about 900 us of whole circuit. On the present design (extracted core, the rest schematic) tb_lock gave preset errors of 20.0, 12.5 and 34.2 mV at tt, ss_cold and ff_hot, because ifdd_int's preset still needs about 4 us after the bias, and at ss_cold the loop was within 1% only 28.9 us after the first edge, with a ripple of 1.26% over the last 10 periods. tb_hold's reference, stopped 24.75 us after its first edge, left 3.2% of error in hold at ss_cold. The reference starts at 10 us again. A preset that settles within 1 us of the bias is part of R27 and not yet in the design.
-- **The integrator's clean start and the paired samples exposed a frame fault at ss_cold.** Three changes for R25 and R26 were built and run together in tb_lock, with the reference from 5 us (extracted core, the rest schematic). ifdd_int had its sink bias boosted and its preset replica scaled by four while init is high, which gave start_gain_pct of 102% and plates above -1 mV after init at every corner in tb_int_start. phase_gen shared C3 and C4 as a pair of one frame, REFD and the divider were reset by rst_n, and C3 and C4 were cleared while loop_en is low. tt and ff_hot locked 12.2 and 15.5 us after the first edge, and tb_stop's resume case at tt read 0.27% against 9.8% before. At ss_cold the clock starts about 6% slow, and the loop drove it to 16.5% slow before it turned, so the run ended 2.3% off. A run with phase_gen's inner nodes saved showed the cause. When the clock is slower than the reference, a frame's oscillator pulse runs past the next REFD rise, so C2 of one frame and C1 of the next both lose the overlap, and the frame parity that allows C4 one share a frame aliases when two REFD rises fall between two OSCD falls. Three windows then integrated V3 - V4 of +40, +63 and +17 mV where about -15 mV was right. The design's own integrator had hidden this. Its offset current after init pulls Vh down, which at ss_cold speeds the slow clock up. A fourth change let a frame start only after the last oscillator pulse had ended and cleared the pair flag at each window, but at ss_cold one window still moved Vh 17 mV the wrong way and the run ended 2.4% off. None of the four is in the design, and R25 and R26 stay open. The frame logic must give each frame its own oscillator pulse whatever Tosc is against Tref.
+- **The integrator's clean start and the paired samples exposed a frame fault at ss_cold.** Three changes for R25 and R26 were built and run together in tb_lock, with the reference from 5 us (extracted core, the rest schematic). ifdd_int had its sink bias boosted and its preset replica scaled by four while init is high, which gave start_gain_pct of 102% and plates above -1 mV after init at every corner in tb_int_start. phase_gen shared C3 and C4 as a pair of one frame, REFD and the divider were reset by rst_n, and C3 and C4 were cleared while loop_en is low. tt and ff_hot locked 12.2 and 15.5 us after the first edge, and tb_stop's resume case at tt read 0.27% against 9.8% before. At ss_cold the clock starts about 6% slow, and the loop drove it to 16.5% slow before it turned, so the run ended 2.3% off. A run with phase_gen's inner nodes saved showed the cause. When the clock is slower than the reference, a frame's oscillator pulse runs past the next REFD rise, so C2 of one frame and C1 of the next both lose the overlap, and the frame parity that allows C4 one share a frame aliases when two REFD rises fall between two OSCD falls. Three windows then integrated V3 - V4 of +40, +63 and +17 mV where about -15 mV was right. The design's own integrator had hidden this. Its offset current after init pulls Vh down, which at ss_cold speeds the slow clock up. A fourth change gives each frame its own oscillator pulse, exactly one OSC period from the first OSC rise after the frame starts, lets a frame start only once the previous pulse has been shared, and clears a pair flag at each window. Its first cut still moved Vh 17 mV the wrong way at ss_cold, because a latch's set and clear released on the same OSC edge. With that mended, tb_lock locked 22.5, 12.2 and 18.1 us after the first edge at ss_cold, tt and ff_hot, with locked errors of 0.18, 0.10 and 0.02% (reference from 5 us). tb_hold, the mismatch samples, tb_stop and tb_phase_gen at ss_cold have not yet run on the four changes together, so none of them is in the design, and R25 and R26 stay open.
 
 ## Flow
 
