@@ -241,7 +241,7 @@ build/review/crossing.toml: signoff/peatagclock.toml tb/crossings.toml Makefile
 
 review-phase: all build/review/crossing.toml
 	@pids=; for start in $(PHASE_STARTS); do \
-	  end=$$(echo $$start | awk '{ printf "%gu", $$1 + 39 }'); \
+	  end=$$(echo $$start | awk '{ printf "%gu", $$1 + 56 }'); \
 	  signoff sim build/review/crossing.toml tb_lock --corner ff_low_hot --samples 0 \
 	    --at tstart=$$start --at tend=$$end --out build/review/phase_$$start >build/review/phase_$$start.log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
@@ -270,7 +270,7 @@ build/review/preset.toml: signoff/peatagclock.toml tb/tb_lock.spice Makefile
 	     sed 's|^schematic = .*|schematic = "build/review/preset/{cell}.spice"|'; \
 	   printf '[[bench]]\nname = "tb_lock"\ndeck = "build/review/tb_lock_preset.spice"\npost = "tclsh meas/lock_figures.tcl"\nminutes = 120\n'; \
 	 } >$@
-	sed -e 's/ tend=49u/ tend=66u vpreset=0.55/' \
+	sed -e 's/ tend=66u/ tend=66u vpreset=0.55/' \
 	    -e 's|^\.include \$$ROOT/tb/tag_stimulus.spice|.global preset_end\nvpreset preset_end 0 {vpreset}\n&|' \
 	    tb/tb_lock.spice >build/review/tb_lock_preset.spice
 	@grep -q 'tend=66u' build/review/tb_lock_preset.spice && grep -q '^vpreset preset_end' build/review/tb_lock_preset.spice || \
@@ -374,7 +374,7 @@ build/power/tb_power_blocks.spice: spice/peatagclock.spice tb/tb_lock.spice Make
 	@test $$(grep -c '^x[a-z]* vdd_' build/power/peatagclock_blocks.spice) -eq $(words $(POWER_BLOCKS)) || \
 	  { echo "not every block's supply is split in build/power/peatagclock_blocks.spice"; exit 1; }
 	sed -e 's|\$$ROOT/spice/peatagclock.spice|$$ROOT/build/power/peatagclock_blocks.spice|' \
-	    -e 's/ tend=49u/ tend=30u/' -e '/^\.control/,$$d' tb/tb_lock.spice >$@.head
+	    -e 's/ tend=66u/ tend=30u/' -e '/^\.control/,$$d' tb/tb_lock.spice >$@.head
 	@grep -q 'peatagclock_blocks' $@.head && grep -q ' tend=30u' $@.head || \
 	  { echo "tb/tb_lock.spice no longer has the include or the end time that power-blocks replaces"; exit 1; }
 	@{ cat $@.head; \

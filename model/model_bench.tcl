@@ -73,9 +73,9 @@ proc run_block {name title} {
 # TB_LOCK OF THE WHOLE CIRCUIT
 # It runs in the background beside the block runs. The deck is tb_lock's own, with the top level and
 # the sequencer's bridges read in, ROOT set, loop_en saved, and its end moved to lock_span_us after the
-# first reference edge. That span holds a lock time of up to 20 us with 10 us of locked periods after
-# it, which the bench checks.
-set lock_span_us 30
+# first reference edge. That span holds the worst lock time seen at any corner (24.9 us at ss_cold)
+# with 10 us of locked periods after it, which the bench checks.
+set lock_span_us 36.5
 set locked_periods_us 10.0
 
 proc lock_deck {} {

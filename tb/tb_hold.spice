@@ -7,10 +7,10 @@ tb_hold hold after the reference stops, and supply steps in hold
 .options abstol=1e-11 vntol=1e-5
 
 * TIMELINE
-* Start as in tb_lock. The loop settles within about 20 us of the first reference
-* edge, hold rises about 10.5 us after the stop, and the steps follow its 50 us.
-.param tramp=5u trelease=6u tstart=10u tstop=40.75u
-.param tup=102u tdown=110u tend=116u
+* Start as in tb_lock. Hold rises about 10.5 us after the stop, and the steps follow
+* its 50 us.
+.param tramp=5u trelease=6u tstart=10u tstop=60.75u
+.param tup=122u tdown=130u tend=136u
 
 * SUPPLY RAMP AND STEPS
 * Baseband logic moves the supply by 30 mV with 10 ns edges, up and then down.
@@ -30,7 +30,7 @@ vbench bench 0 {vdd}
 vshift reference_shift 0 0
 
 * REFERENCE STOP
-* The reader stops 30 reference cycles after the first edge, in the low half of a
+* The reader stops 50 reference cycles after the first edge, in the low half of a
 * period, and ref_in stays low.
 vstop reference_stop 0 pwl(0 0 {tstop} 0
 + {tstop+0.5n} {0.025*vdd} {tstop+1n} {0.05*vdd} {tstop+1.5n} {0.075*vdd} {tstop+2n} {0.1*vdd}

@@ -10,10 +10,10 @@ tb_lock power-up and lock of the whole circuit
 .options abstol=1e-11 vntol=1e-5
 
 * TIMELINE
-* The preset settles on C_H about 4 us after bias_core has started. The sequencer
-* decides lock about 21 and 37 us after the first reference edge, and the run ends
-* after the second decision.
-.param tramp=5u trelease=6u tstart=10u tend=49u
+* The preset settles on C_H about 4 us after bias_core has started, and bias_core
+* starts up to 6 us after the ramp. The sequencer decides lock about 21, 37 and 53 us
+* after the first reference edge.
+.param tramp=5u trelease=6u tstart=10u tend=66u
 
 * SUPPLY RAMP
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})

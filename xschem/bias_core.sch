@@ -154,12 +154,6 @@ C {devices/lab_pin.sym} 2320 380 0 1 {name=l91 sig_type=std_logic lab=vss}
 T {injects only while the core is
 off. Its Vgs is about -0.4 V
 once the core runs.} 2260 425 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 200 0 0 {name=CKICK model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2300 170 0 1 {name=l_ckick_top sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2300 230 0 1 {name=l_ckick_bottom sig_type=std_logic lab=startup}
-T {216 fF lifts startup with a fast
-ramp, which the 25 nA pull-up
-would take microseconds to do} 2260 245 0 0 0.2 0.2 {}
 T {OUTPUT SINKS, 2 UNITS EACH} -40 730 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 820 0 0 {name=MTVCCASC1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 790 0 1 {name=l92 sig_type=std_logic lab=ib_tvc}
