@@ -23,7 +23,7 @@ Neither path waits for the other. No share or clear is timed by a resistor or a 
 
 | Block | View | MOS | File |
 |---|---|---|---|
-| bias_core | xschem, sg13_lv MOS, rppd and a cap_cmim start-up capacitor | 32 | xschem/bias_core.sch |
+| bias_core | xschem, sg13_lv MOS and rppd | 32 | xschem/bias_core.sch |
 | tvc_source | xschem, drawn | 10 | xschem/tvc_source.sch, layout/tvc_source.tcl |
 | cap_quad | xschem, four 375 fF cap_cmim, drawn | | xschem/cap_quad.sch, layout/cap_quad.tcl |
 | ifdd_core | xschem, drawn | 22 | xschem/ifdd_core.sch, layout/ifdd_core.tcl |
@@ -85,9 +85,6 @@ The blocks give these figures at the three corners. L is the loop gain per cycle
 | tb_phase_gen | chg1 - chg2 time against Tref - Tosc (ns) | -0.12 | | | schematic, make block-benches |
 | tb_phase_gen | break-before-make gap, share to clear (ns) | 0.43 | | | schematic, make block-benches |
 | tb_phase_gen | power at 1 MHz (uW) | 0.66 | | | schematic, make block-benches |
-| tb_int_start | gain 1 us after init falls, against settled (%) | 69 | 0 | 105 | schematic, make ifdd-benches |
-| tb_int_start | lowest V3 or V4 after init falls (mV) | -71.5 | -199.8 | -0.7 | schematic, make ifdd-benches |
-| tb_int_start | Vh at 10 us against the settled preset (mV) | 15.9 | 15.9 | 13.5 | schematic, make ifdd-benches |
 | L | loop gain per cycle | 0.51 | 0.35 | 0.79 | gm, K and kV above |
 
 The integrator's input-referred offset over 40 seeds at tt has a sigma of 0.706 mV (make int-offset, schematic), 0.18% of frequency at K Tref = 0.39 V.

@@ -8,7 +8,7 @@ Each note gives what failed, why, and what we changed, with the bench that showe
 - **Output ratio drifting by 6% over corners.** The outputs sat at other drain voltages than the diode, and output conductance is high even at L = 8 um. The stacked diode now puts every NMOS mirror unit at Vds = Vgs.
 - **0.45% bias change for 30 mV at ff_hot.** The start-up pull-up had its 30 um2 gate on cascode_n, and its gate leakage fed 0.45 nA into the core. Its gate now sits on vss, and the output moves 0.07%.
 - **Start-up injector leaking 2.5 nA.** The 0.15/100 um pull-up drew 56 nA and left the start-up node at 0.25 V. We lengthened it to 200 um and widened the sense device to 4/8 um.
-- **Bias 5.9 us late after a fast ramp at ss_cold.** tb_bias_start (schematic) read the three output currents at 90% of their final value 5.9 us after a 100 ns ramp at ss_cold, 3.0 us at tt and 4.1 us at ff_hot. The start-up node carries the 30 um2 channel of the 0.15/200 um pull-up, and 25 nA or less takes microseconds to lift it. A 17 by 17 um cap_cmim from vdd to that node now lifts it with the ramp, and the core starts within 1.07 us of the ramp's end for every ramp and corner (worst tt, 10 us ramp). A 12 um capacitor gave 1.93 us at ss_cold, too close to the 2 us allowed. The planted fault bias_sense_gate is still caught: with the sense gate on gate_p, bias_ok is 0 at ss_cold for the 100 ns and 10 us ramps.
+- **Bias 5.9 us late after a fast ramp at ss_cold.** tb_bias_start (schematic) reads the three output currents at 90% of their final value 5.9 us after a 100 ns ramp at ss_cold, 3.0 us at tt and 4.1 us at ff_hot. The start-up node carries the 30 um2 channel of the 0.15/200 um pull-up, and 25 nA or less takes microseconds to lift it. A 17 by 17 um cap_cmim from vdd to that node lifted it with the ramp, and the core then started within 1.07 us of the ramp's end for every ramp and corner, with the planted fault bias_sense_gate still caught. A 12 um capacitor gave 1.93 us at ss_cold. With the capacitor in, and tb_lock ending at 49 us, mismatch sample 2 at tt did not settle in the .ci/run of commit 9f5ec1b: its clock stayed about 1% slow from 20 us, and from 41 us each window raised Vh by about 3 mV while V3 - V4 was -1 to -6 mV, so the run ended 2.3% slow and locked_error_mismatch read 1.87%. The same seed stayed within 0.55% in the second cut, whose bias started later and whose run was longer. We have not traced why the integrator moves Vh against its input there, and the capacitor is out of the design until we have (R27 stays open).
 
 ## tvc_source
 
@@ -70,7 +70,7 @@ Each note gives what failed, why, and what we changed, with the bench that showe
 - **A returning reference throws the clock 12% slow.** In tb_stop at tt (make review-stops, extracted core, the design before the guard and tail change of ifdd_int) the reference stopped at 50.75 us and returned at 71.75 us. Hold ended 4.3 us after its first edge, the next two windows raised Vh by 20 and 23 mV, and the period grew from 1.001 to 1.12 us before it came back by about 1% a period. On the present design the same case reads 9.8% (resume_error_pct). The design review's R14 expected this from a half-charged C1, which the design now clears in hold. We have not traced which sample carries the error this time, and it is not mended.
 - **A supply step throws one period off by up to 2.7%.** In the same tb_hold runs the second clock period after each 30 mV step is 2.2 to 2.7% off at every corner, and the clock is back within 0.7% one period later (doc/datasheet.md, hold plot). supply_step_pct compares mean periods before the step and from 1 to 6 us after it, so it reads 0.04 to 0.35%. Not mended.
 
-- **CI simulated about 1,330 us of whole circuit.** Every tb_lock ran 66 us although the lock came within 25 us, tb_hold ran 136 us, and CI took 95 to 117 minutes on 8 cores. We measured what a larger step buys on tb_lock runs to 50 us of the present design (bias_core with its start-up capacitor, tvc_source, cap_quad and ifdd_core extracted, the other blocks schematic), a 2 ns and a 5 ns largest step side by side at each corner with six other simulations on the machine. The 5 ns runs took 58,072, 58,368 and 60,382 time points at tt, ss_cold and ff_hot against 70,525, 70,586 and 72,991, and about 8.8 to 9.9 CPU minutes against 9.6 to 11.0. Their mean period over the last 12 clock periods agrees with the 2 ns runs within 0.0003%, every single period within 0.006%, and the lock time within 0.01 us. No run stopped. The decks now take a 5 ns step, tb_lock ends at 49 us, after the sequencer's second lock decision, and tb_hold's reference stops at 40.75 us.
+- **CI simulated about 1,330 us of whole circuit.** Every tb_lock ran 66 us although the lock came within 25 us, tb_hold ran 136 us, and CI took 95 to 117 minutes on 8 cores. We measured what a larger step buys on tb_lock runs to 50 us of the present design (bias_core with its start-up capacitor, tvc_source, cap_quad and ifdd_core extracted, the other blocks schematic), a 2 ns and a 5 ns largest step side by side at each corner with six other simulations on the machine. The 5 ns runs took 58,072, 58,368 and 60,382 time points at tt, ss_cold and ff_hot against 70,525, 70,586 and 72,991, and about 8.8 to 9.9 CPU minutes against 9.6 to 11.0. Their mean period over the last 12 clock periods agrees with the 2 ns runs within 0.0003%, every single period within 0.006%, and the lock time within 0.01 us. No run stopped. The decks now take a 5 ns step. tb_lock runs to 66 us and tb_hold to 136 us as before, because the shorter runs tried below did not hold every row.
 
 - **A reference from 5 us left the preset unsettled and the loop slow at ss_cold.** With bias_core starting within 1.1 us of the ramp's end we tried a 1 us ramp and the reference from 5 us, which would have held CI to about 900 us of whole circuit. On the present design (extracted core, the rest schematic) tb_lock gave preset errors of 20.0, 12.5 and 34.2 mV at tt, ss_cold and ff_hot, because ifdd_int's preset still needs about 4 us after the bias, and at ss_cold the loop was within 1% only 28.9 us after the first edge, with a ripple of 1.26% over the last 10 periods. tb_hold's reference, stopped 24.75 us after its first edge, left 3.2% of error in hold at ss_cold. The reference starts at 10 us again. A preset that settles within 1 us of the bias is part of R27 and not yet in the design.
 - **The integrator's clean start and the paired samples exposed a frame fault at ss_cold.** Three changes for R25 and R26 were built and run together in tb_lock, with the reference from 5 us (extracted core, the rest schematic). ifdd_int had its sink bias boosted and its preset replica scaled by four while init is high, which gave start_gain_pct of 102% and plates above -1 mV after init at every corner in tb_int_start. phase_gen shared C3 and C4 as a pair of one frame, REFD and the divider were reset by rst_n, and C3 and C4 were cleared while loop_en is low. tt and ff_hot locked 12.2 and 15.5 us after the first edge, and tb_stop's resume case at tt read 0.27% against 9.8% before. At ss_cold the clock starts about 6% slow, and the loop drove it to 16.5% slow before it turned, so the run ended 2.3% off. A run with phase_gen's inner nodes saved showed the cause. When the clock is slower than the reference, a frame's oscillator pulse runs past the next REFD rise, so C2 of one frame and C1 of the next both lose the overlap, and the frame parity that allows C4 one share a frame aliases when two REFD rises fall between two OSCD falls. Three windows then integrated V3 - V4 of +40, +63 and +17 mV where about -15 mV was right. The design's own integrator had hidden this. Its offset current after init pulls Vh down, which at ss_cold speeds the slow clock up. A fourth change gives each frame its own oscillator pulse, exactly one OSC period from the first OSC rise after the frame starts, lets a frame start only once the previous pulse has been shared, and clears a pair flag at each window. Its first cut still moved Vh 17 mV the wrong way at ss_cold, because a latch's set and clear released on the same OSC edge. With that mended, tb_lock locked 22.5, 12.2 and 18.1 us after the first edge at ss_cold, tt and ff_hot, with locked errors of 0.18, 0.10 and 0.02% (reference from 5 us). tb_hold, the mismatch samples, tb_stop and tb_phase_gen at ss_cold have not yet run on the four changes together, so none of them is in the design, and R25 and R26 stay open.
