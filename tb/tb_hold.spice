@@ -55,7 +55,7 @@ set wr_vecnames
 save v(clk_out) v(ref_in) v(hold) v(vdd) v(xdut.vh)
 tran 10n $&tend 0 5n uic
 
-* CPU TIME AND TIME POINTS
+* ANALYSIS TIME AND TIME POINTS
 rusage time
 rusage tranpoints
 

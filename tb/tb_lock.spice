@@ -35,7 +35,7 @@ set wr_vecnames
 save v(clk_out) v(ref_in) v(lock) v(xdut.vh) v(xdut.ib_int) v(xdut.ib_vco) v(xdut.ib_tvc) v(xdut.xphase.refd) i(vsupply) v(xdut.loop_en) v(xdut.c3) v(xdut.c4) v(xdut.window)
 tran 10n $&tend 0 5n uic
 
-* CPU TIME AND TIME POINTS
+* ANALYSIS TIME AND TIME POINTS
 rusage time
 rusage tranpoints
 
