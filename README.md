@@ -49,20 +49,23 @@ The whole circuit holds 516 MOS, against 855 in the first cut. The three drawn b
 
 ## Results
 
-The .ci/run of commit 3a8e23d on a clean clone took 117 minutes on 8 cores, with up to nine other whole-circuit runs beside it (review runs of tb_stop and the power-by-block run) for most of that time. cap_quad, ifdd_core and tvc_source ended SIGNOFF PASS on their extracted layouts, and peatagclock ended SIGNOFF OPEN. It met 17 of its 18 binding rows at tt, ss_cold and ff_hot and over 8 mismatch samples, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics, and its faults group caught all three faults of that configuration. doc/datasheet.md holds the whole table, power by block, the clock-noise estimate and the plots.
+The .ci/run of commit 8afb877 on a clean clone took 41 minutes on 8 cores, with two low-priority whole-circuit runs of make review-preset-ends beside it. cap_quad, ifdd_core and tvc_source ended SIGNOFF PASS on their extracted layouts, and peatagclock ended SIGNOFF OPEN. It met 18 of its 19 binding rows at tt, ss_cold and ff_hot and over 8 mismatch samples, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics, and its faults group caught all three faults of that configuration. doc/datasheet.md holds the whole table, power by block, the clock-noise estimate and the plots.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| lock_time | at most 45 us | 24.9 us | ss_cold |
-| locked_error | at most 0.5% | 0.079% | tt |
-| locked_error_mismatch | at most 1.0% | 0.553% | tt sample 6 |
-| loop_ripple | at most 1.0% | 0.054% | ss_cold |
-| hold_drift | at most 1.0% | 0.079% | tt |
-| hold_supply_step | at most 1.0% | 0.358% | ss_cold |
+| lock_time | at most 45 us | 24.86 us | ss_cold |
+| locked_error | at most 0.5% | 0.078% | tt |
+| locked_error_mismatch | at most 1.0% | 0.446% | tt sample 4 |
+| loop_ripple | at most 1.0% | 0.053% | ss_cold |
+| amp_stability | at least 45 deg | 73.7 deg | tt (guard follower) |
+| hold_drift | at most 1.0% | 0.078% | tt |
+| hold_supply_step | at most 1.0% | 0.356% | ss_cold |
 | power (transistors) | at most 5 uW | 3.41 uW | tt |
-| model_agreement | at most 15% | 51.6% | ss_cold, pending |
+| model_agreement | at most 15% | 36.3% | tt, pending |
 
-model_agreement is met at tt (11.4%) and missed at ss_cold and ff_hot (39.7%), after three recorded attempts (doc/failures.md). It stays in signoff/pending.
+model_agreement reads 36.3, 17.0 and 35.3% at tt, ss_cold and ff_hot (model 11.6, 20.6 and 10.4 us against tb_lock 18.3, 24.9 and 16.1 us; from loop_en 6.1, 12.5 and 4.9 us against 12.9, 18.2 and 10.5 us). The model is back on its equations and leaves out the integrator's offset current after init and the mixed-frame windows, which still set the transistors' start (design review R25, R26). It stays in signoff/pending.
+
+The start of the loop is not clean yet. tb_lock prints the lowest V3 or V4 after init at -146.6, -21.6 and -143.6 mV at tt, ss_cold and ff_hot (down to -227 mV over the mismatch samples), Vh 55.7, 525.5 and 62.6 mV from its settled preset at the first reference edge, and tb_bias_start a start 5.9 us after a 100 ns ramp at ss_cold. These stay open in signoff/pending with the review's findings R24 to R27, R31 to R34 and R36.
 
 With the sequencer's 2.57 uW from its flow power run, the IP draws about 6.0 uW at tt, above the specification's 5 uW. The power row judges the transistors alone, so it is met, and signoff/pending lists the total.
 
@@ -108,19 +111,21 @@ The VCO's 1 MHz point follows the rppd corner. With bcs passives on ss MOS it si
 
 ## CPU time
 
-| Bench | CPU time of one run | In CI |
-|---|---|---|
-| tb_lock | about 45 min under load (66 us) | 11 runs |
-| tb_hold | about 75 min (136 us) | 3 runs |
-| model | block runs of a few minutes, the model in seconds, and one tb_lock | 3 runs |
-| tb_vco | 2 to 3 min | 3 runs |
-| tb_bias_start | 2 s per ramp | 9 runs |
-| tb_tvc, tb_cap_quad, tb_ifdd_core | 1 to 3 min | 3 runs each |
-| seq_bench, seq_flow | under 1 min, about 3 min | 1 run each |
-| tb_phase_gen | under 15 min | make block-benches |
-| tb_ifdd_int_dc | under 1 min | make ifdd-benches |
+CI simulates 1,273.5 us of whole circuit. The CPU times of the whole-circuit runs were read from the process table every 10 s during the .ci/run of commit 8afb877, so each is short by up to 10 s. The block benches ran before that reading began.
 
-`make check` runs the four configurations side by side. signoff starts all seventeen whole-circuit runs at once, and every tb_lock run takes a lower priority, so the three tb_hold runs keep their cores. In the .ci/run of commit 554febb, on an otherwise idle machine, the tb_hold runs ended after about 85 minutes and the last tb_lock runs after about 100, and the whole run took 103 minutes.
+| Bench | Simulated time of one run | Runs in CI | CPU time of one run | CPU time in CI |
+|---|---|---|---|---|
+| tb_lock | 66 us | 11 | 15.1 to 15.9 min | 172 min |
+| tb_hold | 136 us | 3 | 25.2 to 26.2 min | 77 min |
+| model, its tb_lock | 46.5 us | 3 | 11.0 to 11.2 min | 33 min |
+| model, block runs | | 3 | a few minutes | |
+| tb_vco, tb_bias_start, tb_stability | | 3, 9, 3 | under 3 min | |
+| tb_tvc, tb_cap_quad, tb_ifdd_core | | 3 each | 1 to 3 min | |
+| seq_bench, seq_flow | | 1 each | under 1 min, about 3 min | |
+| tb_phase_gen | | make block-benches | under 15 min | |
+| tb_ifdd_int_dc | | make ifdd-benches | under 1 min | |
+
+The whole-circuit runs took 283 CPU minutes in all, about 13 CPU s per simulated us with 17 runs on 8 cores. `make check` runs the four configurations side by side. signoff starts all seventeen whole-circuit runs at once, and every tb_lock run takes a lower priority, so the three tb_hold runs keep their cores. Both budgets, 900 us and about 200 CPU minutes, are exceeded, which signoff/pending lists.
 
 ## Use
 
@@ -131,6 +136,8 @@ On a fresh machine, the lock at the typical corner runs with its figures printed
 and the tests pass with
 
     make check
+
+`make lock` takes about 15 minutes on a free core. `make check` took 41 minutes on 8 cores and prints the four configurations' logs when all have ended. peatagclock ends SIGNOFF OPEN while signoff/pending holds rows.
 
 `make check` builds the netlists, the sequencer library and the three layouts, runs the tcltest suite of the measurement scripts, the model and the sequencer's log readers, and then `signoff run` whole on every configuration in signoff/. The project needs these tools on the path: `signoff` (the sign-off command of this machine), ngspice 45, xschem, Magic, netgen, KLayout, Verilator with ngspice's vlnggen script, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, tclsh and make, with the IHP SG13G2 kit under PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 

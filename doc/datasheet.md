@@ -122,32 +122,33 @@ The drawn blocks, from `make layout-pictures` (layout/picture.py):
 
 ## Results
 
-The table is spec/table.md of the `signoff run` of signoff/peatagclock.toml in the .ci/run of commit 3a8e23d on a clean clone. Transistor rows run tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics (signoff labels every row of this configuration "on the schematic"), model_agreement compares the model with one tb_lock run at each corner, and the sequencer rows come from its RTL and its routed flow database.
+The table is spec/table.md of the `signoff run` of signoff/peatagclock.toml in the .ci/run of commit 8afb877 on a clean clone. Transistor rows run tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics (signoff labels every row of this configuration "on the schematic"), model_agreement compares the model with one tb_lock run at each corner, and the sequencer rows come from its RTL and its routed flow database.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | function_typical | at least 1 | 1 | | tt | 1 | 1 | met |
 | function_corners | at least 1 | 1 | | every corner | 1 | 1 | met |
-| lock_time | at most 45 | 24.868 | us | ss_cold | 16.123 | 24.868 | met |
-| locked_error | at most 0.5 | 0.0791 | % | tt | 0.0025 | 0.0791 | met |
-| locked_error_mismatch | at most 1.0 | 0.5534 | % | tt sample 6 | 0.0710 | 0.5534 | met |
-| loop_ripple | at most 1.0 | 0.0544 | % | ss_cold | 0.0461 | 0.0544 | met |
+| lock_time | at most 45 | 24.86 | us | ss_cold | 16.122 | 24.86 | met |
+| locked_error | at most 0.5 | 0.0781 | % | tt | 0.0025 | 0.0781 | met |
+| locked_error_mismatch | at most 1.0 | 0.446 | % | tt sample 4 | 0.0708 | 0.446 | met |
+| loop_ripple | at most 1.0 | 0.0532 | % | ss_cold | 0.0475 | 0.0532 | met |
 | bias_start | at least 1 | 1 | | every corner and ramp | 1 | 1 | met |
+| amp_stability | at least 45 | 73.72 | deg | tt | 73.72 | 80.7 | met |
 | vco_covers_low | at most 1.0 | 0.673 | MHz | ff_hot | 0.512 | 0.673 | met |
 | vco_covers_high | at least 1.0 | 1.437 | MHz | ss_cold | 1.437 | 1.557 | met |
 | power (transistors) | at most 5 | 3.407 | uW | tt | | | met |
-| hold_drift | at most 1.0 | 0.0787 | % | tt | 0.0038 | 0.0787 | met |
-| hold_supply_step | at most 1.0 | 0.3579 | % | ss_cold | 0.0655 | 0.3579 | met |
-| model_agreement | at most 15 | 51.62 | % | ss_cold | 11.43 | 51.62 | missed, pending |
+| hold_drift | at most 1.0 | 0.0779 | % | tt | 0.0044 | 0.0779 | met |
+| hold_supply_step | at most 1.0 | 0.3564 | % | ss_cold | 0.0662 | 0.3564 | met |
+| model_agreement | at most 15 | 36.27 | % | tt | 17.03 | 36.27 | missed, pending |
 | sequencer_bench | at most 0 | 0 | | RTL | | | met |
 | sequencer_reset | at most 0 | 0 | | RTL | | | met |
-| sequencer_setup_slack | at least 0 | 318.46 | ns | slow | | | met |
-| sequencer_hold_slack | at least 0 | 0.1245 | ns | fast | | | met |
+| sequencer_setup_slack | at least 0 | 318.41 | ns | slow | | | met |
+| sequencer_hold_slack | at least 0 | 0.1126 | ns | fast | | | met |
 | sequencer_route | at most 0 | 0 | | | | | met |
-| locked_error_stretch | at most 0.05 | 0.0791 | % | tt | | | missed (stretch) |
+| locked_error_stretch | at most 0.05 | 0.0781 | % | tt | | | missed (stretch) |
 | power_stretch | at most 2.5 | 3.407 | uW | tt | | | missed (stretch) |
 
-The run ended SIGNOFF OPEN, with model_agreement the one open row (signoff/pending).
+tb_stability's guard follower has a margin of 73.7, 80.7 and 74.8 degrees at tt, ss_cold and ff_hot, and its preset follower 91.9, 91.4 and 92.3 degrees.
 
 The drawn blocks' own configurations ended SIGNOFF PASS in the same .ci/run.
 
@@ -161,10 +162,11 @@ The model bench gave these figures in the same run (model).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model lock time (us) | 20.36 | 37.70 | 22.53 |
-| REFD at power-up, from tb_lock | low | high | low |
-| transistor lock time (us) | 18.27 | 24.87 | 16.12 |
-| agreement (%) | 11.43 | 51.62 | 39.71 |
-| L | 0.492 | 0.310 | 0.841 |
+| model lock time (us) | 11.64 | 20.63 | 10.43 |
+| transistor lock time (us) | 18.27 | 24.86 | 16.12 |
+| agreement (%) | 36.27 | 17.03 | 35.32 |
+| model lock time from loop_en (us) | 6.14 | 12.53 | 4.85 |
+| transistor lock time from loop_en (us) | 12.90 | 18.25 | 10.54 |
+| L | 0.491 | 0.310 | 0.838 |
 | K (V/us) | 0.379 | 0.285 | 0.534 |
 | kV at 1 MHz (MHz/V) | 1.552 | 1.581 | 1.520 |
