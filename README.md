@@ -44,30 +44,32 @@ The whole circuit holds 516 MOS, against 855 in the first cut. The three drawn b
 | ref_in | input | 1 MHz clock from the demodulator, duty cycle 38% to 63% |
 | rst_n | input | tag power-on reset, active low |
 | clk_out | output | system clock, drives 100 fF plus one sg13g2 buffer input |
-| lock | output | high once the loop has settled, stays high in hold |
+| lock | output | high once 16 reference cycles hold 16 VCO cycles within one count, stays high in hold; the clock can still be several percent off when it rises |
 | hold | output | high while the reference is absent and Vh is frozen |
 
 ## Results
 
-The .ci/run of commit 8afb877 on a clean clone took 41 minutes on 8 cores, with two low-priority whole-circuit runs of make review-preset-ends beside it. cap_quad, ifdd_core and tvc_source ended SIGNOFF PASS on their extracted layouts, and peatagclock ended SIGNOFF OPEN. It met 18 of its 19 binding rows at tt, ss_cold and ff_hot and over 8 mismatch samples, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics, and its faults group caught all three faults of that configuration. doc/datasheet.md holds the whole table, power by block, the clock-noise estimate and the plots.
+The .ci/run of commit 8afb877 on a clean clone took 41 minutes on 8 cores, with two low-priority whole-circuit runs of make review-preset-ends beside it. cap_quad, ifdd_core and tvc_source ended SIGNOFF PASS on their extracted layouts, and peatagclock ended SIGNOFF OPEN. It met 16 of its 19 binding rows at tt, ss_cold and ff_hot and over 8 mismatch samples, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics, and its faults group caught all three faults of that configuration. doc/datasheet.md holds the whole table, power by block, the clock-noise estimate and the plots.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| lock_time | at most 45 us | 24.86 us | ss_cold |
+| lock_time | at most 45 us | 24.86 us, REFD high at power-up | ss_cold |
 | locked_error | at most 0.5% | 0.078% | tt |
 | locked_error_mismatch | at most 1.0% | 0.446% | tt sample 4 |
 | loop_ripple | at most 1.0% | 0.053% | ss_cold |
 | amp_stability | at least 45 deg | 73.7 deg | tt (guard follower) |
 | hold_drift | at most 1.0% | 0.078% | tt |
-| hold_supply_step | at most 1.0% | 0.356% | ss_cold |
-| power (transistors) | at most 5 uW | 3.41 uW | tt |
+| hold_supply_step | at most 1.0% | 2.2 to 2.7% on single periods, missed (pending) | every corner |
+| power | at most 5 uW | about 6.0 uW with the sequencer, missed (pending) | tt |
 | model_agreement | at most 15% | 36.3% | tt, pending |
 
 model_agreement reads 36.3, 17.0 and 35.3% at tt, ss_cold and ff_hot (model 11.6, 20.6 and 10.4 us against tb_lock 18.3, 24.9 and 16.1 us; from loop_en 6.1, 12.5 and 4.9 us against 12.9, 18.2 and 10.5 us). The model is back on its equations and leaves out the integrator's offset current after init and the mixed-frame windows, which still set the transistors' start (design review R25, R26). It stays in signoff/pending.
 
 The start of the loop is not clean yet. tb_lock prints the lowest V3 or V4 after init at -146.6, -21.6 and -143.6 mV at tt, ss_cold and ff_hot (down to -227 mV over the mismatch samples), Vh 55.7, 525.5 and 62.6 mV from its settled preset at the first reference edge, and tb_bias_start a start 5.9 us after a 100 ns ramp at ss_cold. These stay open in signoff/pending with the review's findings R24 to R27, R31 to R34 and R36.
 
-With the sequencer's 2.57 uW from its flow power run, the IP draws about 6.0 uW at tt, above the specification's 5 uW. The power row judges the transistors alone, so it is met, and signoff/pending lists the total.
+signoff passes two of the rows that we count as missed. The specification judges the supply step on single periods, and the second period after each step in tb_hold is 2.2 to 2.7% off at every corner. signoff reads the bench's supply_step_pct, the mean period from 1 to 6 us after a step against the 5 us before it, which is 0.356% at worst (ss_cold). The power row covers the IP with its sequencer. tb_lock measures 3.41 uW on transistors at tt, and the sequencer adds 2.57 uW from the flow's power run (doc/sequencer.md), about 6.0 uW in all against 5 uW. Both rows are listed in signoff/pending.
+
+The lock time holds for the power-up state of REFD that each run took. REFD has no reset, and the tb_lock run at ss_cold took it high. A start with REFD low at ss_cold stalls about 3 to 4% slow for some 15 us before it closes, so the figure does not cover it.
 
 ## Block figures
 

@@ -13,7 +13,7 @@ The circuit holds 516 sg13_lv MOS, rppd resistors and cap_cmim capacitors. A sta
 | ref_in | input | 1 MHz reference from the demodulator |
 | rst_n | input | tag power-on reset, active low |
 | clk_out | output | system clock |
-| lock | output | high once the loop has settled, stays high in hold |
+| lock | output | high once 16 reference cycles hold 16 VCO cycles within one count, stays high in hold; the clock can still be several percent off when it rises |
 | hold | output | high while the reference is absent and Vh is frozen |
 
 ## Operating conditions
@@ -57,7 +57,7 @@ Over that window the clock ran 1.3% fast, so the loop had not settled to its loc
 
 The blocks' currents add up to the supply current within 1 nW. ifdd_core draws no current from vdd, because its switch gates are driven by phase_gen and the ramp current comes from tvc_source. ifdd_int takes 800 nA on average, against a budget of 0.05 uW for the transconductor. Its schematic holds static branches beside the transconductor's tail (bias diodes, cascode biases, the sinks, the guard amplifier with its 150 nA tail and the replica of the VCO's tuning device), and this run does not split its current further.
 
-The sequencer runs in d_cosim, so no transistor-level run includes its power. Its row is the flow's power run on the routed sequencer (typical Liberty, 1.2 V, 25 C, OSC at 1 MHz, doc/sequencer.md), 2.57 uW, mostly in the clock pins of its 21 flip-flops. With it the IP draws about 6.0 uW at tt, above the specification's 5 uW. The power row judges the transistors alone (3.41 uW in the sign-off run below), so no row fails, and signoff/pending lists the total.
+The sequencer runs in d_cosim, so no transistor-level run includes its power. Its row is the flow's power run on the routed sequencer (typical Liberty, 1.2 V, 25 C, OSC at 1 MHz, doc/sequencer.md), 2.57 uW, mostly in the clock pins of its 21 flip-flops. With it the IP draws about 6.0 uW at tt (3.41 uW on transistors in the sign-off run below and 2.57 uW from the flow), above the specification's 5 uW, so the power row is missed and stays in signoff/pending.
 
 ## Clock noise
 
@@ -124,11 +124,15 @@ The drawn blocks, from `make layout-pictures` (layout/picture.py):
 
 The table is spec/table.md of the `signoff run` of signoff/peatagclock.toml in the .ci/run of commit 8afb877 on a clean clone. Transistor rows run tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics (signoff labels every row of this configuration "on the schematic"), model_agreement compares the model with one tb_lock run at each corner, and the sequencer rows come from its RTL and its routed flow database.
 
+Two rows read differently from signoff's table, which gives both as met. hold_supply_step is judged on single periods, and the second period after each step is 2.2 to 2.7% off at every corner (see the hold plot), while the bench's figure is the mean period from 1 to 6 us after a step. The power row covers the IP with its sequencer (see power by block). Both stay in signoff/pending.
+
+Each lock time holds for the power-up state of REFD that its run took, high in the run at ss_cold. REFD has no reset. A start with REFD low at ss_cold stalls about 3 to 4% slow for some 15 us before it closes, so the figures do not cover it.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | function_typical | at least 1 | 1 | | tt | 1 | 1 | met |
 | function_corners | at least 1 | 1 | | every corner | 1 | 1 | met |
-| lock_time | at most 45 | 24.86 | us | ss_cold | 16.122 | 24.86 | met |
+| lock_time | at most 45 | 24.86 | us | ss_cold, REFD high at power-up | 16.122 | 24.86 | met |
 | locked_error | at most 0.5 | 0.0781 | % | tt | 0.0025 | 0.0781 | met |
 | locked_error_mismatch | at most 1.0 | 0.446 | % | tt sample 4 | 0.0708 | 0.446 | met |
 | loop_ripple | at most 1.0 | 0.0532 | % | ss_cold | 0.0475 | 0.0532 | met |
@@ -136,9 +140,9 @@ The table is spec/table.md of the `signoff run` of signoff/peatagclock.toml in t
 | amp_stability | at least 45 | 73.72 | deg | tt | 73.72 | 80.7 | met |
 | vco_covers_low | at most 1.0 | 0.673 | MHz | ff_hot | 0.512 | 0.673 | met |
 | vco_covers_high | at least 1.0 | 1.437 | MHz | ss_cold | 1.437 | 1.557 | met |
-| power (transistors) | at most 5 | 3.407 | uW | tt | | | met |
+| power | at most 5 | about 6.0, 3.407 on transistors and 2.57 from the flow | uW | tt | | | missed with the sequencer, pending |
 | hold_drift | at most 1.0 | 0.0779 | % | tt | 0.0044 | 0.0779 | met |
-| hold_supply_step | at most 1.0 | 0.3564 | % | ss_cold | 0.0662 | 0.3564 | met |
+| hold_supply_step | at most 1.0 | 2.2 to 2.7 on single periods (mean from 1 to 6 us 0.3564) | % | every corner | 0.0662 | 0.3564 | missed on single periods, pending |
 | model_agreement | at most 15 | 36.27 | % | tt | 17.03 | 36.27 | missed, pending |
 | sequencer_bench | at most 0 | 0 | | RTL | | | met |
 | sequencer_reset | at most 0 | 0 | | RTL | | | met |

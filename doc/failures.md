@@ -68,7 +68,7 @@ Each note gives what failed, why, and what we changed, with the bench that showe
 - **A stop in the closing phase let Vh walk at ff_hot.** With the last reference edge closing a reference pulse, REFD stays low after the stop, so C2 goes on charging and sharing into C4 while V3 keeps its last sample. In tb_stop at ff_hot (extracted core) Vh then fell at about 0.4 mV/us from 4 us after the stop and on through hold, 6.4 and 7.0 mV by the end of the run, and the clock was 0.95 and 1.02% off (last periods of 0.95 and 0.5 us). tb_ifdd_hold had only driven V3 - V4 = +0.1 V. With -0.1 V the ifdd_int block alone drifted 11.4 mV in 50 us at ff_hot, against 0.18 mV for +0.1 V (schematic). Parked on the guard, the transconductor drives its whole tail current into the guard buffer, whose 30 nA tail cannot hold it. For -0.1 V the guard fell to 0.09 V, so the off hold switch saw all of Vh (for +0.1 V it rose to 1.21 V, where the off switches leak little). The guard tail is now 150 nA, 1.4 times the transconductor's 110 nA, and tb_ifdd_hold drives both signs. It reads 0.054 mV at ff_hot for -0.1 V.
 - **The VCO starts late and unevenly.** In those tb_hold runs the clock's first periods after the supply ramp are 4.2 us at tt, 1.7 us at ff_hot and 6.6 us at ss_cold, where the first full period ends at 11.75 us, after the first reference edge. The preset and the bias are still settling, so first_error_pct reads +68% at ss_cold over the first three reference periods. Lock still comes 18.3, 24.7 and 14.3 us after the first reference edge at tt, ss_cold and ff_hot (measured on the same runs up to the stop). Not mended.
 - **A returning reference throws the clock 12% slow.** In tb_stop at tt (make review-stops, extracted core, the design before the guard and tail change of ifdd_int) the reference stopped at 50.75 us and returned at 71.75 us. Hold ended 4.3 us after its first edge, the next two windows raised Vh by 20 and 23 mV, and the period grew from 1.001 to 1.12 us before it came back by about 1% a period. On the present design the same case reads 9.8% (resume_error_pct). The design review's R14 expected this from a half-charged C1, which the design now clears in hold. We have not traced which sample carries the error this time, and it is not mended.
-- **A supply step throws one period off by up to 2.7%.** In the same tb_hold runs the second clock period after each 30 mV step is 2.2 to 2.7% off at every corner, and the clock is back within 0.7% one period later (doc/datasheet.md, hold plot). supply_step_pct compares mean periods before the step and from 1 to 6 us after it, so it reads 0.04 to 0.35%. Not mended.
+- **A supply step throws one period off by up to 2.7%.** In the same tb_hold runs the second clock period after each 30 mV step is 2.2 to 2.7% off at every corner, and the clock is back within 0.7% one period later (doc/datasheet.md, hold plot). supply_step_pct compares mean periods before the step and from 1 to 6 us after it, so it reads 0.04 to 0.35% and signoff passes the row. The specification judges single periods, so the row is missed and signoff/pending lists it. Not mended.
 
 - **CI simulated about 1,330 us of whole circuit.** Every tb_lock ran 66 us although the lock came within 25 us, tb_hold ran 136 us, and CI took 95 to 117 minutes on 8 cores. We measured what a larger step buys on tb_lock runs to 50 us of the present design (bias_core with its start-up capacitor, tvc_source, cap_quad and ifdd_core extracted, the other blocks schematic), a 2 ns and a 5 ns largest step side by side at each corner with six other simulations on the machine. The 5 ns runs took 58,072, 58,368 and 60,382 time points at tt, ss_cold and ff_hot against 70,525, 70,586 and 72,991, and about 8.8 to 9.9 CPU minutes against 9.6 to 11.0. Their mean period over the last 12 clock periods agrees with the 2 ns runs within 0.0003%, every single period within 0.006%, and the lock time within 0.01 us. No run stopped. The decks now take a 5 ns step. tb_lock runs to 66 us and tb_hold to 136 us as before, because the shorter runs tried below did not hold every row.
 
@@ -101,7 +101,7 @@ Each note gives what failed, why, and what we changed, with the bench that showe
 
 ## sequencer
 
-- **The sequencer draws twice the power the plan gave it.** The plan counted 1.3 uW at 1 MHz for 40 flip-flops. The routed sequencer has 21, and the flow's power run at 1 MHz with the typical Liberty gives 2.570 uW, 1.666 uW of it in the flip-flops, which draw 47 to 83 nW each, mostly on their clock pins (`signoff sim signoff/peatagclock.toml seq_flow`). With the 3.41 uW that tb_lock measured at tt in the .ci/run of commit 3a8e23d the IP draws about 6.0 uW, above its 5 uW. The power row is judged on transistors without the sequencer, so no row fails. Not mended yet.
+- **The sequencer draws twice the power the plan gave it.** The plan counted 1.3 uW at 1 MHz for 40 flip-flops. The routed sequencer has 21, and the flow's power run at 1 MHz with the typical Liberty gives 2.570 uW, 1.666 uW of it in the flip-flops, which draw 47 to 83 nW each, mostly on their clock pins (`signoff sim signoff/peatagclock.toml seq_flow`). With the 3.41 uW that tb_lock measured at tt in the .ci/run of commit 3a8e23d the IP draws about 6.0 uW, above its 5 uW. signoff's power row judges the transistors alone and passes, but the IP with its sequencer misses the specification's row, which signoff/pending lists. Not mended yet.
 
 ## model
 
