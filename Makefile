@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias_core tvc_source cap_quad ifdd_core ifdd_int phase_gen vco
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists sequencer test check lock block-benches crossings clean
+.PHONY: all netlists sequencer test check lock block-benches crossings crossing-lock clean
 
 all: netlists sequencer layout
 
@@ -96,6 +96,23 @@ crossings: all
 	   done; } >build/crossings/crossings.toml
 	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(JOBS) --out build/crossings/run
+
+# tb_lock at the crossings of tb/crossing_lock.toml, whose rows are the power-up rows of the
+# specification. Three whole-circuit runs of about 15 CPU minutes each, side by side.
+LOCK_CROSSINGS := ff_wcs,ff_wcs_low,ss_bcs
+
+.PHONY: crossing-lock
+
+build/crossing_lock/crossing_lock.toml: tb/crossing_lock.toml signoff/peatagclock.toml Makefile
+	@mkdir -p build/crossing_lock
+	@{ cat tb/crossing_lock.toml; echo; \
+	   sed -n '/^\[library\]/,/^options/p' signoff/peatagclock.toml; \
+	   printf '[[bench]]\nname = "tb_lock"\ndeck = "tb/tb_lock.spice"\npost = "tclsh meas/lock_figures.tcl"\nminutes = 120\n'; \
+	 } >$@
+
+crossing-lock: all build/crossing_lock/crossing_lock.toml
+	signoff sim build/crossing_lock/crossing_lock.toml tb_lock --corner $(LOCK_CROSSINGS) --samples 0 -j 3 \
+	  --out build/crossing_lock/run
 
 clean:
 	rm -rf build

@@ -215,7 +215,8 @@ module peatagclock_model #(
   // PHASE_GEN STATE
   bit ref_level, ref_late, ref_later;
   bit osc_level, osc_late, osc_later;
-  bit refd, en1, started, oscd;
+  bit refd, started, oscd, half;
+  bit frame, pair, shared1, shared2;
   bit pulsed1, pulsed2, sampled3, sampled4, charged, oscin, stuck;
   bit chg1, chg2, window;
   logic hold_before = 1'b0;
@@ -227,24 +228,34 @@ module peatagclock_model #(
   real t_ns;
   real ref_start_s;           // first reference edge
 
-  // Latches and gates of phase_gen, after any change of their inputs. REFD and the reference divider
-  // are reset while rst_n is low, and OSCD until the loop has started.
+  // Latches and gates of phase_gen, after any change of their inputs. The reference divider is reset
+  // while rst_n is low, and the frame logic while the loop is off.
+  function automatic bit ready();
+    return frame == pair;
+  endfunction
+
   task automatic settle_logic();
     if (rst_n !== 1'b1) begin
-      refd = 0;
+      half = 0;
       ref4 = 0;
     end
     if (loop_en !== 1'b1) begin
-      en1 = 0;
+      refd = 0;
+      frame = 0;
+      pair = 0;
+      shared1 = 1;
+      shared2 = 1;
       started = 0;
       sampled3 = 0;
       sampled4 = 0;
-    end else if (en1 && refd) started = 1;
+    end else if (refd) started = 1;
     if (!started) oscd = 0;
+    if (refd) shared1 = 0;
+    if (oscd) shared2 = 0;
 
-    chg1 = en1 && refd && !oscd;
+    chg1 = refd && !oscd;
     chg2 = oscd && !refd;
-    if (en1 && refd) pulsed1 = 1;
+    if (refd) pulsed1 = 1;
     if (oscd) pulsed2 = 1;
 
     if (!refd) begin
@@ -259,17 +270,27 @@ module peatagclock_model #(
     window = refd && sampled3 && sampled4 && !stuck;
   endtask
 
+  // A frame starts on a REF rise once the oscillator pulse of the last frame has ended.
   task automatic reference_rise();
+    bit refd_next;
     if (rst_n === 1'b1) begin
-      if (refd) ref4 = !ref4;
-      refd = !refd;
+      if (half) ref4 = !ref4;
+      half = !half;
     end
-    en1 = loop_en === 1'b1;
+    refd_next = loop_en === 1'b1 && !refd && ready();
+    if (refd_next) frame = !frame;
+    refd = refd_next;
     settle_logic();
   endtask
 
+  // The oscillator pulse is one OSC period from the first OSC rise of a frame that has none.
   task automatic oscillator_rise();
-    if (started) oscd = !oscd;
+    bit oscd_next;
+    if (started) begin
+      oscd_next = !oscd && !ready();
+      if (oscd && !oscd_next) pair = !pair;
+      oscd = oscd_next;
+    end
     settle_logic();
   endtask
 
@@ -297,8 +318,8 @@ module peatagclock_model #(
   task automatic share_and_clear();
     bit share1, share2, clear1, clear2;
     real mean;
-    share1 = !refd && ref_late && started;
-    share2 = !oscd && osc_late && started;
+    share1 = !refd && ref_late && !shared1;
+    share2 = !oscd && osc_late && !shared2;
     clear1 = !started || !(refd || ref_level || ref_later);
     clear2 = !started || !(oscd || osc_level || osc_later);
     if (share1) begin
@@ -316,10 +337,12 @@ module peatagclock_model #(
     if (clear1) begin
       v1 = 0.0;
       pulsed1 = 0;
+      shared1 = 1;
     end
     if (clear2) begin
       v2 = 0.0;
       pulsed2 = 0;
+      shared2 = 1;
     end
 
     // C3 and C4 are cleared by init alone. A return from hold keeps their voltages, and the window

@@ -26,13 +26,12 @@ vshift reference_shift 0 0
 .csparam tend={tend}
 .csparam tlocked={tend-11u}
 .csparam supply={vdd}
-.csparam tfirst={tstart-0.1u}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk_out) v(ref_in) v(lock) v(xdut.vh) v(xdut.ib_int) v(xdut.ib_vco) v(xdut.ib_tvc) v(xdut.xphase.refd) i(vsupply) v(xdut.loop_en) v(xdut.c3) v(xdut.c4) v(xdut.window)
+save v(clk_out) v(ref_in) v(lock) v(xdut.vh) v(xdut.ib_int) v(xdut.ib_vco) v(xdut.ib_tvc) i(vsupply) v(xdut.loop_en) v(xdut.c3) v(xdut.c4) v(xdut.window)
 tran 10n $&tend 0 5n uic
 
 * ANALYSIS TIME AND TIME POINTS
@@ -51,13 +50,6 @@ echo "bias_ok = $&bias_ok"
 echo "power_uw = $&power_uw"
 meas tran vh_locked avg v(xdut.vh) from=tlocked to=tend
 echo "vh_locked_v = $&vh_locked"
-
-* POWER-UP STATE OF REFD
-* REFD's flip-flop has no reset, so it powers up either way, and the start of the loop
-* follows that state.
-meas tran refd_level find v(xdut.xphase.refd) at=tfirst
-let refd_start = refd_level gt supply / 2
-echo "refd_start = $&refd_start"
 
 * REFERENCE EDGE AT THE PIN
 meas tran ref_rise_start when v(ref_in)=$&supply*0.1 rise=3

@@ -107,13 +107,14 @@ test model_fast_clock_slows_down {from 1.02 MHz the clock is slower 20 us after 
 
 # TUNING LAG
 # Two runs alike but for a lag of +1 and -1 us see the same Vh until their second window, so at the
-# first clock edge after Vh moves their phases differ by 2 us times the change of f(Vh), the lagging
-# clock ahead when f falls. Vh still moves in the window, so the bounds take f at either run's edge.
+# first clock edge after Vh moves their phases differ by 2 us times the change of f(Vh). From a slow
+# preset f rises, so the leading clock is ahead. Vh still moves in the window, so the bounds take f at
+# either run's edge.
 proc line_mhz {vh} {
     expr {0.969 + ($vh - 0.596) * (0.557 - 0.969) / (0.85 - 0.596)}
 }
 
-test model_tuning_lag {a lag of 1 us puts the clock 2 us times the change of f ahead of a lead of 1 us} -body {
+test model_tuning_lag {a lead of 1 us puts the clock 2 us times the rise of f ahead of a lag of 1 us} -body {
     foreach name {lag lead} {
         set trace [file join $work $name.txt]
         ::model::run $program [file join $cases model_$name.txt] +preset_mhz=0.9 +trace=$trace
@@ -129,9 +130,11 @@ test model_tuning_lag {a lag of 1 us puts the clock 2 us times the change of f a
     lassign [lindex $rows(lag) $index] lag_edge lag_vh
     lassign [lindex $rows(lead) $index] lead_edge lead_vh
     set f0 [line_mhz $preset]
-    set low [expr {2.0 * ($f0 - [line_mhz $lag_vh]) / [line_mhz $lag_vh] * 1e-6}]
-    set high [expr {2.0 * ($f0 - [line_mhz $lead_vh]) / [line_mhz $lead_vh] * 1e-6}]
-    set ahead [expr {$lead_edge - $lag_edge}]
+    set from_lag [expr {2.0 * ([line_mhz $lag_vh] - $f0) / [line_mhz $lag_vh] * 1e-6}]
+    set from_lead [expr {2.0 * ([line_mhz $lead_vh] - $f0) / [line_mhz $lead_vh] * 1e-6}]
+    set low [expr {min($from_lag, $from_lead)}]
+    set high [expr {max($from_lag, $from_lead)}]
+    set ahead [expr {$lag_edge - $lead_edge}]
     list [expr {$low > 10e-9}] [expr {$ahead > 0.95 * $low && $ahead < 1.05 * $high}]
 } -result {1 1}
 

@@ -42,53 +42,83 @@ C {sg13g2_stdcells/sg13g2_buf_1.sym} 0 600 0 0 {name=xen VDD=vdd VSS=vss prefix=
 C {lab_pin.sym} -40 600 0 0 {name=l_xen_A sig_type=std_logic lab=loop_en}
 C {lab_pin.sym} 40 600 0 1 {name=l_xen_X sig_type=std_logic lab=en}
 T {buf_1: minimum} -90 675 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 800 0 0 {name=xrefd VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -90 780 0 0 {name=l_xrefd_CLK sig_type=std_logic lab=ref}
-C {lab_pin.sym} -90 800 0 0 {name=l_xrefd_D sig_type=std_logic lab=refd_n}
-C {lab_pin.sym} -90 820 0 0 {name=l_xrefd_RESET_B sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 90 780 0 1 {name=l_xrefd_Q sig_type=std_logic lab=refd}
-C {lab_pin.sym} 90 800 0 1 {name=l_xrefd_Q_N sig_type=std_logic lab=refd_n}
-T {dfrbp_1: REFD, toggles on REF rises} -90 875 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 800 0 0 {name=xhalf VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -90 780 0 0 {name=l_xhalf_CLK sig_type=std_logic lab=ref}
+C {lab_pin.sym} -90 800 0 0 {name=l_xhalf_D sig_type=std_logic lab=half_n}
+C {lab_pin.sym} -90 820 0 0 {name=l_xhalf_RESET_B sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 90 780 0 1 {name=l_xhalf_Q sig_type=std_logic lab=half}
+C {lab_pin.sym} 90 800 0 1 {name=l_xhalf_Q_N sig_type=std_logic lab=half_n}
+T {dfrbp_1: REF / 2, runs whatever the frames do} -90 875 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1000 0 0 {name=xdiv4 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -90 980 0 0 {name=l_xdiv4_CLK sig_type=std_logic lab=refd_n}
+C {lab_pin.sym} -90 980 0 0 {name=l_xdiv4_CLK sig_type=std_logic lab=half_n}
 C {lab_pin.sym} -90 1000 0 0 {name=l_xdiv4_D sig_type=std_logic lab=div4_n}
 C {lab_pin.sym} -90 1020 0 0 {name=l_xdiv4_RESET_B sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 90 980 0 1 {name=l_xdiv4_Q sig_type=std_logic lab=ref4}
 C {lab_pin.sym} 90 1000 0 1 {name=l_xdiv4_Q_N sig_type=std_logic lab=div4_n}
 T {dfrbp_1: REF / 4 for the sequencer} -90 1075 0 0 0.25 0.25 {}
-T {START OF BOTH PATHS} 500 -150 0 0 0.6 0.6 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 0 0 0 {name=xen1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 510 -20 0 0 {name=l_xen1_CLK sig_type=std_logic lab=ref}
-C {lab_pin.sym} 510 0 0 0 {name=l_xen1_D sig_type=std_logic lab=en}
-C {lab_pin.sym} 510 20 0 0 {name=l_xen1_RESET_B sig_type=std_logic lab=en}
-C {lab_pin.sym} 690 -20 0 1 {name=l_xen1_Q sig_type=std_logic lab=en1}
-C {lab_pin.sym} 690 0 0 1 {name=l_xen1_Q_N sig_type=std_logic lab=en1_n}
-T {dfrbp_1: enable taken on a REF rise, so the first reference pulse is whole} 510 75 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 200 0 0 {name=xstartset VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 540 180 0 0 {name=l_xstartset_A sig_type=std_logic lab=en1}
-C {lab_pin.sym} 540 220 0 0 {name=l_xstartset_B sig_type=std_logic lab=refd}
-C {lab_pin.sym} 660 200 0 1 {name=l_xstartset_Y sig_type=std_logic lab=start_b}
-T {nand2_1: the first reference pulse has begun} 510 275 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 400 0 0 {name=xstart VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 540 380 0 0 {name=l_xstart_A sig_type=std_logic lab=start_b}
-C {lab_pin.sym} 540 420 0 0 {name=l_xstart_B sig_type=std_logic lab=started_n}
-C {lab_pin.sym} 660 400 0 1 {name=l_xstart_Y sig_type=std_logic lab=started}
-T {nand2_1: latch, set by the first reference pulse} 510 475 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 600 0 0 {name=xstartn VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 540 580 0 0 {name=l_xstartn_A sig_type=std_logic lab=en}
-C {lab_pin.sym} 540 620 0 0 {name=l_xstartn_B sig_type=std_logic lab=started}
-C {lab_pin.sym} 660 600 0 1 {name=l_xstartn_Y sig_type=std_logic lab=started_n}
-T {nand2_1: latch, cleared while the loop is off} 510 675 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 800 0 0 {name=xoscd VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 510 780 0 0 {name=l_xoscd_CLK sig_type=std_logic lab=oscb}
-C {lab_pin.sym} 510 800 0 0 {name=l_xoscd_D sig_type=std_logic lab=oscd_n}
-C {lab_pin.sym} 510 820 0 0 {name=l_xoscd_RESET_B sig_type=std_logic lab=started}
-C {lab_pin.sym} 690 780 0 1 {name=l_xoscd_Q sig_type=std_logic lab=oscd}
-C {lab_pin.sym} 690 800 0 1 {name=l_xoscd_Q_N sig_type=std_logic lab=oscd_n}
-T {dfrbp_1: OSCD, held low until the first reference pulse, so the first oscillator pulse begins inside it} 510 875 0 0 0.25 0.25 {}
+T {FRAMES} 500 -150 0 0 0.6 0.6 {}
+C {sg13g2_stdcells/sg13g2_and3_1.sym} 600 0 0 0 {name=xrefdd VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 -40 0 0 {name=l_xrefdd_A sig_type=std_logic lab=refd_n}
+C {lab_pin.sym} 540 0 0 0 {name=l_xrefdd_B sig_type=std_logic lab=ready}
+C {lab_pin.sym} 540 40 0 0 {name=l_xrefdd_C sig_type=std_logic lab=en}
+C {lab_pin.sym} 660 0 0 1 {name=l_xrefdd_X sig_type=std_logic lab=refd_d}
+T {and3_1: a frame starts on a REF rise once the last oscillator pulse has ended} 510 75 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 200 0 0 {name=xrefd VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 510 180 0 0 {name=l_xrefd_CLK sig_type=std_logic lab=ref}
+C {lab_pin.sym} 510 200 0 0 {name=l_xrefd_D sig_type=std_logic lab=refd_d}
+C {lab_pin.sym} 510 220 0 0 {name=l_xrefd_RESET_B sig_type=std_logic lab=en}
+C {lab_pin.sym} 690 180 0 1 {name=l_xrefd_Q sig_type=std_logic lab=refd}
+C {lab_pin.sym} 690 200 0 1 {name=l_xrefd_Q_N sig_type=std_logic lab=refd_n}
+T {dfrbp_1: REFD, the reference pulse of one period} 510 275 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 400 0 0 {name=xframe VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 510 380 0 0 {name=l_xframe_CLK sig_type=std_logic lab=refd}
+C {lab_pin.sym} 510 400 0 0 {name=l_xframe_D sig_type=std_logic lab=frame_n}
+C {lab_pin.sym} 510 420 0 0 {name=l_xframe_RESET_B sig_type=std_logic lab=en}
+C {lab_pin.sym} 690 380 0 1 {name=l_xframe_Q sig_type=std_logic lab=frame}
+C {lab_pin.sym} 690 400 0 1 {name=l_xframe_Q_N sig_type=std_logic lab=frame_n}
+T {dfrbp_1: toggles at each frame start} 510 475 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 600 0 0 {name=xpair VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 510 580 0 0 {name=l_xpair_CLK sig_type=std_logic lab=oscd_n}
+C {lab_pin.sym} 510 600 0 0 {name=l_xpair_D sig_type=std_logic lab=pair_n}
+C {lab_pin.sym} 510 620 0 0 {name=l_xpair_RESET_B sig_type=std_logic lab=en}
+C {lab_pin.sym} 690 580 0 1 {name=l_xpair_Q sig_type=std_logic lab=pair}
+C {lab_pin.sym} 690 600 0 1 {name=l_xpair_Q_N sig_type=std_logic lab=pair_n}
+T {dfrbp_1: toggles at the end of each oscillator pulse} 510 675 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_xnor2_1.sym} 600 800 0 0 {name=xready VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 780 0 0 {name=l_xready_A sig_type=std_logic lab=frame}
+C {lab_pin.sym} 540 820 0 0 {name=l_xready_B sig_type=std_logic lab=pair}
+C {lab_pin.sym} 660 800 0 1 {name=l_xready_Y sig_type=std_logic lab=ready}
+T {xnor2_1: every frame has had its oscillator pulse} 510 875 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 1000 0 0 {name=xstartset VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 980 0 0 {name=l_xstartset_A sig_type=std_logic lab=en}
+C {lab_pin.sym} 540 1020 0 0 {name=l_xstartset_B sig_type=std_logic lab=refd}
+C {lab_pin.sym} 660 1000 0 1 {name=l_xstartset_Y sig_type=std_logic lab=start_b}
+T {nand2_1: the first reference pulse has begun} 510 1075 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 1200 0 0 {name=xstart VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 1180 0 0 {name=l_xstart_A sig_type=std_logic lab=start_b}
+C {lab_pin.sym} 540 1220 0 0 {name=l_xstart_B sig_type=std_logic lab=started_n}
+C {lab_pin.sym} 660 1200 0 1 {name=l_xstart_Y sig_type=std_logic lab=started}
+T {nand2_1: latch, set by the first reference pulse} 510 1275 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 1400 0 0 {name=xstartn VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 1380 0 0 {name=l_xstartn_A sig_type=std_logic lab=en}
+C {lab_pin.sym} 540 1420 0 0 {name=l_xstartn_B sig_type=std_logic lab=started}
+C {lab_pin.sym} 660 1400 0 1 {name=l_xstartn_Y sig_type=std_logic lab=started_n}
+T {nand2_1: latch, cleared while the loop is off} 510 1475 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 600 1600 0 0 {name=xoscdd VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 1580 0 0 {name=l_xoscdd_A sig_type=std_logic lab=oscd}
+C {lab_pin.sym} 540 1620 0 0 {name=l_xoscdd_B sig_type=std_logic lab=ready}
+C {lab_pin.sym} 660 1600 0 1 {name=l_xoscdd_Y sig_type=std_logic lab=oscd_d}
+T {nor2_1: one oscillator pulse for a frame that has none} 510 1675 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 1800 0 0 {name=xoscd VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 510 1780 0 0 {name=l_xoscd_CLK sig_type=std_logic lab=oscb}
+C {lab_pin.sym} 510 1800 0 0 {name=l_xoscd_D sig_type=std_logic lab=oscd_d}
+C {lab_pin.sym} 510 1820 0 0 {name=l_xoscd_RESET_B sig_type=std_logic lab=started}
+C {lab_pin.sym} 690 1780 0 1 {name=l_xoscd_Q sig_type=std_logic lab=oscd}
+C {lab_pin.sym} 690 1800 0 1 {name=l_xoscd_Q_N sig_type=std_logic lab=oscd_n}
+T {dfrbp_1: OSCD, one OSC period from the first OSC rise of the frame} 510 1875 0 0 0.25 0.25 {}
 T {STEERING} 1100 -150 0 0 0.6 0.6 {}
 C {sg13g2_stdcells/sg13g2_nand3_1.sym} 1200 0 0 0 {name=xc1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1140 -40 0 0 {name=l_xc1_A sig_type=std_logic lab=en1}
+C {lab_pin.sym} 1140 -40 0 0 {name=l_xc1_A sig_type=std_logic lab=en}
 C {lab_pin.sym} 1140 0 0 0 {name=l_xc1_B sig_type=std_logic lab=refd}
 C {lab_pin.sym} 1140 40 0 0 {name=l_xc1_C sig_type=std_logic lab=oscd_n}
 C {lab_pin.sym} 1260 0 0 1 {name=l_xc1_Y sig_type=std_logic lab=chg1_b}
@@ -127,9 +157,9 @@ T {dlygate4sd3_1: clear1 starts after share1 has turned off} 1710 275 0 0 0.25 0
 C {sg13g2_stdcells/sg13g2_and3_1.sym} 1800 400 0 0 {name=xshare1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1740 360 0 0 {name=l_xshare1_A sig_type=std_logic lab=refd_n}
 C {lab_pin.sym} 1740 400 0 0 {name=l_xshare1_B sig_type=std_logic lab=ref_late}
-C {lab_pin.sym} 1740 440 0 0 {name=l_xshare1_C sig_type=std_logic lab=started}
+C {lab_pin.sym} 1740 440 0 0 {name=l_xshare1_C sig_type=std_logic lab=shared1_n}
 C {lab_pin.sym} 1860 400 0 1 {name=l_xshare1_X sig_type=std_logic lab=share1}
-T {and3_1: C1 to C3 while REFD is low and REF high} 1710 475 0 0 0.25 0.25 {}
+T {and3_1: C1 to C3 once, while REF is high after the reference pulse} 1710 475 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1800 600 0 0 {name=xshare1b VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1760 600 0 0 {name=l_xshare1b_A sig_type=std_logic lab=share1}
 C {lab_pin.sym} 1840 600 0 1 {name=l_xshare1b_Y sig_type=std_logic lab=share1_b}
@@ -145,6 +175,21 @@ C {lab_pin.sym} 1740 980 0 0 {name=l_xclear1_A sig_type=std_logic lab=busy1}
 C {lab_pin.sym} 1740 1020 0 0 {name=l_xclear1_B sig_type=std_logic lab=started}
 C {lab_pin.sym} 1860 1000 0 1 {name=l_xclear1_Y sig_type=std_logic lab=clear1}
 T {nand2_1: C1 held at vss while the path is off} 1710 1075 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1800 1200 0 0 {name=xclear1b VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1760 1200 0 0 {name=l_xclear1b_A sig_type=std_logic lab=clear1}
+C {lab_pin.sym} 1840 1200 0 1 {name=l_xclear1b_Y sig_type=std_logic lab=clear1_b}
+T {inv_1: the first clear after a share ends the share for the frame} 1710 1275 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 1800 1400 0 0 {name=xshared1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1740 1360 0 0 {name=l_xshared1_A sig_type=std_logic lab=clear1_b}
+C {lab_pin.sym} 1740 1400 0 0 {name=l_xshared1_B sig_type=std_logic lab=shared1_n}
+C {lab_pin.sym} 1740 1440 0 0 {name=l_xshared1_C sig_type=std_logic lab=en}
+C {lab_pin.sym} 1860 1400 0 1 {name=l_xshared1_Y sig_type=std_logic lab=shared1}
+T {nand3_1: latch, C1 has shared in this frame} 1710 1475 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1800 1600 0 0 {name=xshared1n VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1740 1580 0 0 {name=l_xshared1n_A sig_type=std_logic lab=refd_n}
+C {lab_pin.sym} 1740 1620 0 0 {name=l_xshared1n_B sig_type=std_logic lab=shared1}
+C {lab_pin.sym} 1860 1600 0 1 {name=l_xshared1n_Y sig_type=std_logic lab=shared1_n}
+T {nand2_1: latch, cleared by the reference pulse} 1710 1675 0 0 0.25 0.25 {}
 T {OSCILLATOR PATH SHARE AND CLEAR} 2300 -150 0 0 0.6 0.6 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2400 0 0 0 {name=xoscdly1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2360 0 0 0 {name=l_xoscdly1_A sig_type=std_logic lab=oscb}
@@ -157,9 +202,9 @@ T {dlygate4sd3_1: clear2 starts after share2 has turned off} 2310 275 0 0 0.25 0
 C {sg13g2_stdcells/sg13g2_and3_1.sym} 2400 400 0 0 {name=xshare2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2340 360 0 0 {name=l_xshare2_A sig_type=std_logic lab=oscd_n}
 C {lab_pin.sym} 2340 400 0 0 {name=l_xshare2_B sig_type=std_logic lab=osc_late}
-C {lab_pin.sym} 2340 440 0 0 {name=l_xshare2_C sig_type=std_logic lab=started}
+C {lab_pin.sym} 2340 440 0 0 {name=l_xshare2_C sig_type=std_logic lab=shared2_n}
 C {lab_pin.sym} 2460 400 0 1 {name=l_xshare2_X sig_type=std_logic lab=share2}
-T {and3_1: C2 to C4 while OSCD is low and OSC high} 2310 475 0 0 0.25 0.25 {}
+T {and3_1: C2 to C4 once, while OSC is high after the oscillator pulse} 2310 475 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 600 0 0 {name=xshare2b VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2360 600 0 0 {name=l_xshare2b_A sig_type=std_logic lab=share2}
 C {lab_pin.sym} 2440 600 0 1 {name=l_xshare2b_Y sig_type=std_logic lab=share2_b}
@@ -175,6 +220,21 @@ C {lab_pin.sym} 2340 980 0 0 {name=l_xclear2_A sig_type=std_logic lab=busy2}
 C {lab_pin.sym} 2340 1020 0 0 {name=l_xclear2_B sig_type=std_logic lab=started}
 C {lab_pin.sym} 2460 1000 0 1 {name=l_xclear2_Y sig_type=std_logic lab=clear2}
 T {nand2_1: C2 held at vss while the path is off} 2310 1075 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 1200 0 0 {name=xclear2b VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2360 1200 0 0 {name=l_xclear2b_A sig_type=std_logic lab=clear2}
+C {lab_pin.sym} 2440 1200 0 1 {name=l_xclear2b_Y sig_type=std_logic lab=clear2_b}
+T {inv_1: the first clear after a share ends the share for the frame} 2310 1275 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 2400 1400 0 0 {name=xshared2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2340 1360 0 0 {name=l_xshared2_A sig_type=std_logic lab=clear2_b}
+C {lab_pin.sym} 2340 1400 0 0 {name=l_xshared2_B sig_type=std_logic lab=shared2_n}
+C {lab_pin.sym} 2340 1440 0 0 {name=l_xshared2_C sig_type=std_logic lab=en}
+C {lab_pin.sym} 2460 1400 0 1 {name=l_xshared2_Y sig_type=std_logic lab=shared2}
+T {nand3_1: latch, C2 has shared in this frame} 2310 1475 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2400 1600 0 0 {name=xshared2n VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2340 1580 0 0 {name=l_xshared2n_A sig_type=std_logic lab=oscd_n}
+C {lab_pin.sym} 2340 1620 0 0 {name=l_xshared2n_B sig_type=std_logic lab=shared2}
+C {lab_pin.sym} 2460 1600 0 1 {name=l_xshared2n_Y sig_type=std_logic lab=shared2_n}
+T {nand2_1: latch, cleared by the oscillator pulse} 2310 1675 0 0 0.25 0.25 {}
 T {WINDOW} 2900 -150 0 0 0.6 0.6 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3000 0 0 0 {name=xvalid VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2940 -20 0 0 {name=l_xvalid_A sig_type=std_logic lab=share1_b}

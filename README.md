@@ -15,9 +15,9 @@ peatagclock is the self-calibrating 1 MHz system clock of a passive UHF RFID tag
  vdd ──► bias_core (beta multiplier, rppd, start-up) ── ib_tvc, ib_vco, ib_int
 ```
 
-The iFDD compares periods. Toggle flip-flops turn the reference and the VCO clock into REFD and OSCD, whose high phases last exactly one period of their clock, and one current source charges C1 while REFD is high and OSCD low and C2 while OSCD is high and REFD low. V1 - V2 is then K (Tref - Tosc) for any overlap of the two pulses. Each path shares its capacitor with C3 or C4 in the high half of its clock's next period and clears it in the low half, on its own clock's edges, and a folded-cascode transconductor integrates V3 - V4 onto the hold capacitor during the next reference pulse. The VCO's tuning slope is negative, so a slow clock raises V4 and pulls Vh down, which speeds the clock up.
+The iFDD compares periods in frames. A frame starts on a REF rise, and its reference pulse REFD lasts exactly one reference period. Its oscillator pulse OSCD lasts exactly one VCO period, from the first VCO rise after the frame start. One current source charges C1 while REFD is high and OSCD low and C2 while OSCD is high and REFD low, so V1 - V2 is K (Tref - Tosc) for any overlap of the two pulses. Each path shares its capacitor with C3 or C4 once, in the high half of its clock's period after the pulse, and clears it in the low half, on its own clock's edges. A folded-cascode transconductor integrates V3 - V4 onto the hold capacitor during the next frame's reference pulse. The VCO's tuning slope is negative, so a slow clock raises V4 and pulls Vh down, which speeds the clock up.
 
-Neither path waits for the other. No share or clear is timed by a resistor or a starved gate, so every flip-flop clock and switch gate inside the IP has an edge of a few ns, and C1 is shared right after its own ramp instead of waiting for C2. OSCD is held low until the first reference pulse after loop_en rises, so the first oscillator pulse starts inside it, and the integrator's window opens only after the first share of C1. C3 and C4 are cleared by init alone, so they keep their samples through hold.
+The next frame starts on the first REF rise after the oscillator pulse has ended, so every pulse pairs with exactly one pulse of the other clock, also while the clock is tens of percent off. Near lock a frame lasts two reference periods, sometimes three. No share or clear is timed by a resistor or a starved gate, so every flip-flop clock and switch gate inside the IP has an edge of a few ns. The frame logic is reset while loop_en is low, and a free-running divider gives the sequencer the reference divided by four. The integrator's window opens only after the first share of C1. C3 and C4 are cleared by init alone, so they keep their samples through hold.
 
 ## Blocks
 
@@ -28,12 +28,12 @@ Neither path waits for the other. No share or clear is timed by a resistor or a 
 | cap_quad | xschem, four 375 fF cap_cmim, drawn | | xschem/cap_quad.sch, layout/cap_quad.tcl |
 | ifdd_core | xschem, drawn | 22 | xschem/ifdd_core.sch, layout/ifdd_core.tcl |
 | ifdd_int | xschem | 45 | xschem/ifdd_int.sch |
-| phase_gen | xschem of sg13g2_stdcell cells at transistor level | 304 | xschem/phase_gen.sch |
+| phase_gen | xschem of sg13g2_stdcell cells at transistor level | 418 | xschem/phase_gen.sch |
 | vco | xschem, with sg13g2_stdcell cells | 85 | xschem/vco.sch |
 | sequencer | SystemVerilog, run in ngspice through d_cosim and Verilator, and through the kit's OpenROAD flow (107 cells, 21 flip-flops) | | rtl/sequencer.sv, flow/ |
 | top level | hand-written SPICE with the kit's cparasitic wire loads between blocks | 18 | spice/peatagclock.spice, spice/sequencer_io.spice |
 
-The whole circuit holds 516 MOS, against 855 in the first cut. The three drawn blocks pass the kit's KLayout DRC and netgen LVS, and the whole-circuit benches simulate their extracted layouts (capacitance only). doc/layout.md describes them.
+The whole circuit holds 630 MOS, against 855 in the first cut. The three drawn blocks pass the kit's KLayout DRC and netgen LVS, and the whole-circuit benches simulate their extracted layouts (capacitance only). doc/layout.md describes them.
 
 ## Ports
 
@@ -152,6 +152,7 @@ Longer runs sit outside CI:
 | make int-offset | the integrator's offset over 40 seeds at tt, with its sigma in build/ifdd/int_offset_sigma.txt |
 | make core-offset-test, make int-dc-test | known-answer runs of the measures of tb_ifdd_core and tb_ifdd_int_dc |
 | make crossings | each block's shortest bench at the four crossings of tb/crossings.toml |
+| make crossing-lock | tb_lock at the crossings of tb/crossing_lock.toml (ff MOS with wcs passives at 1.32 V and 1.08 V, ss MOS with bcs passives), held to the specification's power-up rows, three whole-circuit runs |
 | make layout-pictures | the PNGs of the drawn blocks in doc/ |
 | make model, make model-sweep | the real-number model at tt, and over presets, duty cycles and a 1 ms wait at every corner (doc/model_sweep.md) |
 | make seq-bench, make seq-flow | the sequencer's bench and reset test in Icarus, and its OpenROAD flow |

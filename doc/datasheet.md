@@ -2,7 +2,7 @@
 
 peatagclock is the 1 MHz system clock of a passive UHF RFID tag on IHP SG13G2. It needs no trim. At power-up a current-starved relaxation VCO locks to the 1 MHz clock that the tag's demodulator recovers from the reader's preamble. A frequency-locked loop with an integrating frequency difference detector (iFDD) compares the periods of the two clocks, so the duty cycle of the reference does not move the locked frequency. When the reference stops, the control voltage Vh is frozen on a 2 pF hold capacitor and the clock runs on while the tag replies.
 
-The circuit holds 516 sg13_lv MOS, rppd resistors and cap_cmim capacitors. A start-up sequencer written in SystemVerilog enables the loop, flags lock and asserts hold. tvc_source, cap_quad and ifdd_core are drawn (doc/layout.md), and the other blocks are schematics.
+The circuit holds 630 sg13_lv MOS, rppd resistors and cap_cmim capacitors. A start-up sequencer written in SystemVerilog enables the loop, flags lock and asserts hold. tvc_source, cap_quad and ifdd_core are drawn (doc/layout.md), and the other blocks are schematics.
 
 ## Ports
 
@@ -31,9 +31,9 @@ The benches ramp the supply in 5 us, release rst_n at 6 us and start the referen
 
 ## Normal operation
 
-**Power-up.** The beta-multiplier bias core starts with the supply ramp and feeds every analog block. While rst_n is low, and after it until the reference arrives, the sequencer holds init high. init presets Vh to a bias-derived voltage near the middle of the VCO's range and clears C1 to C4, so the VCO runs within a few percent of 1 MHz before the loop starts.
+**Power-up.** The beta-multiplier bias core starts with the supply ramp and feeds every analog block. While rst_n is low, and after it until the reference arrives, the sequencer holds init high. init presets Vh to a bias-derived voltage near the middle of the VCO's range and clears C1 to C4. The VCO's 1 MHz point moves with the rppd and cap_cmim corners, which no preset without trim can follow, so the clock starts within a few percent of 1 MHz at typical passives and up to about 29% slow with ff MOS and wcs passives.
 
-**Lock.** After two changes of ref4, the reference divided by four, init falls and loop_en rises, about 4 us after the first reference edge. In each frame of the iFDD, one current source charges C1 while only the reference pulse is high and C2 while only the VCO pulse is high, so V1 - V2 is proportional to the difference of the two periods. C1 and C2 then share their charges with C3 and C4, and a transconductor integrates V3 - V4 onto the hold capacitor during the next reference period. A slow clock lowers Vh, which speeds the VCO up, because its tuning slope is negative. A frame lasts two reference periods, sometimes three. lock rises when 16 reference cycles hold 16 VCO cycles within one count, after at least 8 changes of ref4. It is a status flag. The lock time and the locked error in the results are measured on the clock itself.
+**Lock.** After two changes of ref4, the reference divided by four, init falls and loop_en rises, about 4 us after the first reference edge. A frame of the iFDD starts on a REF rise and holds one reference period and one VCO period, the first after the frame start. One current source charges C1 while only the reference pulse is high and C2 while only the VCO pulse is high, so V1 - V2 is proportional to the difference of the two periods. The next frame waits for the end of the VCO pulse, so the pulses pair up however far the clock is off. C1 and C2 then share their charges with C3 and C4, and a transconductor integrates V3 - V4 onto the hold capacitor during the next reference period. A slow clock lowers Vh, which speeds the VCO up, because its tuning slope is negative. A frame lasts two reference periods, sometimes three. lock rises when 16 reference cycles hold 16 VCO cycles within one count, after at least 8 changes of ref4. It is a status flag. The lock time and the locked error in the results are measured on the clock itself.
 
 **Hold.** When ref4 has not changed for 8 VCO cycles, the sequencer lowers loop_en and raises hold. A frame whose reference pulse has not ended is never transferred, so a reference that stops in the middle of a period leaves Vh untouched. Vh then drifts only by leakage, and the clock keeps its frequency while the tag backscatters. Two changes of ref4 return the loop to tracking, and C3 and C4 keep their samples through hold.
 

@@ -8,9 +8,10 @@ REF and OSC are phase accumulators. REF advances by fref dt from its first edge 
 
 The frame rules are those of phase_gen:
 
-- REFD and the reference divider start low. REFD toggles on every REF rise, ref4 on every REFD fall, and OSCD on every OSC rise once the first reference pulse after loop_en has begun. phase_gen's REFD and divider have no reset yet (design review R26), so the transistors start from either state of REFD, which tb_lock prints as refd_start.
+- The reference divider toggles on every REF rise and ref4 on every second one, whatever the frames do. The frame logic is held reset while loop_en is low.
+- A frame starts on a REF rise once the oscillator pulse of the last frame has ended, and REFD is high for that one period. OSCD is high for one OSC period from the first OSC rise after the frame start.
 - C1 charges at K while REFD is high and OSCD low, C2 while OSCD is high and REFD low, both clipped at the top of the ramp.
-- C1 shares with C3 while REFD is low and REF high, and is cleared while REF is low. C2 shares with C4 and is cleared in the same way on OSC.
+- C1 shares with C3 once a frame, while REF is high in the period after REFD falls, and is cleared while REF is low. C2 shares with C4 and is cleared in the same way on OSC, in the period after OSCD falls.
 - A share leaves both plates at their charge-weighted mean, V3 = (C1 V1 + C3 V3) / (C1 + C3), with each plate's capacitance as measured with its switches, the integrator's input pair and its wire. So beta = C1 / (C1 + C3) is below 1/2.
 - init clears C3 and C4. The window is a REFD pulse once both C3 and C4 hold a sample, shut once an oscillator pulse has begun and ended inside it.
 
