@@ -13,7 +13,7 @@ module sequencer_tb;
   logic osc = 1'b0;
   logic rst_n;
   logic ref_in = 1'b0;
-  logic refd = 1'b0;
+  logic half = 1'b0;
   logic ref4 = 1'b0;
   logic init, loop_en, lock, hold;
 
@@ -39,10 +39,10 @@ module sequencer_tb;
   end
 
   // REFERENCE DIVIDER
-  // As in phase_gen: REFD toggles on each REF rise and ref4 on each REFD fall. Neither
+  // As in phase_gen: half toggles on each REF rise and ref4 on each fall of half. Neither
   // flip-flop is reset, so ref4 keeps its level across a stop and a reset.
-  always @(posedge ref_in) refd <= !refd;
-  always @(negedge refd) ref4 <= !ref4;
+  always @(posedge ref_in) half <= !half;
+  always @(negedge half) ref4 <= !ref4;
 
   // EVENT RECORD
   // OSC rising edges are numbered, and each ref4 change keeps the number of the last
@@ -220,9 +220,8 @@ module sequencer_tb;
   endtask
 
   // SOURCES
-  // REF stops low after whole periods, high on a rise that opens a reference pulse
-  // (REFD rises, so a frame may start there), or low a third of the way into the
-  // high time that follows a rise closing a reference pulse (REFD falls, ref4 changes).
+  // REF stops low after whole periods, high on a rise that raises half, or low a third
+  // of the way into the high time that follows a rise lowering half (ref4 changes).
   task automatic reference(input int rises, input real duty, input stop_t stop);
     int rise;
     bit opens;
@@ -233,7 +232,7 @@ module sequencer_tb;
     stopped = 1'b0;
     while (!stopped) begin
       rise++;
-      opens = !refd;
+      opens = !half;
       ref_in = 1'b1;
       if (rise >= rises && stop == STOP_HIGH && opens) begin
         stopped = 1'b1;

@@ -49,27 +49,29 @@ The whole circuit holds 630 MOS, against 855 in the first cut. The three drawn b
 
 ## Results
 
-The .ci/run of commit 8afb877 on a clean clone took 41 minutes on 8 cores, with two low-priority whole-circuit runs of make review-preset-ends beside it. cap_quad, ifdd_core and tvc_source ended SIGNOFF PASS on their extracted layouts, and peatagclock ended SIGNOFF OPEN. It met 16 of its 19 binding rows at tt, ss_cold and ff_hot and over 8 mismatch samples, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics, and its faults group caught all three faults of that configuration. doc/datasheet.md holds the whole table, power by block, the clock-noise estimate and the plots.
+The .ci/run of commit 40a2681 on a clean clone took about 66 minutes on 8 cores, with the three runs of make crossing-lock beside it. cap_quad, ifdd_core and tvc_source ended SIGNOFF PASS on their extracted layouts, and peatagclock ended SIGNOFF OPEN. It met 16 of its 19 binding rows at tt, ss_cold and ff_hot and over 8 mismatch samples, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics, and its faults group caught all three faults of that configuration. doc/datasheet.md holds the whole table, power by block, the clock-noise estimate and the plots.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| lock_time | at most 45 us | 24.86 us, REFD high at power-up | ss_cold |
-| locked_error | at most 0.5% | 0.078% | tt |
-| locked_error_mismatch | at most 1.0% | 0.446% | tt sample 4 |
-| loop_ripple | at most 1.0% | 0.053% | ss_cold |
+| lock_time | at most 45 us | 22.89 us | ss_cold |
+| locked_error | at most 0.5% | 0.080% | tt |
+| locked_error_mismatch | at most 1.0% | 0.685% | tt sample 6 |
+| loop_ripple | at most 1.0% | 0.069% | ff_hot |
 | amp_stability | at least 45 deg | 73.7 deg | tt (guard follower) |
-| hold_drift | at most 1.0% | 0.078% | tt |
-| hold_supply_step | at most 1.0% | 2.2 to 2.7% on single periods, missed (pending) | every corner |
-| power | at most 5 uW | about 6.0 uW with the sequencer, missed (pending) | tt |
+| hold_drift | at most 1.0% | 0.077% | tt |
+| hold_supply_step | at most 1.0% | 1.6 to 2.8% on single periods, missed (pending) | every corner |
+| power | at most 5 uW | about 6.1 uW with the sequencer, missed (pending) | tt |
 | model_agreement | at most 15% | 36.3% | tt, pending |
 
-model_agreement reads 36.3, 17.0 and 35.3% at tt, ss_cold and ff_hot (model 11.6, 20.6 and 10.4 us against tb_lock 18.3, 24.9 and 16.1 us; from loop_en 6.1, 12.5 and 4.9 us against 12.9, 18.2 and 10.5 us). The model is back on its equations and leaves out the integrator's offset current after init and the mixed-frame windows, which still set the transistors' start (design review R25, R26). It stays in signoff/pending.
+model_agreement reads 36.3, 14.5 and 26.7% at tt, ss_cold and ff_hot (model 11.6, 19.6 and 10.4 us against tb_lock 18.3, 22.9 and 14.2 us; from loop_en 6.1, 11.5 and 4.9 us against 12.9, 16.3 and 8.6 us). The model leaves out the integrator's offset current after init, which still sets the transistors' start (design review R25). It stays in signoff/pending.
 
-The start of the loop is not clean yet. tb_lock prints the lowest V3 or V4 after init at -146.6, -21.6 and -143.6 mV at tt, ss_cold and ff_hot (down to -227 mV over the mismatch samples), Vh 55.7, 525.5 and 62.6 mV from its settled preset at the first reference edge, and tb_bias_start a start 5.9 us after a 100 ns ramp at ss_cold. These stay open in signoff/pending with the review's findings R24 to R27, R31 to R34 and R36.
+The start of the loop is not clean yet. tb_lock prints the lowest V3 or V4 after init at -146.6, -23.6 and -147.4 mV at tt, ss_cold and ff_hot (down to -192.9 mV over the mismatch samples), Vh 55.7, 525.5 and 62.6 mV from its settled preset at the first reference edge, and tb_bias_start a start 5.9 us after a 100 ns ramp at ss_cold. These stay open in signoff/pending with the review's findings R24 to R27, R31 to R34 and R36.
 
-signoff passes two of the rows that we count as missed. The specification judges the supply step on single periods, and the second period after each step in tb_hold is 2.2 to 2.7% off at every corner. signoff reads the bench's supply_step_pct, the mean period from 1 to 6 us after a step against the 5 us before it, which is 0.356% at worst (ss_cold). The power row covers the IP with its sequencer. tb_lock measures 3.41 uW on transistors at tt, and the sequencer adds 2.57 uW from the flow's power run (doc/sequencer.md), about 6.0 uW in all against 5 uW. Both rows are listed in signoff/pending.
+Mismatch sample 2 locked within 1% by 28 us, but at 62 us a frame start fell within a few ns of an OSC rise and the clock was thrown 1.5% slow, so its lock time reads the whole burst and its locked error 0.46%. The frame start reaches OSCD's flip-flop, and the end of the oscillator pulse reaches REFD's, without a synchronizer. We have not traced which of the two gave the wrong sample. It stays in signoff/pending (frame_start_race).
 
-The lock time holds for the power-up state of REFD that each run took. REFD has no reset, and the tb_lock run at ss_cold took it high. A start with REFD low at ss_cold stalls about 3 to 4% slow for some 15 us before it closes, so the figure does not cover it.
+signoff passes two of the rows that we count as missed. The specification judges the supply step on single periods, and the second period after each step in tb_hold is 1.6 to 2.8% off (the periods of the tb_hold waveforms, as in the datasheet's hold plot). signoff reads the bench's supply_step_pct, the mean period from 1 to 6 us after a step against the 5 us before it, which is 0.359% at worst (ss_cold). The power row covers the IP with its sequencer. tb_lock measures 3.57 uW on transistors at tt, and the sequencer adds 2.57 uW from the flow's power run (doc/sequencer.md), about 6.1 uW in all against 5 uW. Both rows are listed in signoff/pending.
+
+REFD and the frame logic are held reset while loop_en is low, so the loop's start no longer depends on their power-up state. The divider that gives ref4 has no reset, which can move loop_en's rise by one reference period.
 
 ## Block figures
 
@@ -87,16 +89,16 @@ The blocks give these figures at the three corners. L is the loop gain per cycle
 | tb_ifdd_int_dc | gain, worse of 0.2 V and 0 V input (dB) | 66.6 | 64.5 | 62.5 | schematic, make ifdd-benches |
 | tb_ifdd_int_dc | preset (V) | 0.596 | 0.600 | 0.611 | schematic, make ifdd-benches |
 | tb_ifdd_hold | Vh drift in 50 us with the output parked, worse of V3 - V4 = +0.1 and -0.1 V (mV) | 0.18 | 0.018 | 0.054 | schematic, make ifdd-benches |
-| tb_phase_gen | chg1 - chg2 time against Tref - Tosc (ns) | -0.12 | | | schematic, make block-benches |
-| tb_phase_gen | break-before-make gap, share to clear (ns) | 0.43 | | | schematic, make block-benches |
-| tb_phase_gen | power at 1 MHz (uW) | 0.66 | | | schematic, make block-benches |
+| tb_phase_gen | chg1 - chg2 time against Tref - Tosc (ns) | -0.13 | | | schematic, signoff sim |
+| tb_phase_gen | break-before-make gap, share to clear (ns) | 0.44 | | | schematic, signoff sim |
+| tb_phase_gen | power at 1 MHz (uW) | 0.87 | | | schematic, signoff sim |
 | L | loop gain per cycle | 0.51 | 0.35 | 0.79 | gm, K and kV above |
 
 The integrator's input-referred offset over 40 seeds at tt has a sigma of 0.706 mV (make int-offset, schematic), 0.18% of frequency at K Tref = 0.39 V.
 
 ## Crossings
 
-`make crossings` ran each block's shortest bench once at the crossings of tb/crossings.toml: ff at 1.08 V and 70 C, ss at 1.32 V and 0 C, ss MOS with bcs passives at 1.08 V and 0 C, and ff MOS with wcs passives at 1.32 V and 70 C. Every block worked at every crossing, and no figure crossed its limit. tb_tvc and tb_ifdd_core ran on the extracted layouts, the others on schematics.
+`make crossings` ran each block's shortest bench once at the crossings of tb/crossings.toml: ff at 1.08 V and 70 C, ss at 1.32 V and 0 C, ss MOS with bcs passives at 1.08 V and 0 C, and ff MOS with wcs passives at 1.32 V and 70 C. Every block worked at every crossing, and no figure of these block benches crossed its limit. tb_tvc and tb_ifdd_core ran on the extracted layouts, the others on schematics.
 
 | Bench | Figure | ff, 1.08 V, 70 C | ss, 1.32 V, 0 C | ss, bcs | ff, wcs |
 |---|---|---|---|---|---|
@@ -105,15 +107,24 @@ The integrator's input-referred offset over 40 seeds at tt has a sigma of 0.706 
 | tb_ifdd_core | offset_pct (%), at most 0.2 | 0.047 | 0.076 | 0.081 | 0.055 |
 | tb_ifdd_int_dc | gain (dB), gm (uS) | 60.8, 1.68 | 67.6, 1.71 | 63.5, 1.86 | 62.0, 1.56 |
 | tb_ifdd_int_dc | preset (V) | 0.592 | 0.618 | 0.608 | 0.605 |
-| tb_phase_gen | chg1 - chg2 time against Tref - Tosc (ns) | -0.12 | -0.11 | -0.19 | -0.08 |
+| tb_phase_gen | chg1 - chg2 time against Tref - Tosc (ns) | -0.13 | -0.12 | -0.20 | -0.09 |
 | tb_vco | fmin, fmax (MHz) | 0.541, 1.268 | 0.618, 1.713 | 0.770, 2.068 | 0.444, 1.057 |
 | tb_vco | kV at 1 MHz (MHz/V), Vh there (V) | 1.20, 0.483 | 1.95, 0.661 | 2.40, 0.756 | 0.95, 0.311 |
 
-The VCO's 1 MHz point follows the rppd corner. With bcs passives on ss MOS it sits at 0.76 V with kV of 2.4 MHz/V, above the plan's 2.2, and with wcs passives on ff MOS at 0.31 V, where f(0.25 V) is only 1.057 MHz. Both still cover 1 MHz, but the second leaves 6% of range above the reference. The tb_vco figures come from a second run of the same target's configuration after the VCO's comparators changed, and the tb_ifdd_int_dc figures from a third after the integrator's tail and guard changed (`make crossings CROSSING_BENCHES=tb_ifdd_int_dc`). The rest come from make crossings before both.
+The VCO's 1 MHz point follows the rppd corner. With bcs passives on ss MOS it sits at 0.76 V with kV of 2.4 MHz/V, above the plan's 2.2, and with wcs passives on ff MOS at 0.31 V, where f(0.25 V) is only 1.057 MHz. Both still cover 1 MHz, but the second leaves 6% of range above the reference. The tb_vco figures come from a second run of the same target's configuration after the VCO's comparators changed, the tb_ifdd_int_dc figures from a third after the integrator's tail and guard changed (`make crossings CROSSING_BENCHES=tb_ifdd_int_dc`), and the tb_phase_gen figures from a fourth on the frame logic. The rest come from make crossings before all three.
+
+`make crossing-lock` runs the whole circuit at the crossings where the preset lies farthest from the VCO's 1 MHz point, and holds it to the specification's power-up rows (tb/crossing_lock.toml). Before the frame logic, the clock started 29% slow with ff MOS and wcs passives and locked 48.3 us after the first reference edge at 1.32 V and 48.4 us at 1.08 V, over the 45 us (doc/failures.md). On commit 40a2681 every row holds at the three crossings, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics.
+
+| Row | Limit | ff, wcs, 1.32 V, 70 C | ff, wcs, 1.08 V, 70 C | ss, bcs, 1.08 V, 0 C |
+|---|---|---|---|---|
+| lock time (us) | at most 45 | 32.62 | 32.44 | 26.70 |
+| locked error (%) | at most 0.5 | 0.397 | 0.221 | 0.179 |
+| ripple (%) | at most 1.0 | 0.153 | 0.135 | 0.156 |
+| first three periods against the reference (%) | | -28.3 | -26.7 | 158.8 |
 
 ## CPU time
 
-CI simulates 1,273.5 us of whole circuit. The CPU times of the whole-circuit runs were read from the process table every 10 s during the .ci/run of commit 8afb877, so each is short by up to 10 s. The block benches ran before that reading began.
+CI simulates 1,273.5 us of whole circuit. The CPU times of the whole-circuit runs were read from the process table every 10 s during the .ci/run of commit 8afb877, so each is short by up to 10 s. The block benches ran before that reading began. Since then the frame logic has added 114 MOS to phase_gen, 22% more devices in the whole circuit, and the .ci/run of commit 40a2681 recorded no CPU time, so the table is that of the smaller circuit.
 
 | Bench | Simulated time of one run | Runs in CI | CPU time of one run | CPU time in CI |
 |---|---|---|---|---|
@@ -139,7 +150,7 @@ and the tests pass with
 
     make check
 
-`make lock` takes about 15 minutes on a free core. `make check` took 41 minutes on 8 cores and prints the four configurations' logs when all have ended. peatagclock ends SIGNOFF OPEN while signoff/pending holds rows.
+`make lock` takes about 15 minutes on a free core. `make check` took 41 minutes on 8 cores before the frame logic and 66 minutes after it, with three other whole-circuit runs beside it, and prints the four configurations' logs when all have ended. peatagclock ends SIGNOFF OPEN while signoff/pending holds rows.
 
 `make check` builds the netlists, the sequencer library and the three layouts, runs the tcltest suite of the measurement scripts, the model and the sequencer's log readers, and then `signoff run` whole on every configuration in signoff/. The project needs these tools on the path: `signoff` (the sign-off command of this machine), ngspice 45, xschem, Magic, netgen, KLayout, Verilator with ngspice's vlnggen script, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, tclsh and make, with the IHP SG13G2 kit under PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 

@@ -74,6 +74,11 @@ Each note gives what failed, why, and what we changed, with the bench that showe
 
 - **A reference from 5 us left the preset unsettled and the loop slow at ss_cold.** With bias_core starting within 1.1 us of the ramp's end we tried a 1 us ramp and the reference from 5 us, which would have held CI to about 900 us of whole circuit. On the present design (extracted core, the rest schematic) tb_lock gave preset errors of 20.0, 12.5 and 34.2 mV at tt, ss_cold and ff_hot, because ifdd_int's preset still needs about 4 us after the bias, and at ss_cold the loop was within 1% only 28.9 us after the first edge, with a ripple of 1.26% over the last 10 periods. tb_hold's reference, stopped 24.75 us after its first edge, left 3.2% of error in hold at ss_cold. The reference starts at 10 us again. A preset that settles within 1 us of the bias is part of R27 and not yet in the design.
 - **The integrator's clean start and the paired samples exposed a frame fault at ss_cold.** Three changes for R25 and R26 were built and run together in tb_lock, with the reference from 5 us (extracted core, the rest schematic). ifdd_int had its sink bias boosted and its preset replica scaled by four while init is high, which gave start_gain_pct of 102% and plates above -1 mV after init at every corner in tb_int_start. phase_gen shared C3 and C4 as a pair of one frame, REFD and the divider were reset by rst_n, and C3 and C4 were cleared while loop_en is low. tt and ff_hot locked 12.2 and 15.5 us after the first edge, and tb_stop's resume case at tt read 0.27% against 9.8% before. At ss_cold the clock starts about 6% slow, and the loop drove it to 16.5% slow before it turned, so the run ended 2.3% off. A run with phase_gen's inner nodes saved showed the cause. When the clock is slower than the reference, a frame's oscillator pulse runs past the next REFD rise, so C2 of one frame and C1 of the next both lose the overlap, and the frame parity that allows C4 one share a frame aliases when two REFD rises fall between two OSCD falls. Three windows then integrated V3 - V4 of +40, +63 and +17 mV where about -15 mV was right. The design's own integrator had hidden this. Its offset current after init pulls Vh down, which at ss_cold speeds the slow clock up. A fourth change gives each frame its own oscillator pulse, exactly one OSC period from the first OSC rise after the frame starts, lets a frame start only once the previous pulse has been shared, and clears a pair flag at each window. Its first cut still moved Vh 17 mV the wrong way at ss_cold, because a latch's set and clear released on the same OSC edge. With that mended, tb_lock locked 22.5, 12.2 and 18.1 us after the first edge at ss_cold, tt and ff_hot, with locked errors of 0.18, 0.10 and 0.02% (reference from 5 us). tb_hold, the mismatch samples, tb_stop and tb_phase_gen at ss_cold have not yet run on the four changes together, so none of them is in the design, and R25 and R26 stay open.
+- **Lock took 48.3 us with ff MOS and wcs passives.** tb_lock at the crossing of ff MOS with wcs res, cap and hbt (1.32 V, 70 C) locked 48.3 us after the first reference edge, 48.4 us at 1.08 V, against 45 us (make crossing-lock, extracted core, the rest schematic). The preset is a replica of the VCO's tuning device, and the VCO's 1 MHz point follows the rppd and cap_cmim corners, 0.08 V each at ff (tb_vco with wcs res alone and with wcs cap alone), so the clock started 29% slow. No preset without trim can follow the passives. The time went in the loop. phase_gen ran REFD and OSCD free, so with the clock 7% or more off their pulses paired with pulses of other frames, and windows integrated V3 - V4 of either sign for 10 us or more. Three attempts are recorded, each run at ff_wcs, ss_bcs, tt, ss_cold and ff_hot.
+  - Attempt 1. The preset replica's current lowered from 0.9 to 0.68 of the bias current, about 90 mV lower. ff_wcs locked in 42.3 us, but ss_cold took 45.1 us, ss_bcs 44.0 us and ff_hot 29.0 us, because a fast start also met mixed frames. Left out.
+  - Attempt 2. ifdd_int's sink bias charged while init is high from a diode at eight times the current, which gave 102% of the gain 1 us after init and plates above -1 mV (tb_int_start, R25). With the free-running phase_gen ff_wcs took 50.8 us, tt 29.8 us and ff_hot 43.6 us, and 46.3 us at ff_wcs with the preset also lowered. Left out.
+  - Attempt 3. Frames as the plan gives them. A frame starts on a REF rise once the last oscillator pulse has ended, its oscillator pulse is one OSC period from the first OSC rise after the frame start, and each path shares once a frame. A first version that waited for C2's share before the next frame made frames of three periods near lock, and tt took 41.6 us. With the frame waiting only for the end of the oscillator pulse, and the sink bias of attempt 2, ff_wcs locked in 33.2 us and every corner within 26.4 us, but model_agreement rose from 36.3 to 42.2% at ff_hot, over a tenth worse, because the integrator then put out about 15 nA into the first windows and the clock overshot 3%. Without the sink bias change, ff_wcs locked in 32.6 us, ff_hot in 14.2 us, tt in 18.3 us and ss_cold in 22.9 us. This is the design now, and the sink bias of R25 stays open.
+- **A frame start near an OSC rise threw one mismatch sample 1.5% slow.** In the .ci/run of commit 40a2681, mismatch sample 2 of tb_lock at tt was within 1% from 28 us, with the OSC rise drifting across the REF rise by about 2 ns a period. At 62 us, with the two edges within a few ns, V3 - V4 of the next window read about +90 mV where a few mV was right, and the clock went 1.5% slow. The frame start reaches OSCD's flip-flop, and the end of the oscillator pulse reaches REFD's, without a synchronizer, so a near-coincident pair of edges can give a runt pulse. The run saved no inner node of phase_gen, so which flip-flop failed is not traced. Not mended.
 
 ## Flow
 

@@ -101,6 +101,6 @@ The pair's gate and the switches add about 76 fF to C3 and C4, so beta is 0.45 t
 | ss_cold | 20.63, 24.87 | 12.53, 18.25 | 8.10, 6.62 | 17.1 |
 | ff_hot | 10.43, 16.12 | 4.85, 10.54 | 5.58, 5.59 | 35.3 |
 
-The model locks 4 to 7 us sooner than the transistors. loop_en rises within 0.15 us of tb_lock's at tt and ff_hot and 1.5 us later at ss_cold, where the transistors' first periods are 64% fast while bias_core settles (design review R27). The loop part differs because the transistors' first windows push the clock the wrong way, by the integrator's state after init (design review R25), which the model leaves out by design (doc/failures.md, model). model_agreement stays unmet on this circuit.
+In the .ci/run of commit 40a2681 the model locks 3 to 7 us sooner than the transistors. loop_en rises within 0.15 us of tb_lock's at tt and ff_hot and 1.5 us later at ss_cold, where the transistors' first periods are 64% fast while bias_core settles (design review R27). The loop part differs because the transistors' first windows push the clock the wrong way, by the integrator's state after init (design review R25), which the model leaves out by design (doc/failures.md, model). model_agreement stays unmet on this circuit.
 
-doc/model_sweep.md lists the model over presets from 0.7 to 1.3 MHz, duty cycles of 38, 50 and 63% and a 1 ms wait, on the same block figures. The duty cycle moves no lock time. At tt every preset locks within 45 us but 1.3 MHz (53.5 us). At ss_cold 0.7, 1.1 and 1.3 MHz do not lock within the 55 us burst and 0.9 and 1.2 MHz take 48 and 53.7 us, and at ff_hot 1.2 MHz settles 10.6% off. No transistor run has checked these cases.
+doc/model_sweep.md lists the model over presets from 0.7 to 1.3 MHz, duty cycles of 38, 50 and 63% and a 1 ms wait, on the same block figures, with the frame rules above. The duty cycle moves no lock time. Every preset locks within 30 us at every corner, and the 1 ms wait gives 11.9, 19.3 and 12.2 us at tt, ss_cold and ff_hot. No transistor run has checked these cases.

@@ -8,7 +8,7 @@ We check it in Icarus Verilog with a self-checking testbench and a reset test, a
 
 ## Testbench
 
-tests/sequencer/sequencer_tb.sv drives the RTL from behavioural sources. OSC is a clock whose period each case sets, and which can step once a frame. REF is a 1 MHz clock with a set duty cycle that stops after a set number of rises, low after whole periods, high on a rise, or low inside a cut pulse. ref4 comes from REF as phase_gen makes it. REFD toggles on each REF rise and ref4 on each REFD fall, and neither flip-flop is reset.
+tests/sequencer/sequencer_tb.sv drives the RTL from behavioural sources. OSC is a clock whose period each case sets, and which can step once a frame. REF is a 1 MHz clock with a set duty cycle that stops after a set number of rises, low after whole periods, high on a rise, or low inside a cut pulse. ref4 comes from REF as phase_gen's divider makes it. Its first flip-flop toggles on each REF rise and ref4 on each fall of the first, and neither flip-flop is reset.
 
 A monitor samples the outputs on every OSC falling edge and counts a failure when
 
@@ -104,4 +104,4 @@ The worst setup path starts at an input. Its slack is the 400 ns period less the
 
 The power run reads the routed database and its extracted parasitics with the typical Liberty, sets osc to 1000 ns, gives ref4 an activity of 0.5 per cycle (a change every 2 us) and holds rst_n still. It gives 2.570 uW, of which the flip-flops take 1.666 uW, the combinational cells 0.611 uW and the clock tree 0.293 uW. The same run with report_power -instances shows each flip-flop drawing 47 to 83 nW, most of it inside the cell on the clock pin, so the figure depends little on the data activity we set.
 
-That is twice the plan's 1.3 uW for 40 flip-flops. The sequencer is part of the IP and runs on its supply, but in d_cosim, so tb_lock's power leaves it out. Beside the 3.41 uW that tb_lock measured at tt in the .ci/run of commit 8afb877 (README), it takes the IP to about 6.0 uW, so the power row of the specification is missed (signoff/pending, doc/failures.md).
+That is twice the plan's 1.3 uW for 40 flip-flops. The sequencer is part of the IP and runs on its supply, but in d_cosim, so tb_lock's power leaves it out. Beside the 3.57 uW that tb_lock measured at tt in the .ci/run of commit 40a2681 (README), it takes the IP to about 6.1 uW, so the power row of the specification is missed (signoff/pending, doc/failures.md).
