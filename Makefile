@@ -114,6 +114,29 @@ crossing-lock: all build/crossing_lock/crossing_lock.toml
 	signoff sim build/crossing_lock/crossing_lock.toml tb_lock --corner $(LOCK_CROSSINGS) --samples 0 -j 3 \
 	  --out build/crossing_lock/run
 
+# tb_lock and tb_hold at the reference phases of tb/reference_phase.toml, whose rows are the
+# specification's power-up and hold rows. Three tb_lock runs of 80 us, one of 100 us and one tb_hold run of
+# 109 us, side by side.
+PHASE_LOCKS := tt_ref_374,tt_ref_628,tt_ref_634,tt_ref_664
+PHASE_STOPS := tt_stop_374
+
+.PHONY: reference-phase
+
+build/reference_phase/reference_phase.toml: tb/reference_phase.toml signoff/peatagclock.toml Makefile
+	@mkdir -p build/reference_phase
+	@{ cat tb/reference_phase.toml; echo; \
+	   sed -n '/^\[library\]/,/^options/p' signoff/peatagclock.toml; \
+	   printf '[[bench]]\nname = "tb_lock"\ndeck = "tb/tb_lock.spice"\npost = "tclsh meas/lock_figures.tcl"\nminutes = 120\n'; \
+	   printf '[[bench]]\nname = "tb_hold"\ndeck = "tb/tb_hold.spice"\npost = "tclsh meas/hold_figures.tcl"\nminutes = 150\n'; \
+	 } >$@
+
+reference-phase: all build/reference_phase/reference_phase.toml
+	signoff sim build/reference_phase/reference_phase.toml tb_lock --corner $(PHASE_LOCKS) --samples 0 -j 4 \
+	  --out build/reference_phase/lock & lock=$$!; \
+	signoff sim build/reference_phase/reference_phase.toml tb_hold --corner $(PHASE_STOPS) --samples 0 \
+	  --out build/reference_phase/hold; hold=$$?; \
+	wait $$lock && exit $$hold
+
 clean:
 	rm -rf build
 

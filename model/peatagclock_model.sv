@@ -215,7 +215,7 @@ module peatagclock_model #(
   // PHASE_GEN STATE
   bit ref_level, ref_late, ref_later;
   bit osc_level, osc_late, osc_later;
-  bit refd, started, oscd, half;
+  bit refd, started, oscd, oscd_rise, oscd_fall, polarity, half;
   bit frame, pair, shared1, shared2;
   bit pulsed1, pulsed2, sampled3, sampled4, charged, oscin, stuck;
   bit chg1, chg2, window;
@@ -249,7 +249,11 @@ module peatagclock_model #(
       sampled3 = 0;
       sampled4 = 0;
     end else if (refd) started = 1;
-    if (!started) oscd = 0;
+    if (!started) begin
+      oscd_rise = 0;
+      oscd_fall = 0;
+    end
+    oscd = oscd_rise || oscd_fall;
     if (refd) shared1 = 0;
     if (oscd) shared2 = 0;
 
@@ -270,26 +274,36 @@ module peatagclock_model #(
     window = refd && sampled3 && sampled4 && !stuck;
   endtask
 
-  // A frame starts on a REF rise once the oscillator pulse of the last frame has ended.
+  // A frame starts on a REF rise once the oscillator pulse of the last frame has ended and C2 has
+  // shared it.
   task automatic reference_rise();
     bit refd_next;
     if (rst_n === 1'b1) begin
       if (half) ref4 = !ref4;
       half = !half;
     end
-    refd_next = loop_en === 1'b1 && !refd && ready();
+    refd_next = loop_en === 1'b1 && !refd && ready() && shared2;
     if (refd_next) frame = !frame;
     refd = refd_next;
     settle_logic();
   endtask
 
-  // The oscillator pulse is one OSC period from the first OSC rise of a frame that has none.
-  task automatic oscillator_rise();
-    bit oscd_next;
+  // The oscillator pulse is one OSC period from the first OSC edge, rise or fall, of a frame that has
+  // none. polarity remembers which edge it began on.
+  task automatic oscillator_edge(bit rising);
+    bit next;
     if (started) begin
-      oscd_next = !oscd && !ready();
-      if (oscd && !oscd_next) pair = !pair;
-      oscd = oscd_next;
+      if (rising) begin
+        next = !oscd_rise && !oscd_fall && !ready();
+        if (oscd_rise && !next) pair = !pair;
+        if (next && !oscd_rise) polarity = 0;
+        oscd_rise = next;
+      end else begin
+        next = !oscd_fall && !oscd_rise && !ready();
+        if (oscd_fall && !next) pair = !pair;
+        if (next && !oscd_fall) polarity = 1;
+        oscd_fall = next;
+      end
     end
     settle_logic();
   endtask
@@ -321,7 +335,7 @@ module peatagclock_model #(
     share1 = !refd && ref_late && !shared1;
     share2 = !oscd && osc_late && !shared2;
     clear1 = !started || !(refd || ref_level || ref_later);
-    clear2 = !started || !(oscd || osc_level || osc_later);
+    clear2 = !started || !(oscd || (osc_level ^ polarity) || osc_later);
     if (share1) begin
       mean = (c1_ff * v1 + c3_ff * v3) / (c1_ff + c3_ff);
       v1 = mean;
@@ -407,6 +421,7 @@ module peatagclock_model #(
   initial begin
     real dt, fref, t_release, t_end, cm, loop_gain, loop_low, loop_high, enable_s;
     real ref_before, osc_before, ref_fraction, osc_fraction, done;
+    bit osc_rising;
     int reference_edges;
     real first_edge, last_edge;
 
@@ -464,8 +479,13 @@ module peatagclock_model #(
         ref_fraction = ($floor(ref_phase) - ref_before) / (ref_phase - ref_before);
         if ((t_ns + ref_fraction * STEP_NS) * 1e-9 > t_end - dt / 2.0) ref_fraction = 2.0;
       end
+      osc_rising = 1;
       if ($floor(osc_phase) > $floor(osc_before))
         osc_fraction = ($floor(osc_phase) - osc_before) / (osc_phase - osc_before);
+      else if ($floor(osc_phase - osc_duty) > $floor(osc_before - osc_duty) && t_ns * 1e-3 >= osc_start_us) begin
+        osc_fraction = ($floor(osc_phase - osc_duty) - (osc_before - osc_duty)) / (osc_phase - osc_before);
+        osc_rising = 0;
+      end
 
       // EDGES INSIDE THE STEP, IN ORDER
       done = 0.0;
@@ -478,8 +498,8 @@ module peatagclock_model #(
       if (osc_fraction <= 1.0) begin
         advance((osc_fraction - done) * dt);
         done = osc_fraction;
-        record_clock_edge(t_ns * 1e-9 + osc_fraction * dt);
-        oscillator_rise();
+        if (osc_rising) record_clock_edge(t_ns * 1e-9 + osc_fraction * dt);
+        oscillator_edge(osc_rising);
       end
       if (ref_fraction > osc_fraction && ref_fraction <= 1.0) begin
         advance((ref_fraction - done) * dt);
@@ -494,7 +514,7 @@ module peatagclock_model #(
       ref_late = ref_level;
       ref_level = ref_phase >= 0.0 && t_ns * 1e-9 < t_end && (ref_phase - $floor(ref_phase)) < duty;
       osc_later = osc_late;
-      osc_late = osc_level;
+      osc_late = osc_level ^ polarity;
       osc_level = t_ns * 1e-3 >= osc_start_us && (osc_phase - $floor(osc_phase)) < osc_duty;
       share_and_clear();
       osc = osc_level;

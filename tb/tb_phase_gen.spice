@@ -4,7 +4,7 @@ phase_gen pulse pairing, share and clear timing, gaps and power
 * trtol is 1, as in the whole-circuit benches.
 .options trtol=1
 
-.param tref=1u tosc=1u dref=0.5 dosc=0.5 ten=3u tstop=1 toff=1
+.param tref=1u tosc=1u dref=0.5 dosc=0.5 tdosc=0.37u ten=3u tstop=1 toff=1
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -33,7 +33,7 @@ vosc osc 0 pwl(0 0
 + 0.5n {0.5*vdd} 1n {1*vdd}
 + {dosc*tosc} {vdd}
 + {dosc*tosc+0.5n} {0.5*vdd} {dosc*tosc+1n} {0*vdd}
-+ {tosc} 0) r=0 td=0.37u
++ {tosc} 0) r=0 td={tdosc}
 ven loop_en 0 pwl(0 0 {ten} 0 {ten + 0.5n} {0.25*vdd} {ten + 1n} {0.5*vdd} {ten + 1.5n} {0.75*vdd} {ten + 2n} {vdd}
 + {toff} {vdd} {toff + 0.5n} {0.75*vdd} {toff + 1n} {0.5*vdd} {toff + 1.5n} {0.25*vdd} {toff + 2n} 0)
 
@@ -74,6 +74,7 @@ let on1 = v(chg1) / vsup
 let on2 = v(chg2) / vsup
 let open = (1 - v(chg1) / vsup) * (1 - v(chg2) / vsup) * (1 - v(dump) / vsup)
 let clash = (v(share1) * (v(chg1) + v(clear1)) + v(clear1) * v(chg1) + v(share2) * (v(chg2) + v(clear2)) + v(clear2) * v(chg2)) / vsup / vsup
+let overlap = v(window) * (v(share1) + v(share2)) / vsup / vsup
 meas tran a1 when v(share1)=half rise=3
 meas tran b1 when v(share1)=half rise=4
 meas tran a2 when v(share2)=half rise=3
@@ -89,6 +90,7 @@ meas tran gap2 trig v(share2) val=half fall=3 targ v(clear2) val=half rise=3
 meas tran window_width trig v(window) val=half rise=2 targ v(window) val=half fall=2
 meas tran open_time integ open from=4u to=14u
 meas tran clash_time integ clash from=4u to=14u
+meas tran overlap_time integ overlap from=4u to=14u
 let fast_diff_ns = (c1 - c2) * 1e9
 let fast_diff_error_ns = fast_diff_ns - (1u - 0.95u) * 1e9
 let fast_share1_ns = share1_width * 1e9
@@ -100,6 +102,7 @@ let fast_gap2_ns = gap2 * 1e9
 let fast_window_ns = window_width * 1e9
 let fast_open_ns = open_time * 1e9
 let fast_clash_ns = clash_time * 1e9
+let fast_overlap_ns = overlap_time * 1e9
 echo "fast_diff_ns = $&fast_diff_ns"
 echo "fast_diff_error_ns = $&fast_diff_error_ns"
 echo "fast_share1_ns = $&fast_share1_ns"
@@ -111,6 +114,7 @@ echo "fast_gap2_ns = $&fast_gap2_ns"
 echo "fast_window_ns = $&fast_window_ns"
 echo "fast_open_ns = $&fast_open_ns"
 echo "fast_clash_ns = $&fast_clash_ns"
+echo "fast_overlap_ns = $&fast_overlap_ns"
 
 * SLOW OSCILLATOR, REFERENCE DUTY 63%, OSCILLATOR DUTY 70%
 alterparam tosc=1.05u
@@ -124,6 +128,7 @@ let on1 = v(chg1) / vsup
 let on2 = v(chg2) / vsup
 let open = (1 - v(chg1) / vsup) * (1 - v(chg2) / vsup) * (1 - v(dump) / vsup)
 let clash = (v(share1) * (v(chg1) + v(clear1)) + v(clear1) * v(chg1) + v(share2) * (v(chg2) + v(clear2)) + v(clear2) * v(chg2)) / vsup / vsup
+let overlap = v(window) * (v(share1) + v(share2)) / vsup / vsup
 meas tran a1 when v(share1)=half rise=3
 meas tran b1 when v(share1)=half rise=4
 meas tran a2 when v(share2)=half rise=3
@@ -138,6 +143,7 @@ meas tran gap1 trig v(share1) val=half fall=3 targ v(clear1) val=half rise=3
 meas tran gap2 trig v(share2) val=half fall=3 targ v(clear2) val=half rise=3
 meas tran open_time integ open from=4u to=14u
 meas tran clash_time integ clash from=4u to=14u
+meas tran overlap_time integ overlap from=4u to=14u
 let slow_diff_ns = (c1 - c2) * 1e9
 let slow_diff_error_ns = slow_diff_ns - (1u - 1.05u) * 1e9
 let slow_share1_ns = share1_width * 1e9
@@ -148,6 +154,7 @@ let slow_gap1_ns = gap1 * 1e9
 let slow_gap2_ns = gap2 * 1e9
 let slow_open_ns = open_time * 1e9
 let slow_clash_ns = clash_time * 1e9
+let slow_overlap_ns = overlap_time * 1e9
 echo "slow_diff_ns = $&slow_diff_ns"
 echo "slow_diff_error_ns = $&slow_diff_error_ns"
 echo "slow_share1_ns = $&slow_share1_ns"
@@ -158,11 +165,50 @@ echo "slow_gap1_ns = $&slow_gap1_ns"
 echo "slow_gap2_ns = $&slow_gap2_ns"
 echo "slow_open_ns = $&slow_open_ns"
 echo "slow_clash_ns = $&slow_clash_ns"
+echo "slow_overlap_ns = $&slow_overlap_ns"
+
+* OSCILLATOR RISE DRIFTING ACROSS THE REFERENCE RISE
+* OSC runs 0.05% fast, so its rise moves 0.5 ns a period against REF's, from about
+* 6 ns after it at 10 us to 6 ns before it at 35 us. Each of frames 3 to 14 must
+* give C1 - C2 = Tref - Tosc, and no window may be open during a share.
+alterparam tosc=0.9995u
+alterparam dref=0.5
+alterparam dosc=0.5
+alterparam tdosc=0.5185u
+reset
+tran 1n 50u 0 1n
+let vsup = v(vdd)[0]
+let half = vsup / 2
+let on1 = v(chg1) / vsup
+let on2 = v(chg2) / vsup
+let overlap = v(window) * (v(share1) + v(share2)) / vsup / vsup
+meas tran overlap_time integ overlap from=4u to=50u
+let worst = 0
+let frame = 3
+while frame < 15
+  let next = frame + 1
+  meas tran a1 when v(share1)=half rise=$&frame
+  meas tran b1 when v(share1)=half rise=$&next
+  meas tran a2 when v(share2)=half rise=$&frame
+  meas tran b2 when v(share2)=half rise=$&next
+  meas tran c1 integ on1 from=a1 to=b1
+  meas tran c2 integ on2 from=a2 to=b2
+  let error = abs((c1 - c2) - (1u - 0.9995u))
+  if error > worst
+    let worst = error
+  end
+  let frame = frame + 1
+end
+let drift_diff_error_ns = worst * 1e9
+let drift_overlap_ns = overlap_time * 1e9
+echo "drift_diff_error_ns = $&drift_diff_error_ns"
+echo "drift_overlap_ns = $&drift_overlap_ns"
 
 * 1 MHZ FOR POWER, THEN THE REFERENCE STOPS AND THE LOOP IS DISABLED
 alterparam tosc=1u
 alterparam dref=0.5
 alterparam dosc=0.5
+alterparam tdosc=0.37u
 alterparam tstop=13.2u
 alterparam toff=16u
 reset

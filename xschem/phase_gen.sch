@@ -57,12 +57,13 @@ C {lab_pin.sym} 90 980 0 1 {name=l_xdiv4_Q sig_type=std_logic lab=ref4}
 C {lab_pin.sym} 90 1000 0 1 {name=l_xdiv4_Q_N sig_type=std_logic lab=div4_n}
 T {dfrbp_1: REF / 4 for the sequencer} -90 1075 0 0 0.25 0.25 {}
 T {FRAMES} 500 -150 0 0 0.6 0.6 {}
-C {sg13g2_stdcells/sg13g2_and3_1.sym} 600 0 0 0 {name=xrefdd VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 540 -40 0 0 {name=l_xrefdd_A sig_type=std_logic lab=refd_n}
-C {lab_pin.sym} 540 0 0 0 {name=l_xrefdd_B sig_type=std_logic lab=ready}
-C {lab_pin.sym} 540 40 0 0 {name=l_xrefdd_C sig_type=std_logic lab=en}
+C {sg13g2_stdcells/sg13g2_and4_1.sym} 600 0 0 0 {name=xrefdd VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 -60 0 0 {name=l_xrefdd_A sig_type=std_logic lab=refd_n}
+C {lab_pin.sym} 540 -20 0 0 {name=l_xrefdd_B sig_type=std_logic lab=ready}
+C {lab_pin.sym} 540 20 0 0 {name=l_xrefdd_C sig_type=std_logic lab=en}
+C {lab_pin.sym} 540 60 0 0 {name=l_xrefdd_D sig_type=std_logic lab=shared2}
 C {lab_pin.sym} 660 0 0 1 {name=l_xrefdd_X sig_type=std_logic lab=refd_d}
-T {and3_1: a frame starts on a REF rise once the last oscillator pulse has ended} 510 75 0 0 0.25 0.25 {}
+T {and4_1: a frame starts on a REF rise once the last oscillator pulse has ended and C2 has shared it} 510 95 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 200 0 0 {name=xrefd VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 510 180 0 0 {name=l_xrefd_CLK sig_type=std_logic lab=ref}
 C {lab_pin.sym} 510 200 0 0 {name=l_xrefd_D sig_type=std_logic lab=refd_d}
@@ -104,18 +105,60 @@ C {lab_pin.sym} 540 1380 0 0 {name=l_xstartn_A sig_type=std_logic lab=en}
 C {lab_pin.sym} 540 1420 0 0 {name=l_xstartn_B sig_type=std_logic lab=started}
 C {lab_pin.sym} 660 1400 0 1 {name=l_xstartn_Y sig_type=std_logic lab=started_n}
 T {nand2_1: latch, cleared while the loop is off} 510 1475 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 600 1600 0 0 {name=xoscdd VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 540 1580 0 0 {name=l_xoscdd_A sig_type=std_logic lab=oscd}
-C {lab_pin.sym} 540 1620 0 0 {name=l_xoscdd_B sig_type=std_logic lab=ready}
-C {lab_pin.sym} 660 1600 0 1 {name=l_xoscdd_Y sig_type=std_logic lab=oscd_d}
-T {nor2_1: one oscillator pulse for a frame that has none} 510 1675 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 1800 0 0 {name=xoscd VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 510 1780 0 0 {name=l_xoscd_CLK sig_type=std_logic lab=oscb}
-C {lab_pin.sym} 510 1800 0 0 {name=l_xoscd_D sig_type=std_logic lab=oscd_d}
-C {lab_pin.sym} 510 1820 0 0 {name=l_xoscd_RESET_B sig_type=std_logic lab=started}
-C {lab_pin.sym} 690 1780 0 1 {name=l_xoscd_Q sig_type=std_logic lab=oscd}
-C {lab_pin.sym} 690 1800 0 1 {name=l_xoscd_Q_N sig_type=std_logic lab=oscd_n}
-T {dfrbp_1: OSCD, one OSC period from the first OSC rise of the frame} 510 1875 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nor3_1.sym} 600 1600 0 0 {name=xoscrd VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 1560 0 0 {name=l_xoscrd_A sig_type=std_logic lab=oscd_rise}
+C {lab_pin.sym} 540 1600 0 0 {name=l_xoscrd_B sig_type=std_logic lab=ready}
+C {lab_pin.sym} 540 1640 0 0 {name=l_xoscrd_C sig_type=std_logic lab=oscd_fall}
+C {lab_pin.sym} 660 1600 0 1 {name=l_xoscrd_Y sig_type=std_logic lab=oscd_rise_d}
+T {nor3_1: a pulse from the next OSC rise for a frame that has none} 510 1695 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 1800 0 0 {name=xoscr VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 510 1780 0 0 {name=l_xoscr_CLK sig_type=std_logic lab=oscb}
+C {lab_pin.sym} 510 1800 0 0 {name=l_xoscr_D sig_type=std_logic lab=oscd_rise_d}
+C {lab_pin.sym} 510 1820 0 0 {name=l_xoscr_RESET_B sig_type=std_logic lab=started}
+C {lab_pin.sym} 690 1780 0 1 {name=l_xoscr_Q sig_type=std_logic lab=oscd_rise}
+C {lab_pin.sym} 690 1800 0 1 {name=l_xoscr_Q_N sig_type=std_logic lab=oscd_rise_n}
+T {dfrbp_1: one OSC period from an OSC rise} 510 1895 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nor3_1.sym} 600 2000 0 0 {name=xoscfd VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 1960 0 0 {name=l_xoscfd_A sig_type=std_logic lab=oscd_fall}
+C {lab_pin.sym} 540 2000 0 0 {name=l_xoscfd_B sig_type=std_logic lab=ready}
+C {lab_pin.sym} 540 2040 0 0 {name=l_xoscfd_C sig_type=std_logic lab=oscd_rise}
+C {lab_pin.sym} 660 2000 0 1 {name=l_xoscfd_Y sig_type=std_logic lab=oscd_fall_d}
+T {nor3_1: a pulse from the next OSC fall for a frame that has none} 510 2095 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 2200 0 0 {name=xoscn VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 560 2200 0 0 {name=l_xoscn_A sig_type=std_logic lab=oscb}
+C {lab_pin.sym} 640 2200 0 1 {name=l_xoscn_Y sig_type=std_logic lab=oscb_n}
+T {inv_1: OSC falls clock the second flip-flop} 510 2295 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 2400 0 0 {name=xoscf VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 510 2380 0 0 {name=l_xoscf_CLK sig_type=std_logic lab=oscb_n}
+C {lab_pin.sym} 510 2400 0 0 {name=l_xoscf_D sig_type=std_logic lab=oscd_fall_d}
+C {lab_pin.sym} 510 2420 0 0 {name=l_xoscf_RESET_B sig_type=std_logic lab=started}
+C {lab_pin.sym} 690 2380 0 1 {name=l_xoscf_Q sig_type=std_logic lab=oscd_fall}
+C {lab_pin.sym} 690 2400 0 1 {name=l_xoscf_Q_N sig_type=std_logic lab=oscd_fall_n}
+T {dfrbp_1: one OSC period from an OSC fall} 510 2495 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} 600 2600 0 0 {name=xoscd VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 2580 0 0 {name=l_xoscd_A sig_type=std_logic lab=oscd_rise}
+C {lab_pin.sym} 540 2620 0 0 {name=l_xoscd_B sig_type=std_logic lab=oscd_fall}
+C {lab_pin.sym} 660 2600 0 1 {name=l_xoscd_X sig_type=std_logic lab=oscd}
+T {or2_1: OSCD, the oscillator pulse from the first OSC edge of the frame} 510 2695 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 2800 0 0 {name=xoscdn VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 560 2800 0 0 {name=l_xoscdn_A sig_type=std_logic lab=oscd}
+C {lab_pin.sym} 640 2800 0 1 {name=l_xoscdn_Y sig_type=std_logic lab=oscd_n}
+T {inv_1: minimum} 510 2895 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 3000 0 0 {name=xpolarity VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 2980 0 0 {name=l_xpolarity_A sig_type=std_logic lab=oscd_fall_n}
+C {lab_pin.sym} 540 3020 0 0 {name=l_xpolarity_B sig_type=std_logic lab=polarity_n}
+C {lab_pin.sym} 660 3000 0 1 {name=l_xpolarity_Y sig_type=std_logic lab=polarity}
+T {nand2_1: latch, set by a pulse from an OSC fall} 510 3095 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 3200 0 0 {name=xpolarityn VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 3180 0 0 {name=l_xpolarityn_A sig_type=std_logic lab=oscd_rise_n}
+C {lab_pin.sym} 540 3220 0 0 {name=l_xpolarityn_B sig_type=std_logic lab=polarity}
+C {lab_pin.sym} 660 3200 0 1 {name=l_xpolarityn_Y sig_type=std_logic lab=polarity_n}
+T {nand2_1: latch, cleared by a pulse from an OSC rise} 510 3295 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_xor2_1.sym} 600 3400 0 0 {name=xoscp VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 3380 0 0 {name=l_xoscp_A sig_type=std_logic lab=oscb}
+C {lab_pin.sym} 540 3420 0 0 {name=l_xoscp_B sig_type=std_logic lab=polarity}
+C {lab_pin.sym} 660 3400 0 1 {name=l_xoscp_X sig_type=std_logic lab=oscp}
+T {xor2_1: OSC, inverted after a pulse from a fall, so C2 shares in the half period after its pulse} 510 3495 0 0 0.25 0.25 {}
 T {STEERING} 1100 -150 0 0 0.6 0.6 {}
 C {sg13g2_stdcells/sg13g2_nand3_1.sym} 1200 0 0 0 {name=xc1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1140 -40 0 0 {name=l_xc1_A sig_type=std_logic lab=en}
@@ -192,7 +235,7 @@ C {lab_pin.sym} 1860 1600 0 1 {name=l_xshared1n_Y sig_type=std_logic lab=shared1
 T {nand2_1: latch, cleared by the reference pulse} 1710 1675 0 0 0.25 0.25 {}
 T {OSCILLATOR PATH SHARE AND CLEAR} 2300 -150 0 0 0.6 0.6 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2400 0 0 0 {name=xoscdly1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2360 0 0 0 {name=l_xoscdly1_A sig_type=std_logic lab=oscb}
+C {lab_pin.sym} 2360 0 0 0 {name=l_xoscdly1_A sig_type=std_logic lab=oscp}
 C {lab_pin.sym} 2440 0 0 1 {name=l_xoscdly1_X sig_type=std_logic lab=osc_late}
 T {dlygate4sd3_1: share2 starts after chg2 has turned off} 2310 75 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2400 200 0 0 {name=xoscdly2 VDD=vdd VSS=vss prefix=sg13g2_}
@@ -204,17 +247,17 @@ C {lab_pin.sym} 2340 360 0 0 {name=l_xshare2_A sig_type=std_logic lab=oscd_n}
 C {lab_pin.sym} 2340 400 0 0 {name=l_xshare2_B sig_type=std_logic lab=osc_late}
 C {lab_pin.sym} 2340 440 0 0 {name=l_xshare2_C sig_type=std_logic lab=shared2_n}
 C {lab_pin.sym} 2460 400 0 1 {name=l_xshare2_X sig_type=std_logic lab=share2}
-T {and3_1: C2 to C4 once, while OSC is high after the oscillator pulse} 2310 475 0 0 0.25 0.25 {}
+T {and3_1: C2 to C4 once, in the half period after the oscillator pulse} 2310 475 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 600 0 0 {name=xshare2b VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2360 600 0 0 {name=l_xshare2b_A sig_type=std_logic lab=share2}
 C {lab_pin.sym} 2440 600 0 1 {name=l_xshare2b_Y sig_type=std_logic lab=share2_b}
 T {inv_1: drives the share PMOS} 2310 675 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_or3_1.sym} 2400 800 0 0 {name=xbusy2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2340 760 0 0 {name=l_xbusy2_A sig_type=std_logic lab=oscd}
-C {lab_pin.sym} 2340 800 0 0 {name=l_xbusy2_B sig_type=std_logic lab=oscb}
+C {lab_pin.sym} 2340 800 0 0 {name=l_xbusy2_B sig_type=std_logic lab=oscp}
 C {lab_pin.sym} 2340 840 0 0 {name=l_xbusy2_C sig_type=std_logic lab=osc_later}
 C {lab_pin.sym} 2460 800 0 1 {name=l_xbusy2_X sig_type=std_logic lab=busy2}
-T {or3_1: OSC undelayed ends clear2 before chg2 starts} 2310 875 0 0 0.25 0.25 {}
+T {or3_1: oscp undelayed ends clear2 before chg2 starts} 2310 875 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2400 1000 0 0 {name=xclear2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2340 980 0 0 {name=l_xclear2_A sig_type=std_logic lab=busy2}
 C {lab_pin.sym} 2340 1020 0 0 {name=l_xclear2_B sig_type=std_logic lab=started}

@@ -15,9 +15,9 @@ peatagclock is the self-calibrating 1 MHz system clock of a passive UHF RFID tag
  vdd ──► bias_core (beta multiplier, rppd, start-up) ── ib_tvc, ib_vco, ib_int
 ```
 
-The iFDD compares periods in frames. A frame starts on a REF rise, and its reference pulse REFD lasts exactly one reference period. Its oscillator pulse OSCD lasts exactly one VCO period, from the first VCO rise after the frame start. One current source charges C1 while REFD is high and OSCD low and C2 while OSCD is high and REFD low, so V1 - V2 is K (Tref - Tosc) for any overlap of the two pulses. Each path shares its capacitor with C3 or C4 once, in the high half of its clock's period after the pulse, and clears it in the low half, on its own clock's edges. A folded-cascode transconductor integrates V3 - V4 onto the hold capacitor during the next frame's reference pulse. The VCO's tuning slope is negative, so a slow clock raises V4 and pulls Vh down, which speeds the clock up.
+The iFDD compares periods in frames. A frame starts on a REF rise, and its reference pulse REFD lasts exactly one reference period. Its oscillator pulse OSCD lasts exactly one VCO period, from the first VCO edge after the frame start, rise or fall. One current source charges C1 while REFD is high and OSCD low and C2 while OSCD is high and REFD low, so V1 - V2 is K (Tref - Tosc) for any overlap of the two pulses. Each path shares its capacitor with C3 or C4 once, in the half period of its clock that follows the pulse, and clears it in the next half, on its own clock's edges. A folded-cascode transconductor integrates V3 - V4 onto the hold capacitor during the next frame's reference pulse. The VCO's tuning slope is negative, so a slow clock raises V4 and pulls Vh down, which speeds the clock up.
 
-The next frame starts on the first REF rise after the oscillator pulse has ended, so every pulse pairs with exactly one pulse of the other clock, also while the clock is tens of percent off. Near lock a frame lasts two reference periods, sometimes three. No share or clear is timed by a resistor or a starved gate, so every flip-flop clock and switch gate inside the IP has an edge of a few ns. The frame logic is reset while loop_en is low, and a free-running divider gives the sequencer the reference divided by four. The integrator's window opens only after the first share of C1. C3 and C4 are cleared by init alone, so they keep their samples through hold.
+The next frame starts on the first REF rise after C2 has shared the oscillator pulse, so every pulse pairs with exactly one pulse of the other clock, also while the clock is tens of percent off, and no window is open while C3 or C4 takes its sample. Because the oscillator pulse starts on either edge, it begins within half a VCO period of the frame start, and near lock C2's share ends before the next REF rise, so a frame lasts two reference periods. It lasts three only while the clock is slow and the pulse began almost half a period late, or during acquisition. No share or clear is timed by a resistor or a starved gate, so every flip-flop clock and switch gate inside the IP has an edge of a few ns. The frame logic is reset while loop_en is low, and a free-running divider gives the sequencer the reference divided by four. The integrator's window opens only after the first share of C1. C3 and C4 are cleared by init alone, so they keep their samples through hold.
 
 ## Blocks
 
@@ -28,12 +28,12 @@ The next frame starts on the first REF rise after the oscillator pulse has ended
 | cap_quad | xschem, four 375 fF cap_cmim, drawn | | xschem/cap_quad.sch, layout/cap_quad.tcl |
 | ifdd_core | xschem, drawn | 22 | xschem/ifdd_core.sch, layout/ifdd_core.tcl |
 | ifdd_int | xschem | 45 | xschem/ifdd_int.sch |
-| phase_gen | xschem of sg13g2_stdcell cells at transistor level | 418 | xschem/phase_gen.sch |
+| phase_gen | xschem of sg13g2_stdcell cells at transistor level | 490 | xschem/phase_gen.sch |
 | vco | xschem, with sg13g2_stdcell cells | 85 | xschem/vco.sch |
 | sequencer | SystemVerilog, run in ngspice through d_cosim and Verilator, and through the kit's OpenROAD flow (107 cells, 21 flip-flops) | | rtl/sequencer.sv, flow/ |
 | top level | hand-written SPICE with the kit's cparasitic wire loads between blocks | 18 | spice/peatagclock.spice, spice/sequencer_io.spice |
 
-The whole circuit holds 630 MOS, against 855 in the first cut. The three drawn blocks pass the kit's KLayout DRC and netgen LVS, and the whole-circuit benches simulate their extracted layouts (capacitance only). doc/layout.md describes them.
+The whole circuit holds 702 MOS, against 855 in the first cut. The three drawn blocks pass the kit's KLayout DRC and netgen LVS, and the whole-circuit benches simulate their extracted layouts (capacitance only). doc/layout.md describes them.
 
 ## Ports
 

@@ -2,7 +2,7 @@
 
 peatagclock is the 1 MHz system clock of a passive UHF RFID tag on IHP SG13G2. It needs no trim. At power-up a current-starved relaxation VCO locks to the 1 MHz clock that the tag's demodulator recovers from the reader's preamble. A frequency-locked loop with an integrating frequency difference detector (iFDD) compares the periods of the two clocks, so the duty cycle of the reference does not move the locked frequency. When the reference stops, the control voltage Vh is frozen on a 2 pF hold capacitor and the clock runs on while the tag replies.
 
-The circuit holds 630 sg13_lv MOS, rppd resistors and cap_cmim capacitors. A start-up sequencer written in SystemVerilog enables the loop, flags lock and asserts hold. tvc_source, cap_quad and ifdd_core are drawn (doc/layout.md), and the other blocks are schematics.
+The circuit holds 702 sg13_lv MOS, rppd resistors and cap_cmim capacitors. A start-up sequencer written in SystemVerilog enables the loop, flags lock and asserts hold. tvc_source, cap_quad and ifdd_core are drawn (doc/layout.md), and the other blocks are schematics.
 
 ## Ports
 

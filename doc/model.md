@@ -4,14 +4,14 @@ model/peatagclock_model.sv is a real-number SystemVerilog model of the whole loo
 
 ## Equations
 
-REF and OSC are phase accumulators. REF advances by fref dt from its first edge and is high for the duty cycle of each period. OSC starts at the first clock edge of the VCO's block run after power-up and advances by f(Vh) dt, with f(Vh) interpolated in the VCO table. Each change of f(Vh) also sets the clock's phase back by the tuning lag times that change, which for changes slower than the lag is a first-order response. A negative lag puts the phase ahead. Rising edges are placed inside a step by interpolation, and the step is split at them, so the ramps and the window start and stop at the edges and not at step boundaries.
+REF and OSC are phase accumulators. REF advances by fref dt from its first edge and is high for the duty cycle of each period. OSC starts at the first clock edge of the VCO's block run after power-up and advances by f(Vh) dt, with f(Vh) interpolated in the VCO table. Each change of f(Vh) also sets the clock's phase back by the tuning lag times that change, which for changes slower than the lag is a first-order response. A negative lag puts the phase ahead. REF rises and both OSC edges are placed inside a step by interpolation, and the step is split at them, so the ramps and the window start and stop at the edges and not at step boundaries.
 
 The frame rules are those of phase_gen:
 
 - The reference divider toggles on every REF rise and ref4 on every second one, whatever the frames do. The frame logic is held reset while loop_en is low.
-- A frame starts on a REF rise once the oscillator pulse of the last frame has ended, and REFD is high for that one period. OSCD is high for one OSC period from the first OSC rise after the frame start.
+- A frame starts on a REF rise once the oscillator pulse of the last frame has ended and C2 has shared it, and REFD is high for that one period. OSCD is high for one OSC period from the first OSC edge after the frame start, rise or fall.
 - C1 charges at K while REFD is high and OSCD low, C2 while OSCD is high and REFD low, both clipped at the top of the ramp.
-- C1 shares with C3 once a frame, while REF is high in the period after REFD falls, and is cleared while REF is low. C2 shares with C4 and is cleared in the same way on OSC, in the period after OSCD falls.
+- C1 shares with C3 once a frame, while REF is high in the period after REFD falls, and is cleared while REF is low. C2 shares with C4 in the half period of OSC that follows OSCD, and is cleared in the next half.
 - A share leaves both plates at their charge-weighted mean, V3 = (C1 V1 + C3 V3) / (C1 + C3), with each plate's capacitance as measured with its switches, the integrator's input pair and its wire. So beta = C1 / (C1 + C3) is below 1/2.
 - init clears C3 and C4. The window is a REFD pulse once both C3 and C4 hold a sample, shut once an oscillator pulse has begun and ended inside it.
 
