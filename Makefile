@@ -74,7 +74,7 @@ block-benches: all
 	@{ echo 'include = "signoff/peatagclock.limits.toml"'; \
 	   sed -n '/^\[library\]/,/^options/p' signoff/peatagclock.toml; \
 	   for bench in $(BLOCK_BENCHES); do \
-	     printf '[[bench]]\nname = "%s"\ndeck = "tb/%s.spice"\n' $$bench $$bench; \
+	     printf '[[bench]]\nname = "%s"\ndeck = "tb/%s.spice"\nminutes = 60\n' $$bench $$bench; \
 	   done; } >build/blocks/blocks.toml
 	@for bench in $(BLOCK_BENCHES); do \
 	  signoff sim build/blocks/blocks.toml $$bench --corner $(CORNER) --samples 0 --out build/blocks/$$bench; \
@@ -92,7 +92,7 @@ crossings: all
 	@{ cat tb/crossings.toml; echo; \
 	   sed -n '/^\[library\]/,/^options/p' signoff/peatagclock.toml; \
 	   for bench in $(CROSSING_BENCHES); do \
-	     printf '[[bench]]\nname = "%s"\ndeck = "tb/%s.spice"\n' $$bench $$bench; \
+	     printf '[[bench]]\nname = "%s"\ndeck = "tb/%s.spice"\nminutes = 60\n' $$bench $$bench; \
 	   done; } >build/crossings/crossings.toml
 	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(JOBS) --out build/crossings/run

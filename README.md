@@ -49,27 +49,27 @@ The whole circuit holds 702 MOS, against 855 in the first cut. The three drawn b
 
 ## Results
 
-The .ci/run of commit 40a2681 on a clean clone took about 66 minutes on 8 cores, with the three runs of make crossing-lock beside it. cap_quad, ifdd_core and tvc_source ended SIGNOFF PASS on their extracted layouts, and peatagclock ended SIGNOFF OPEN. It met 16 of its 19 binding rows at tt, ss_cold and ff_hot and over 8 mismatch samples, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics, and its faults group caught all three faults of that configuration. doc/datasheet.md holds the whole table, power by block, the clock-noise estimate and the plots.
+The .ci/run of commit 02c7cdd on a clean clone took about 105 minutes on 8 cores, with seven other whole-circuit runs and four block runs beside it for most of that time. cap_quad, ifdd_core and tvc_source ended SIGNOFF PASS on their extracted layouts, and peatagclock ended SIGNOFF OPEN. It met 16 of its 19 binding rows at tt, ss_cold and ff_hot and over 8 mismatch samples, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics, and its faults group caught all three faults of that configuration. doc/datasheet.md holds the whole table, power by block, the clock-noise estimate and the plots.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| lock_time | at most 45 us | 22.89 us | ss_cold |
-| locked_error | at most 0.5% | 0.080% | tt |
-| locked_error_mismatch | at most 1.0% | 0.685% | tt sample 6 |
-| loop_ripple | at most 1.0% | 0.069% | ff_hot |
+| lock_time | at most 45 us | 23.98 us | ss_cold |
+| locked_error | at most 0.5% | 0.083% | tt |
+| locked_error_mismatch | at most 1.0% | 0.476% | tt sample 6 |
+| loop_ripple | at most 1.0% | 0.070% | ff_hot |
 | amp_stability | at least 45 deg | 73.7 deg | tt (guard follower) |
-| hold_drift | at most 1.0% | 0.077% | tt |
-| hold_supply_step | at most 1.0% | 1.6 to 2.8% on single periods, missed (pending) | every corner |
-| power | at most 5 uW | about 6.1 uW with the sequencer, missed (pending) | tt |
+| hold_drift | at most 1.0% | 0.080% | tt |
+| hold_supply_step | at most 1.0% | 2.2 to 2.8% on single periods, missed (pending) | every corner |
+| power | at most 5 uW | about 6.3 uW with the sequencer, missed (pending) | tt |
 | model_agreement | at most 15% | 36.3% | tt, pending |
 
-model_agreement reads 36.3, 14.5 and 26.7% at tt, ss_cold and ff_hot (model 11.6, 19.6 and 10.4 us against tb_lock 18.3, 22.9 and 14.2 us; from loop_en 6.1, 11.5 and 4.9 us against 12.9, 16.3 and 8.6 us). The model leaves out the integrator's offset current after init, which still sets the transistors' start (design review R25). It stays in signoff/pending.
+model_agreement reads 36.3, 9.9 and 26.8% at tt, ss_cold and ff_hot. The model leaves out the integrator's offset current after init, which still sets the transistors' start (design review R25). It stays in signoff/pending.
 
-The start of the loop is not clean yet. tb_lock prints the lowest V3 or V4 after init at -146.6, -23.6 and -147.4 mV at tt, ss_cold and ff_hot (down to -192.9 mV over the mismatch samples), Vh 55.7, 525.5 and 62.6 mV from its settled preset at the first reference edge, and tb_bias_start a start 5.9 us after a 100 ns ramp at ss_cold. These stay open in signoff/pending with the review's findings R24 to R27, R31 to R34 and R36.
+The start of the loop is not clean yet. tb_lock prints the lowest V3 or V4 after init at -146.6, -118.6 and -147.6 mV at tt, ss_cold and ff_hot (down to -204.2 mV over the mismatch samples), Vh 55.7, 525.5 and 62.6 mV from its settled preset at the first reference edge, and tb_bias_start a start 5.9 us after a 100 ns ramp at ss_cold. These stay open in signoff/pending with the review's findings R24 to R27, R31 to R34 and R36.
 
-Mismatch sample 2 locked within 1% by 28 us, but at 62 us a frame start fell within a few ns of an OSC rise and the clock was thrown 1.5% slow, so its lock time reads the whole burst and its locked error 0.46%. The frame start reaches OSCD's flip-flop, and the end of the oscillator pulse reaches REFD's, without a synchronizer. We have not traced which of the two gave the wrong sample. It stays in signoff/pending (frame_start_race).
+Mismatch sample 2, thrown 1.5% slow at a frame start in the run of commit 40a2681, locked in 18.08 us with a locked error of 0.068% and a ripple of 0.819%, the largest ripple of the run.
 
-signoff passes two of the rows that we count as missed. The specification judges the supply step on single periods, and the second period after each step in tb_hold is 1.6 to 2.8% off (the periods of the tb_hold waveforms, as in the datasheet's hold plot). signoff reads the bench's supply_step_pct, the mean period from 1 to 6 us after a step against the 5 us before it, which is 0.359% at worst (ss_cold). The power row covers the IP with its sequencer. tb_lock measures 3.57 uW on transistors at tt, and the sequencer adds 2.57 uW from the flow's power run (doc/sequencer.md), about 6.1 uW in all against 5 uW. Both rows are listed in signoff/pending.
+signoff passes two of the rows that we count as missed. The specification judges the supply step on single periods, and the worst single period after a step in tb_hold is 2.2 to 2.8% off at the three corners (the periods of the tb_hold waveforms, as in the datasheet's hold plot). signoff reads the bench's supply_step_pct, the mean period from 1 to 6 us after a step against the 5 us before it, which is 0.126% at worst (ss_cold). The power row covers the IP with its sequencer. tb_lock measures 3.69 uW on transistors at tt, and the sequencer adds 2.57 uW from the flow's power run (doc/sequencer.md), about 6.3 uW in all against 5 uW. Both rows are listed in signoff/pending.
 
 REFD and the frame logic are held reset while loop_en is low, so the loop's start no longer depends on their power-up state. The divider that gives ref4 has no reset, which can move loop_en's rise by one reference period.
 
@@ -89,9 +89,10 @@ The blocks give these figures at the three corners. L is the loop gain per cycle
 | tb_ifdd_int_dc | gain, worse of 0.2 V and 0 V input (dB) | 66.6 | 64.5 | 62.5 | schematic, make ifdd-benches |
 | tb_ifdd_int_dc | preset (V) | 0.596 | 0.600 | 0.611 | schematic, make ifdd-benches |
 | tb_ifdd_hold | Vh drift in 50 us with the output parked, worse of V3 - V4 = +0.1 and -0.1 V (mV) | 0.18 | 0.018 | 0.054 | schematic, make ifdd-benches |
-| tb_phase_gen | chg1 - chg2 time against Tref - Tosc (ns) | -0.13 | | | schematic, signoff sim |
+| tb_phase_gen | chg1 - chg2 time against Tref - Tosc (ns), worst of the fast, slow and drifting cases | -0.09 | | | schematic, signoff sim |
+| tb_phase_gen | window open during a share, fast, slow and drifting cases (ns) | 0.00, 0.00, 0.00 | | | schematic, signoff sim |
 | tb_phase_gen | break-before-make gap, share to clear (ns) | 0.44 | | | schematic, signoff sim |
-| tb_phase_gen | power at 1 MHz (uW) | 0.87 | | | schematic, signoff sim |
+| tb_phase_gen | power at 1 MHz (uW) | 0.98 | | | schematic, signoff sim |
 | L | loop gain per cycle | 0.51 | 0.35 | 0.79 | gm, K and kV above |
 
 The integrator's input-referred offset over 40 seeds at tt has a sigma of 0.706 mV (make int-offset, schematic), 0.18% of frequency at K Tref = 0.39 V.
@@ -107,13 +108,27 @@ The integrator's input-referred offset over 40 seeds at tt has a sigma of 0.706 
 | tb_ifdd_core | offset_pct (%), at most 0.2 | 0.047 | 0.076 | 0.081 | 0.055 |
 | tb_ifdd_int_dc | gain (dB), gm (uS) | 60.8, 1.68 | 67.6, 1.71 | 63.5, 1.86 | 62.0, 1.56 |
 | tb_ifdd_int_dc | preset (V) | 0.592 | 0.618 | 0.608 | 0.605 |
-| tb_phase_gen | chg1 - chg2 time against Tref - Tosc (ns) | -0.13 | -0.12 | -0.20 | -0.09 |
+| tb_phase_gen | chg1 - chg2 time against Tref - Tosc (ns), worst of three cases | -0.09 | -0.08 | -0.15 | -0.06 |
+| tb_phase_gen | window open during a share, worst of three cases (ns) | 0.17 | 0.00 | 0.00 | 0.14 |
 | tb_vco | fmin, fmax (MHz) | 0.541, 1.268 | 0.618, 1.713 | 0.770, 2.068 | 0.444, 1.057 |
 | tb_vco | kV at 1 MHz (MHz/V), Vh there (V) | 1.20, 0.483 | 1.95, 0.661 | 2.40, 0.756 | 0.95, 0.311 |
 
-The VCO's 1 MHz point follows the rppd corner. With bcs passives on ss MOS it sits at 0.76 V with kV of 2.4 MHz/V, above the plan's 2.2, and with wcs passives on ff MOS at 0.31 V, where f(0.25 V) is only 1.057 MHz. Both still cover 1 MHz, but the second leaves 6% of range above the reference. The tb_vco figures come from a second run of the same target's configuration after the VCO's comparators changed, the tb_ifdd_int_dc figures from a third after the integrator's tail and guard changed (`make crossings CROSSING_BENCHES=tb_ifdd_int_dc`), and the tb_phase_gen figures from a fourth on the frame logic. The rest come from make crossings before all three.
+The VCO's 1 MHz point follows the rppd corner. With bcs passives on ss MOS it sits at 0.76 V with kV of 2.4 MHz/V, above the plan's 2.2, and with wcs passives on ff MOS at 0.31 V, where f(0.25 V) is only 1.057 MHz. Both still cover 1 MHz, but the second leaves 6% of range above the reference. The tb_vco figures come from a second run of the same target's configuration after the VCO's comparators changed, the tb_ifdd_int_dc figures from a third after the integrator's tail and guard changed (`make crossings CROSSING_BENCHES=tb_ifdd_int_dc`), and the tb_phase_gen figures from a fourth on the present phase_gen (`make crossings CROSSING_BENCHES=tb_phase_gen`). In that run, with 28 simulations on the machine, the bench hit the 30-minute limit at ss, 1.32 V, at ss with bcs passives and at ff with wcs passives in its last case, the power at 1 MHz, after it had printed the figures above. The rest come from make crossings before all three.
 
-`make crossing-lock` runs the whole circuit at the crossings where the preset lies farthest from the VCO's 1 MHz point, and holds it to the specification's power-up rows (tb/crossing_lock.toml). Before the frame logic, the clock started 29% slow with ff MOS and wcs passives and locked 48.3 us after the first reference edge at 1.32 V and 48.4 us at 1.08 V, over the 45 us (doc/failures.md). On commit 40a2681 every row holds at the three crossings, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics.
+`make crossing-lock` runs the whole circuit at the crossings where the preset lies farthest from the VCO's 1 MHz point, and holds it to the specification's power-up rows (tb/crossing_lock.toml). Before the frame logic, the clock started 29% slow with ff MOS and wcs passives and locked 48.3 us after the first reference edge at 1.32 V and 48.4 us at 1.08 V, over the 45 us (doc/failures.md). The table is from commit 40a2681, the phase_gen before its oscillator pulse could start on an OSC fall, where every row held at the three crossings, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics. On the present design make crossing-lock was started beside the .ci/run of commit 02c7cdd and stopped unfinished. A `signoff sim` of tb_lock at the ff_wcs corner of the same file, with the same netlists, locked in 34.82 us with a locked error of 0.326% and a ripple of 0.205%. The other two crossings have not run on the present design.
+
+Each of these figures is for the one reference phase that its run took, and the lock time moves with that phase.
+
+## Reference phases
+
+`make reference-phase` runs tb_lock and tb_hold at tt with the first reference edge moved against the free-running VCO (tb/reference_phase.toml), and holds them to the power-up and hold rows. On the phase_gen of commit 40a2681 the 374 ns case took the clock out of 1% from 29.4 to 34.5 us, so it locked in 24.09 us, and its hold case read 1.52% against 1.0% (doc/failures.md). On the present design the figures below come from that target's tb_hold run and from a `signoff sim` of tb_lock at the same corners. The tb_lock runs of make reference-phase were stopped unfinished beside the .ci/run, so the 628, 634 and 664 ns cases have not run on the present design.
+
+| Case | Row | Limit | Figure |
+|---|---|---|---|
+| reference 374 ns later | lock time | at most 45 us | 15.01 us |
+| reference 374 ns later | locked error | at most 0.5% | 0.028% |
+| reference 374 ns later | ripple | at most 1.0% | 0.023% |
+| reference 374 ns later, stopped 23.5 us after its first edge | hold drift | at most 1.0% | 0.431% |
 
 | Row | Limit | ff, wcs, 1.32 V, 70 C | ff, wcs, 1.08 V, 70 C | ss, bcs, 1.08 V, 0 C |
 |---|---|---|---|---|
@@ -124,7 +139,7 @@ The VCO's 1 MHz point follows the rppd corner. With bcs passives on ss MOS it si
 
 ## CPU time
 
-CI simulates 1,273.5 us of whole circuit. The CPU times of the whole-circuit runs were read from the process table every 10 s during the .ci/run of commit 8afb877, so each is short by up to 10 s. The block benches ran before that reading began. Since then the frame logic has added 114 MOS to phase_gen, 22% more devices in the whole circuit, and the .ci/run of commit 40a2681 recorded no CPU time, so the table is that of the smaller circuit.
+CI simulates 1,273.5 us of whole circuit. The CPU times of the whole-circuit runs were read from the process table every 10 s during the .ci/run of commit 8afb877, so each is short by up to 10 s. The block benches ran before that reading began. Since then phase_gen has grown by 186 MOS, 36% more devices in the whole circuit, and the later runs of .ci/run recorded no CPU time, so the table is that of the smaller circuit.
 
 | Bench | Simulated time of one run | Runs in CI | CPU time of one run | CPU time in CI |
 |---|---|---|---|---|
@@ -135,7 +150,7 @@ CI simulates 1,273.5 us of whole circuit. The CPU times of the whole-circuit run
 | tb_vco, tb_bias_start, tb_stability | | 3, 9, 3 | under 3 min | |
 | tb_tvc, tb_cap_quad, tb_ifdd_core | | 3 each | 1 to 3 min | |
 | seq_bench, seq_flow | | 1 each | under 1 min, about 3 min | |
-| tb_phase_gen | | make block-benches | under 15 min | |
+| tb_phase_gen | | make block-benches | 21 min of wall time at tt beside eight whole-circuit runs on 8 cores | |
 | tb_ifdd_int_dc | | make ifdd-benches | under 1 min | |
 
 The whole-circuit runs took 283 CPU minutes in all, about 13 CPU s per simulated us with 17 runs on 8 cores. `make check` runs the four configurations side by side. signoff starts all seventeen whole-circuit runs at once, and every tb_lock run takes a lower priority, so the three tb_hold runs keep their cores. Both budgets, 900 us and about 200 CPU minutes, are exceeded, which signoff/pending lists.
@@ -164,6 +179,7 @@ Longer runs sit outside CI:
 | make core-offset-test, make int-dc-test | known-answer runs of the measures of tb_ifdd_core and tb_ifdd_int_dc |
 | make crossings | each block's shortest bench at the four crossings of tb/crossings.toml |
 | make crossing-lock | tb_lock at the crossings of tb/crossing_lock.toml (ff MOS with wcs passives at 1.32 V and 1.08 V, ss MOS with bcs passives), held to the specification's power-up rows, three whole-circuit runs |
+| make reference-phase | tb_lock and tb_hold at tt with the reference moved 374, 628, 634 and 664 ns against the VCO (tb/reference_phase.toml), held to the power-up and hold rows, five whole-circuit runs |
 | make layout-pictures | the PNGs of the drawn blocks in doc/ |
 | make model, make model-sweep | the real-number model at tt, and over presets, duty cycles and a 1 ms wait at every corner (doc/model_sweep.md) |
 | make seq-bench, make seq-flow | the sequencer's bench and reset test in Icarus, and its OpenROAD flow |

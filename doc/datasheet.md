@@ -39,25 +39,25 @@ The benches ramp the supply in 5 us, release rst_n at 6 us and start the referen
 
 ## Power by block
 
-`make power-blocks` runs a copy of tb_lock at tt (1.2 V, 27 C) to 30 us, on a copy of spice/peatagclock.spice in which each block's vdd pin is fed through its own 0 V source. Each source's current is averaged over 24 to 30 us, three frames of the loop. As in tb_lock, tvc_source, cap_quad and ifdd_core are extracted layouts and the other blocks schematics. The table comes from one such run of the design of commit 40a2681, whose circuits are those of the sign-off run below.
+`make power-blocks` runs a copy of tb_lock at tt (1.2 V, 27 C) to 30 us, on a copy of spice/peatagclock.spice in which each block's vdd pin is fed through its own 0 V source. Each source's current is averaged over 24 to 30 us, three frames of the loop. As in tb_lock, tvc_source, cap_quad and ifdd_core are extracted layouts and the other blocks schematics. The table comes from one such run of the design of commit 02c7cdd, whose circuits are those of the sign-off run below.
 
 Over that window the clock ran 1.3% fast, so the loop had not settled to its locked error yet. The parts of the VCO's and phase_gen's power that follow the frequency read up to about 1.3% high for that reason.
 
 | Block | Power (uW) | Share (%) |
 |---|---|---|
-| bias_core | 0.185 | 5.2 |
-| tvc_source | 0.308 | 8.7 |
+| bias_core | 0.185 | 5.0 |
+| tvc_source | 0.308 | 8.4 |
 | ifdd_core and cap_quad | 0.000 | 0.0 |
-| ifdd_int | 0.964 | 27.1 |
-| phase_gen | 0.909 | 25.5 |
-| vco, with the clk_out driver | 1.196 | 33.6 |
+| ifdd_int | 0.964 | 26.2 |
+| phase_gen | 1.023 | 27.8 |
+| vco, with the clk_out driver | 1.196 | 32.5 |
 | sequencer_io buffers | 0.001 | 0.0 |
 | sequencer logic | 2.570, from the flow's power run | |
-| whole circuit, from the vdd source | 3.562 | 100.0 |
+| whole circuit, from the vdd source | 3.677 | 100.0 |
 
 The blocks' currents add up to the supply current within 1 nW. ifdd_core draws no current from vdd, because its switch gates are driven by phase_gen and the ramp current comes from tvc_source. ifdd_int takes 800 nA on average, against a budget of 0.05 uW for the transconductor. Its schematic holds static branches beside the transconductor's tail (bias diodes, cascode biases, the sinks, the guard amplifier with its 150 nA tail and the replica of the VCO's tuning device), and this run does not split its current further.
 
-The sequencer runs in d_cosim, so no transistor-level run includes its power. Its row is the flow's power run on the routed sequencer (typical Liberty, 1.2 V, 25 C, OSC at 1 MHz, doc/sequencer.md), 2.57 uW, mostly in the clock pins of its 21 flip-flops. With it the IP draws about 6.1 uW at tt (3.57 uW on transistors in the sign-off run below and 2.57 uW from the flow), above the specification's 5 uW, so the power row is missed and stays in signoff/pending.
+The sequencer runs in d_cosim, so no transistor-level run includes its power. Its row is the flow's power run on the routed sequencer (typical Liberty, 1.2 V, 25 C, OSC at 1 MHz, doc/sequencer.md), 2.57 uW, mostly in the clock pins of its 21 flip-flops. With it the IP draws about 6.3 uW at tt (3.69 uW on transistors in the sign-off run below and 2.57 uW from the flow), above the specification's 5 uW, so the power row is missed and stays in signoff/pending.
 
 ## Clock noise
 
@@ -80,7 +80,7 @@ The noise of the ramp current dominates. It is about three times the shot noise 
 
 ## Plots
 
-The plots are made by `make plots RUN=FOLDER` (doc/plots.py). The lock, VCO and hold plots come from the `signoff run` of signoff/peatagclock.toml in the .ci/run of commit 40a2681 on a clean clone, and the model plots from `make model-sweep` (doc/model_sweep.md). The whole-circuit benches simulate tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics, and tb_vco the schematics of vco and bias_core.
+The plots are made by `make plots RUN=FOLDER` (doc/plots.py). The lock, VCO and hold plots come from the `signoff run` of signoff/peatagclock.toml in the .ci/run of commit 02c7cdd on a clean clone, and the model plots from `make model-sweep` (doc/model_sweep.md). The whole-circuit benches simulate tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics, and tb_vco the schematics of vco and bias_core.
 
 ### Lock
 
@@ -100,7 +100,7 @@ The four points at which tb_vco measures the frequency at each corner: the ends 
 
 The period error of every clock period from the assertion of hold, in the tb_hold runs. The first 50 us are the hold drift, and the dotted lines mark the 30 mV supply step up and back down.
 
-The second period after each step is off by 1.6% to 2.8%, long after the step up and short after the step down. The clock is back within 0.7% one period later. The supply-step figure of tb_hold compares the mean period over the 5 us before a step with the mean from 1 us to 6 us after it, so it reads 0.07% to 0.36% in the same runs.
+The worst single period after a step is off by 2.2% to 2.8% at the three corners, long after the step up and short after the step down. The supply-step figure of tb_hold compares the mean period over the 5 us before a step with the mean from 1 us to 6 us after it, so it reads 0.07% to 0.36% in the same runs.
 
 ### Model lock time
 
@@ -122,35 +122,35 @@ The drawn blocks, from `make layout-pictures` (layout/picture.py):
 
 ## Results
 
-The table is spec/table.md of the `signoff run` of signoff/peatagclock.toml in the .ci/run of commit 40a2681 on a clean clone. Transistor rows run tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics (signoff labels every row of this configuration "on the schematic"), model_agreement compares the model with one tb_lock run at each corner, and the sequencer rows come from its RTL and its routed flow database.
+The table is spec/table.md of the `signoff run` of signoff/peatagclock.toml in the .ci/run of commit 02c7cdd on a clean clone. Transistor rows run tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics (signoff labels every row of this configuration "on the schematic"), model_agreement compares the model with one tb_lock run at each corner, and the sequencer rows come from its RTL and its routed flow database.
 
-Two rows read differently from signoff's table, which gives both as met. hold_supply_step is judged on single periods, and the second period after each step is 1.6 to 2.8% off (see the hold plot), while the bench's figure is the mean period from 1 to 6 us after a step. The power row covers the IP with its sequencer (see power by block). Both stay in signoff/pending.
+Two rows read differently from signoff's table, which gives both as met. hold_supply_step is judged on single periods, and the worst single period after a step is 2.2 to 2.8% off at the three corners (see the hold plot), while the bench's figure is the mean period from 1 to 6 us after a step. The power row covers the IP with its sequencer (see power by block). Both stay in signoff/pending.
 
-REFD and the frame logic are held reset while loop_en is low, so the lock times do not depend on their power-up state. Mismatch sample 2 locked within 1% by 28 us, but a frame start that fell within a few ns of an OSC rise threw its clock 1.5% slow at 62 us (README, results), which signoff/pending lists.
+REFD and the frame logic are held reset while loop_en is low, so the lock times do not depend on their power-up state. Mismatch sample 2, thrown 1.5% slow at a frame start in the run of commit 40a2681, locked in 18.08 us with a locked error of 0.068%.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | function_typical | at least 1 | 1 | | tt | 1 | 1 | met |
 | function_corners | at least 1 | 1 | | every corner | 1 | 1 | met |
-| lock_time | at most 45 | 22.89 | us | ss_cold | 14.227 | 22.888 | met |
-| locked_error | at most 0.5 | 0.0796 | % | tt | 0.0114 | 0.0796 | met |
-| locked_error_mismatch | at most 1.0 | 0.6846 | % | tt sample 6 | 0.0745 | 0.6846 | met |
-| loop_ripple | at most 1.0 | 0.0691 | % | ff_hot | 0.0492 | 0.0691 | met |
+| lock_time | at most 45 | 23.98 | us | ss_cold | 14.246 | 23.981 | met |
+| locked_error | at most 0.5 | 0.0829 | % | tt | 0.0169 | 0.0829 | met |
+| locked_error_mismatch | at most 1.0 | 0.4761 | % | tt sample 6 | 0.0287 | 0.4761 | met |
+| loop_ripple | at most 1.0 | 0.0700 | % | ff_hot | 0.0230 | 0.0700 | met |
 | bias_start | at least 1 | 1 | | every corner and ramp | 1 | 1 | met |
 | amp_stability | at least 45 | 73.72 | deg | tt | 73.72 | 80.7 | met |
 | vco_covers_low | at most 1.0 | 0.673 | MHz | ff_hot | 0.512 | 0.673 | met |
 | vco_covers_high | at least 1.0 | 1.437 | MHz | ss_cold | 1.437 | 1.557 | met |
-| power | at most 5 | about 6.1, 3.572 on transistors and 2.57 from the flow | uW | tt | | | missed with the sequencer, pending |
-| hold_drift | at most 1.0 | 0.0765 | % | tt | 0.0093 | 0.0765 | met |
-| hold_supply_step | at most 1.0 | 1.6 to 2.8 on single periods (mean from 1 to 6 us 0.3591) | % | every corner | 0.0683 | 0.3591 | missed on single periods, pending |
-| model_agreement | at most 15 | 36.27 | % | tt | 14.54 | 36.27 | missed, pending |
+| power | at most 5 | about 6.3, 3.686 on transistors and 2.57 from the flow | uW | tt | | | missed with the sequencer, pending |
+| hold_drift | at most 1.0 | 0.0800 | % | tt | 0.0617 | 0.0800 | met |
+| hold_supply_step | at most 1.0 | 2.2 to 2.8 on single periods (mean from 1 to 6 us 0.1264) | % | every corner | 0.0541 | 0.1264 | missed on single periods, pending |
+| model_agreement | at most 15 | 36.27 | % | tt | 9.91 | 36.27 | missed, pending |
 | sequencer_bench | at most 0 | 0 | | RTL | | | met |
 | sequencer_reset | at most 0 | 0 | | RTL | | | met |
 | sequencer_setup_slack | at least 0 | 318.41 | ns | slow | | | met |
 | sequencer_hold_slack | at least 0 | 0.1126 | ns | fast | | | met |
 | sequencer_route | at most 0 | 0 | | | | | met |
-| locked_error_stretch | at most 0.05 | 0.0796 | % | tt | | | missed (stretch) |
-| power_stretch | at most 2.5 | 3.572 | uW | tt | | | missed (stretch) |
+| locked_error_stretch | at most 0.05 | 0.0829 | % | tt | | | missed (stretch) |
+| power_stretch | at most 2.5 | 3.686 | uW | tt | | | missed (stretch) |
 
 tb_stability's guard follower has a margin of 73.7, 80.7 and 74.8 degrees at tt, ss_cold and ff_hot, and its preset follower 91.9, 91.4 and 92.3 degrees.
 
@@ -166,11 +166,11 @@ The model bench gave these figures in the same run (model).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model lock time (us) | 11.64 | 19.56 | 10.43 |
-| transistor lock time (us) | 18.27 | 22.89 | 14.23 |
-| agreement (%) | 36.27 | 14.54 | 26.70 |
-| model lock time from loop_en (us) | 6.14 | 11.47 | 4.85 |
-| transistor lock time from loop_en (us) | 12.90 | 16.28 | 8.64 |
+| model lock time (us) | 11.64 | 21.60 | 10.43 |
+| transistor lock time (us) | 18.27 | 23.98 | 14.25 |
+| agreement (%) | 36.27 | 9.91 | 26.79 |
+| model lock time from loop_en (us) | 6.14 | 13.51 | 4.85 |
+| transistor lock time from loop_en (us) | 12.90 | 17.37 | 8.66 |
 | L | 0.491 | 0.310 | 0.838 |
 | K (V/us) | 0.379 | 0.285 | 0.534 |
 | kV at 1 MHz (MHz/V) | 1.552 | 1.581 | 1.520 |

@@ -78,7 +78,10 @@ Each note gives what failed, why, and what we changed, with the bench that showe
   - Attempt 1. The preset replica's current lowered from 0.9 to 0.68 of the bias current, about 90 mV lower. ff_wcs locked in 42.3 us, but ss_cold took 45.1 us, ss_bcs 44.0 us and ff_hot 29.0 us, because a fast start also met mixed frames. Left out.
   - Attempt 2. ifdd_int's sink bias charged while init is high from a diode at eight times the current, which gave 102% of the gain 1 us after init and plates above -1 mV (tb_int_start, R25). With the free-running phase_gen ff_wcs took 50.8 us, tt 29.8 us and ff_hot 43.6 us, and 46.3 us at ff_wcs with the preset also lowered. Left out.
   - Attempt 3. Frames as the plan gives them. A frame starts on a REF rise once the last oscillator pulse has ended, its oscillator pulse is one OSC period from the first OSC rise after the frame start, and each path shares once a frame. A first version that waited for C2's share before the next frame made frames of three periods near lock, and tt took 41.6 us. With the frame waiting only for the end of the oscillator pulse, and the sink bias of attempt 2, ff_wcs locked in 33.2 us and every corner within 26.4 us, but model_agreement rose from 36.3 to 42.2% at ff_hot, over a tenth worse, because the integrator then put out about 15 nA into the first windows and the clock overshot 3%. Without the sink bias change, ff_wcs locked in 32.6 us, ff_hot in 14.2 us, tt in 18.3 us and ss_cold in 22.9 us. This is the design now, and the sink bias of R25 stays open.
-- **A frame start near an OSC rise threw one mismatch sample 1.5% slow.** In the .ci/run of commit 40a2681, mismatch sample 2 of tb_lock at tt was within 1% from 28 us, with the OSC rise drifting across the REF rise by about 2 ns a period. At 62 us, with the two edges within a few ns, V3 - V4 of the next window read about +90 mV where a few mV was right, and the clock went 1.5% slow. The frame start reaches OSCD's flip-flop, and the end of the oscillator pulse reaches REFD's, without a synchronizer, so a near-coincident pair of edges can give a runt pulse. The run saved no inner node of phase_gen, so which flip-flop failed is not traced. Not mended.
+- **A VCO rise just before a frame's REF rise threw the locked clock out of 1%.** When a VCO rise came a few ns before the REF rise that started a frame, the oscillator pulse began one VCO period later, so C1 and C2 each charged for a whole period and C3 and C4 rose by about 170 mV. That pulse ended just before the next REF rise, which started the next frame while C2 was still sharing into C4, and the window opened on the common-mode step. V3 - V4 stayed within 1 mV, but the integrator moved Vh by 12 mV in that window where a fraction of a mV was right. In tb_lock at tt with the reference 374 ns later than tb_lock's start (make reference-phase, extracted core, the rest schematic) the clock left 1% from 29.4 to 34.5 us, and tb_hold with the reference stopped 23.5 us after its first edge read 1.52% in hold. Mismatch sample 2 of the .ci/run of commit 40a2681 had been thrown 1.5% slow at such a frame start. On that design the other phases of the target, 628, 634 and 664 ns, met no such event before their runs ended at 80 and 100 us, and locked in 20.9, 20.9 and 18.9 us. Three attempts are recorded, each run at tt, ff_wcs and the 374 ns phases.
+  - Attempt 1. The next frame waits until C2 has shared. Near lock, frames then lasted three reference periods for every phase beyond half a period. C1's ramp followed 1.2 periods of dump and C2's 0.2, and tvc_source gave C1 3.6 mV less than C2 at equal periods (a scratch bench of the loop's blocks with ideal REF and OSC at a fixed phase), about 1% of period. tt with the 374 ns reference locked in 49.6 us. Left out.
+  - Attempt 2. The window stays shut until C2 has shared. Frames kept two periods, but for phases beyond half a period the window shrank by up to half a period. ff_wcs locked in 54.0 us with a locked error of 1.02%. Left out.
+  - Attempt 3. The oscillator pulse starts on the first OSC edge after the frame start, rise or fall, and the next frame waits until C2 has shared. The pulse then begins within half a VCO period, C2's share ends by two VCO periods, and near lock frames last two periods with equal dumps before the two ramps. tt with the 374 ns reference locked in 15.0 us and its hold case read 0.43%. This is the design now.
 
 ## Flow
 
@@ -111,7 +114,7 @@ Each note gives what failed, why, and what we changed, with the bench that showe
 ## model
 
 - **The integrator does not work for up to 7 us after init.** While init is high the folding node of ifdd_int and the pair's tail node sit near 0.84 V at tt, with the pair in triode. When init falls they take 3.5 us to fall to 0.27 V at about 0.17 V/us (model/block_pull.spice, schematic ifdd_int with the extracted core and quad). Until then the transconductor's gain is under 4% of its settled value, for 2.8 us at tt, 7 us at ss_cold and 1.1 us at ff_hot. Its output then carries an offset current of -50 nA at tt, -38 nA at ss_cold and -59 nA at ff_hot, which decays within 3 to 5 us. The falling tail node drags C3 and C4 through the pair's gate capacitance, by up to -0.23 V at tt and -0.28 V at ss_cold on open plates. In tb_lock to 25 us at tt (schematic, extracted core) C3 and C4 reach -0.145 V 3.7 us after init falls, and the first two windows move Vh by -6 and -23 mV. Not mended in this cut. The model carries the three curves from the block run. Keeping the folding nodes at their operating point while init is high would remove all three.
-- **A window can open before C4's first share.** The window waits for the first share of C1 only. When the first oscillator pulse ends after the second reference rise, C4 is still at 0 V in the first window, so the loop first pushes a slow clock slower. In the model at tt from a 0.9 MHz preset, the clock goes from 10% to 17.6% slow before it turns (tests/cases/model_tt.txt, model). Not mended in this cut.
+- **A window can open before C4's first share.** The window waits for the first share of C1 only. When the first oscillator pulse ends after the second reference rise, C4 is still at 0 V in the first window, so the loop first pushes a slow clock slower. In the model at tt from a 0.9 MHz preset, the clock goes from 10% to 17.6% slow before it turns (tests/cases/model_tt.txt, model). Fix: the next frame waits until C2 has shared, so the first window also holds a sample in C4.
 - **The model's lock time misses the transistors' at ss_cold and ff_hot.** The CI run of commit 554febb gave model_agreement of 12.1% at tt, 76.5% at ss_cold and 41.7% at ff_hot (limit 15%). We compared the model's clock and windows with tb_lock runs to 36 us at ss_cold and 30 us at ff_hot, and to 24 us at tt, that save C3, C4, Vh, the window, init and REFD (extracted core). Three attempts are recorded, each against the tb_lock lock times of that CI run (18.26, 24.71 and 14.28 us at tt, ss_cold and ff_hot), with block runs of the same design, before the guard and tail change of ifdd_int (Whole circuit, below).
   - Attempt 1 (the model as built) is the CI figure above.
   - Attempt 2. The offset-current curve ended 10 us after init, where at ss_cold it still read -2.75 nA, and the model held that value for ever, which left a static error of 0.66%. block_pull now reads the curves to 24 us. REFD has no reset, and it powered up high at ss_cold and low at tt and ff_hot, which moves the loop's start by one reference period. The model now takes REFD's state from the same corner's tb_lock run. The VCO's first periods after its start are 2 to 3 times shorter than the table gives at ss_cold, so the model takes the clock edges of a VCO block run whose vh follows block_int's preset curve. The model then gave 20.30, 34.71 and 21.55 us, 11.2, 40.5 and 50.9% off.

@@ -69,7 +69,6 @@ The bench prints the model's and tb_lock's lock times from the first reference e
 - The VCO runs on its table from its first clock edge. Its faster start while bias_core settles is left out, so the oscillator's phase at the loop's start is that of a settled clock.
 - Switch charge injection, the coupling between plates and the plates' change of capacitance with their voltage are left out.
 - REF's duty cycle only sets how long C1 shares with C3 and is cleared. The locked period does not depend on it.
-- The window waits for a sample in both C3 and C4, which is the pair rule of design review R26. phase_gen's window still waits for the first share of C1 alone.
 - C_H leaves out the gate of the VCO's tuning device (about 1% of C_H).
 - Thermal noise and mismatch are not modelled, so the locked error is that of the frame rules alone.
 
@@ -98,9 +97,9 @@ The pair's gate and the switches add about 76 fF to C3 and C4, so beta is 0.45 t
 | Corner | Lock time from the first reference edge, model against tb_lock (us) | Lock time from loop_en, model against tb_lock (us) | loop_en after the first reference edge, model and tb_lock (us) | agreement_pct (%) |
 |---|---|---|---|---|
 | tt | 11.64, 18.27 | 6.14, 12.91 | 5.50, 5.36 | 36.3 |
-| ss_cold | 20.63, 24.87 | 12.53, 18.25 | 8.10, 6.62 | 17.1 |
-| ff_hot | 10.43, 16.12 | 4.85, 10.54 | 5.58, 5.59 | 35.3 |
+| ss_cold | 21.60, 23.98 | 13.51, 17.37 | 8.09, 6.61 | 9.9 |
+| ff_hot | 10.43, 14.25 | 4.85, 8.66 | 5.58, 5.59 | 26.8 |
 
-In the .ci/run of commit 40a2681 the model locks 3 to 7 us sooner than the transistors. loop_en rises within 0.15 us of tb_lock's at tt and ff_hot and 1.5 us later at ss_cold, where the transistors' first periods are 64% fast while bias_core settles (design review R27). The loop part differs because the transistors' first windows push the clock the wrong way, by the integrator's state after init (design review R25), which the model leaves out by design (doc/failures.md, model). model_agreement stays unmet on this circuit.
+In the .ci/run of commit 02c7cdd the model locks 2 to 7 us sooner than the transistors. loop_en rises within 0.15 us of tb_lock's at tt and ff_hot and 1.5 us later at ss_cold, where the transistors' first periods are 64% fast while bias_core settles (design review R27). The loop part differs because the transistors' first windows push the clock the wrong way, by the integrator's state after init (design review R25), which the model leaves out by design (doc/failures.md, model). model_agreement stays unmet on this circuit.
 
-doc/model_sweep.md lists the model over presets from 0.7 to 1.3 MHz, duty cycles of 38, 50 and 63% and a 1 ms wait, on the same block figures, with the frame rules above. The duty cycle moves no lock time. Every preset locks within 30 us at every corner, and the 1 ms wait gives 11.9, 19.3 and 12.2 us at tt, ss_cold and ff_hot. No transistor run has checked these cases.
+doc/model_sweep.md lists the model over presets from 0.7 to 1.3 MHz, duty cycles of 38, 50 and 63% and a 1 ms wait, on the same block figures, with the frame rules above. The duty cycle moves no lock time. Every preset locks within 32 us at every corner, and the 1 ms wait gives 11.9, 19.3 and 12.2 us at tt, ss_cold and ff_hot. No transistor run has checked these cases.
