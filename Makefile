@@ -103,12 +103,18 @@ LOCK_CROSSINGS := ff_wcs,ff_wcs_low,ss_bcs
 
 .PHONY: crossing-lock
 
+# A whole-circuit configuration of the project's own: its corners and rows, the library of
+# signoff/peatagclock.toml and the benches given.
+LOCK_BENCH := printf '[[bench]]\nname = "tb_lock"\ndeck = "tb/tb_lock.spice"\npost = "tclsh meas/lock_figures.tcl"\nminutes = 120\n';
+HOLD_BENCH := printf '[[bench]]\nname = "tb_hold"\ndeck = "tb/tb_hold.spice"\npost = "tclsh meas/hold_figures.tcl"\nminutes = 150\n';
+
+define whole_circuit_config
+	@mkdir -p $(@D)
+	@{ cat $<; echo; sed -n '/^\[library\]/,/^options/p' signoff/peatagclock.toml; $(1) } >$@
+endef
+
 build/crossing_lock/crossing_lock.toml: tb/crossing_lock.toml signoff/peatagclock.toml Makefile
-	@mkdir -p build/crossing_lock
-	@{ cat tb/crossing_lock.toml; echo; \
-	   sed -n '/^\[library\]/,/^options/p' signoff/peatagclock.toml; \
-	   printf '[[bench]]\nname = "tb_lock"\ndeck = "tb/tb_lock.spice"\npost = "tclsh meas/lock_figures.tcl"\nminutes = 120\n'; \
-	 } >$@
+	$(call whole_circuit_config,$(LOCK_BENCH))
 
 crossing-lock: all build/crossing_lock/crossing_lock.toml
 	signoff sim build/crossing_lock/crossing_lock.toml tb_lock --corner $(LOCK_CROSSINGS) --samples 0 -j 3 \
@@ -123,12 +129,7 @@ PHASE_STOPS := tt_stop_374
 .PHONY: reference-phase
 
 build/reference_phase/reference_phase.toml: tb/reference_phase.toml signoff/peatagclock.toml Makefile
-	@mkdir -p build/reference_phase
-	@{ cat tb/reference_phase.toml; echo; \
-	   sed -n '/^\[library\]/,/^options/p' signoff/peatagclock.toml; \
-	   printf '[[bench]]\nname = "tb_lock"\ndeck = "tb/tb_lock.spice"\npost = "tclsh meas/lock_figures.tcl"\nminutes = 120\n'; \
-	   printf '[[bench]]\nname = "tb_hold"\ndeck = "tb/tb_hold.spice"\npost = "tclsh meas/hold_figures.tcl"\nminutes = 150\n'; \
-	 } >$@
+	$(call whole_circuit_config,$(LOCK_BENCH) $(HOLD_BENCH))
 
 reference-phase: all build/reference_phase/reference_phase.toml
 	signoff sim build/reference_phase/reference_phase.toml tb_lock --corner $(PHASE_LOCKS) --samples 0 -j 4 \
