@@ -98,8 +98,8 @@ crossings: all
 	  --samples 0 -j $(JOBS) --out build/crossings/run
 
 # tb_lock at the crossings of tb/crossing_lock.toml, whose rows are the power-up rows of the
-# specification. Three whole-circuit runs of about 15 CPU minutes each, side by side.
-LOCK_CROSSINGS := ff_wcs,ff_wcs_low,ss_bcs
+# specification. Five whole-circuit runs side by side.
+LOCK_CROSSINGS := ff_wcs,ff_wcs_ref_333,ff_wcs_ref_667,ff_wcs_low,ss_bcs
 
 .PHONY: crossing-lock
 
@@ -117,7 +117,7 @@ build/crossing_lock/crossing_lock.toml: tb/crossing_lock.toml signoff/peatagcloc
 	$(call whole_circuit_config,$(LOCK_BENCH))
 
 crossing-lock: all build/crossing_lock/crossing_lock.toml
-	signoff sim build/crossing_lock/crossing_lock.toml tb_lock --corner $(LOCK_CROSSINGS) --samples 0 -j 3 \
+	signoff sim build/crossing_lock/crossing_lock.toml tb_lock --corner $(LOCK_CROSSINGS) --samples 0 -j 5 \
 	  --out build/crossing_lock/run
 
 # tb_lock and tb_hold at the reference phases of tb/reference_phase.toml, whose rows are the

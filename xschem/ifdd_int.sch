@@ -149,18 +149,21 @@ C {lab_pin.sym} 1060 470 0 1 {name=l82 lab=m2}
 C {lab_pin.sym} 1020 440 0 0 {name=l83 lab=fl}
 C {lab_pin.sym} 1060 440 0 1 {name=l84 lab=vdd}
 T {wide-swing mirror, matched to MPM1} 980 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 440 0 0 {name=MHN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 440 0 0 {name=MHN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1320 410 0 1 {name=l85 lab=vh}
 C {lab_pin.sym} 1320 470 0 1 {name=l86 lab=ota}
 C {lab_pin.sym} 1280 440 0 0 {name=l87 lab=window}
 C {lab_pin.sym} 1320 440 0 1 {name=l88 lab=vss}
-T {hold switch, both ends near Vh when off} 1240 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 440 0 0 {name=MHP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {hold switch, both ends near Vh when off,
+smallest size, as its channel charge
+lands on C_H at every window} 1240 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 440 0 0 {name=MHP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 410 0 1 {name=l89 lab=ota}
 C {lab_pin.sym} 1580 470 0 1 {name=l90 lab=vh}
 C {lab_pin.sym} 1540 440 0 0 {name=l91 lab=window_b}
 C {lab_pin.sym} 1580 440 0 1 {name=l92 lab=vdd}
-T {hold switch P half} 1500 485 0 0 0.2 0.2 {}
+T {hold switch P half, equal size,
+so the halves cancel near mid-rail} 1500 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 440 0 0 {name=MKN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1840 410 0 1 {name=l93 lab=guard}
 C {lab_pin.sym} 1840 470 0 1 {name=l94 lab=ota}

@@ -115,27 +115,30 @@ The integrator's input-referred offset over 40 seeds at tt has a sigma of 0.706 
 
 The VCO's 1 MHz point follows the rppd corner. With bcs passives on ss MOS it sits at 0.76 V with kV of 2.4 MHz/V, above the plan's 2.2, and with wcs passives on ff MOS at 0.31 V, where f(0.25 V) is only 1.057 MHz. Both still cover 1 MHz, but the second leaves 6% of range above the reference. The tb_vco figures come from a second run of the same target's configuration after the VCO's comparators changed, the tb_ifdd_int_dc figures from a third after the integrator's tail and guard changed (`make crossings CROSSING_BENCHES=tb_ifdd_int_dc`), and the tb_phase_gen figures from a fourth on the present phase_gen (`make crossings CROSSING_BENCHES=tb_phase_gen`). In that run, with 28 simulations on the machine, the bench hit the 30-minute limit at ss, 1.32 V, at ss with bcs passives and at ff with wcs passives in its last case, the power at 1 MHz, after it had printed the figures above. The rest come from make crossings before all three.
 
-`make crossing-lock` runs the whole circuit at the crossings where the preset lies farthest from the VCO's 1 MHz point, and holds it to the specification's power-up rows (tb/crossing_lock.toml). Before the frame logic, the clock started 29% slow with ff MOS and wcs passives and locked 48.3 us after the first reference edge at 1.32 V and 48.4 us at 1.08 V, over the 45 us (doc/failures.md). The table is from commit 40a2681, the phase_gen before its oscillator pulse could start on an OSC fall, where every row held at the three crossings, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics. On the present design make crossing-lock was started beside the .ci/run of commit 02c7cdd and stopped unfinished. A `signoff sim` of tb_lock at the ff_wcs corner of the same file, with the same netlists, locked in 34.82 us with a locked error of 0.326% and a ripple of 0.205%. The other two crossings have not run on the present design.
+`make crossing-lock` runs the whole circuit at the crossings where the preset lies farthest from the VCO's 1 MHz point, and holds it to the specification's power-up rows (tb/crossing_lock.toml). With ff MOS and wcs passives at 1.32 V the locked error moves with the reader's phase against the free-running VCO, so that crossing also runs with the first reference edge 333 and 667 ns later than tb_lock's 10 us. Every row held at the five cases, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics (two `signoff sim` runs of the configuration that make crossing-lock writes, on the present design).
 
-Each of these figures is for the one reference phase that its run took, and the lock time moves with that phase.
+| Row | Limit | ff, wcs, 1.32 V, 70 C | same, reference 333 ns later | same, reference 667 ns later | ff, wcs, 1.08 V, 70 C | ss, bcs, 1.08 V, 0 C |
+|---|---|---|---|---|---|---|
+| lock time (us) | at most 45 | 34.74 | 35.85 | 36.32 | 34.67 | 26.58 |
+| locked error (%) | at most 0.5 | 0.127 | 0.177 | 0.162 | 0.075 | 0.094 |
+| ripple (%) | at most 1.0 | 0.092 | 0.124 | 0.149 | 0.103 | 0.046 |
+| first three periods against the reference (%) | | -28.2 | -28.2 | -29.0 | -26.7 | 158.8 |
+
+Before the hold switch's halves were made the smallest devices (doc/failures.md), the ff_wcs cases read 0.326, 0.374 and 0.355% on the same phase_gen. Each figure is for the one reference phase that its run took, and the lock time moves with that phase by up to 2 us here.
 
 ## Reference phases
 
-`make reference-phase` runs tb_lock and tb_hold at tt with the first reference edge moved against the free-running VCO (tb/reference_phase.toml), and holds them to the power-up and hold rows. On the phase_gen of commit 40a2681 the 374 ns case took the clock out of 1% from 29.4 to 34.5 us, so it locked in 24.09 us, and its hold case read 1.52% against 1.0% (doc/failures.md). On the present design the figures below come from that target's tb_hold run and from a `signoff sim` of tb_lock at the same corners. The tb_lock runs of make reference-phase were stopped unfinished beside the .ci/run, so the 628, 634 and 664 ns cases have not run on the present design.
+`make reference-phase` runs tb_lock and tb_hold at tt with the first reference edge moved against the free-running VCO (tb/reference_phase.toml), and holds them to the power-up and hold rows. On the phase_gen of commit 40a2681 the 374 ns case took the clock out of 1% from 29.4 to 34.5 us, and its hold case read 1.52% against 1.0% (doc/failures.md). On the present design every row held (make reference-phase).
 
-| Case | Row | Limit | Figure |
-|---|---|---|---|
-| reference 374 ns later | lock time | at most 45 us | 15.01 us |
-| reference 374 ns later | locked error | at most 0.5% | 0.028% |
-| reference 374 ns later | ripple | at most 1.0% | 0.023% |
-| reference 374 ns later, stopped 23.5 us after its first edge | hold drift | at most 1.0% | 0.431% |
-
-| Row | Limit | ff, wcs, 1.32 V, 70 C | ff, wcs, 1.08 V, 70 C | ss, bcs, 1.08 V, 0 C |
+| Case | Lock time (us) | Locked error (%) | Ripple (%) | Hold drift (%) |
 |---|---|---|---|---|
-| lock time (us) | at most 45 | 32.62 | 32.44 | 26.70 |
-| locked error (%) | at most 0.5 | 0.397 | 0.221 | 0.179 |
-| ripple (%) | at most 1.0 | 0.153 | 0.135 | 0.156 |
-| first three periods against the reference (%) | | -28.3 | -26.7 | 158.8 |
+| reference 374 ns later | 15.01 | 0.006 | 0.005 | |
+| reference 628 ns later | 15.77 | 0.030 | 0.010 | |
+| reference 634 ns later | 15.76 | 0.030 | 0.011 | |
+| reference 664 ns later | 14.74 | 0.027 | 0.010 | |
+| reference 374 ns later, stopped 23.5 us after its first edge | | | | 0.383 |
+
+The limits are those of the specification's rows, at most 45 us, 0.5%, 1.0% and 1.0%.
 
 ## CPU time
 
@@ -178,7 +181,7 @@ Longer runs sit outside CI:
 | make int-offset | the integrator's offset over 40 seeds at tt, with its sigma in build/ifdd/int_offset_sigma.txt |
 | make core-offset-test, make int-dc-test | known-answer runs of the measures of tb_ifdd_core and tb_ifdd_int_dc |
 | make crossings | each block's shortest bench at the four crossings of tb/crossings.toml |
-| make crossing-lock | tb_lock at the crossings of tb/crossing_lock.toml (ff MOS with wcs passives at 1.32 V and 1.08 V, ss MOS with bcs passives), held to the specification's power-up rows, three whole-circuit runs |
+| make crossing-lock | tb_lock at the crossings of tb/crossing_lock.toml (ff MOS with wcs passives at 1.32 V with three reference phases and at 1.08 V, ss MOS with bcs passives), held to the specification's power-up rows, five whole-circuit runs |
 | make reference-phase | tb_lock and tb_hold at tt with the reference moved 374, 628, 634 and 664 ns against the VCO (tb/reference_phase.toml), held to the power-up and hold rows, five whole-circuit runs |
 | make layout-pictures | the PNGs of the drawn blocks in doc/ |
 | make model, make model-sweep | the real-number model at tt, and over presets, duty cycles and a 1 ms wait at every corner (doc/model_sweep.md) |

@@ -82,6 +82,7 @@ Each note gives what failed, why, and what we changed, with the bench that showe
   - Attempt 1. The next frame waits until C2 has shared. Near lock, frames then lasted three reference periods for every phase beyond half a period. C1's ramp followed 1.2 periods of dump and C2's 0.2, and tvc_source gave C1 3.6 mV less than C2 at equal periods (a scratch bench of the loop's blocks with ideal REF and OSC at a fixed phase), about 1% of period. tt with the 374 ns reference locked in 49.6 us. Left out.
   - Attempt 2. The window stays shut until C2 has shared. Frames kept two periods, but for phases beyond half a period the window shrank by up to half a period. ff_wcs locked in 54.0 us with a locked error of 1.02%. Left out.
   - Attempt 3. The oscillator pulse starts on the first OSC edge after the frame start, rise or fall, and the next frame waits until C2 has shared. The pulse then begins within half a VCO period, C2's share ends by two VCO periods, and near lock frames last two periods with equal dumps before the two ramps. tt with the 374 ns reference locked in 15.0 us and its hold case read 0.43%. This is the design now.
+- **Locked error near 0.4% with ff MOS and wcs passives at 1.32 V.** tb_lock at this crossing read 0.397% on the phase_gen of commit 40a2681 (make crossing-lock), and on the phase_gen of commit 02c7cdd 0.326, 0.374 and 0.355% with the first reference edge at tb_lock's 10 us and 333 and 667 ns later (make crossing-lock, extracted core, the rest schematic), against 0.5%. The clock came in from the slow side and settled on an error, not on zero. In the last windows the integrator held Vh where V3 - V4 was -1.13 to -1.21 mV, about 0.3% of period at this crossing. Most of that came from the hold switch. Vh locks at 0.31 V here, where the switch's PMOS half hardly conducts, so its NMOS half carried the channel charge alone. That charge came from C_H when the window opened, but half of it went to the parked output and the guard when the window shut. A scratch bench of ifdd_int alone (schematic, windows of 1 us every 2 us, V3 = V4 = 0.14 V, Vh at 0.315 V) moved Vh by +0.60 mV at each opening and -0.37 mV at each close, 0.52 mV a frame. With an ideal guard it moved 0.43 mV a frame, so the guard buffer's 25 mV offset at this Vh is a small term. The hold switch halves went from 0.3/0.5 to 0.15/0.13 um, the smallest the kit draws. The same bench then gave 0.26 mV a frame at ff_wcs and 0.03 mV at tt (0.09 mV before), and tb_ifdd_hold's drift at ff_hot rose from 0.054 to 0.063 mV in 50 us (signoff sim of build/ifdd/ifdd.toml). In tb_lock the null moved to -0.56 to -0.60 mV and the locked error to 0.127, 0.177 and 0.162% at the three phases. What remains is mostly the transconductor's own offset at a 0.31 V output. A scratch copy of tb_ifdd_int_dc that reads the crossing at 0.315 V instead of at the preset gives a gain of 55.7 dB and an offset of 0.38 mV there at ff_wcs.
 
 ## Flow
 
