@@ -49,27 +49,27 @@ The whole circuit holds 702 MOS, against 855 in the first cut. The three drawn b
 
 ## Results
 
-The .ci/run of commit 02c7cdd on a clean clone took about 105 minutes on 8 cores, with seven other whole-circuit runs and four block runs beside it for most of that time. cap_quad, ifdd_core and tvc_source ended SIGNOFF PASS on their extracted layouts, and peatagclock ended SIGNOFF OPEN. It met 16 of its 19 binding rows at tt, ss_cold and ff_hot and over 8 mismatch samples, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics, and its faults group caught all three faults of that configuration. doc/datasheet.md holds the whole table, power by block, the clock-noise estimate and the plots.
+The .ci/run of commit 859fde1 on a clean clone, with an empty HOME, took about 60 minutes on 8 cores with no other runs beside it. cap_quad, ifdd_core and tvc_source ended SIGNOFF PASS on their extracted layouts, and peatagclock ended SIGNOFF OPEN. It met 16 of its 19 binding rows at tt, ss_cold and ff_hot and over 8 mismatch samples, with tvc_source, cap_quad and ifdd_core extracted and the other blocks as schematics, and its faults group caught all three faults of that configuration. doc/datasheet.md holds the whole table, power by block, the clock-noise estimate and the plots.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | lock_time | at most 45 us | 23.98 us | ss_cold |
-| locked_error | at most 0.5% | 0.083% | tt |
-| locked_error_mismatch | at most 1.0% | 0.476% | tt sample 6 |
-| loop_ripple | at most 1.0% | 0.070% | ff_hot |
-| amp_stability | at least 45 deg | 73.7 deg | tt (guard follower) |
-| hold_drift | at most 1.0% | 0.080% | tt |
+| locked_error | at most 0.5% | 0.036% | ff_hot |
+| locked_error_mismatch | at most 1.0% | 0.401% | tt sample 6 |
+| loop_ripple | at most 1.0% | 0.026% | ff_hot |
+| amp_stability | at least 45 deg | 73.8 deg | tt (guard follower) |
+| hold_drift | at most 1.0% | 0.109% | ff_hot |
 | hold_supply_step | at most 1.0% | 2.2 to 2.8% on single periods, missed (pending) | every corner |
 | power | at most 5 uW | about 6.3 uW with the sequencer, missed (pending) | tt |
 | model_agreement | at most 15% | 36.3% | tt, pending |
 
-model_agreement reads 36.3, 9.9 and 26.8% at tt, ss_cold and ff_hot. The model leaves out the integrator's offset current after init, which still sets the transistors' start (design review R25). It stays in signoff/pending.
+model_agreement reads 36.3, 9.9 and 26.6% at tt, ss_cold and ff_hot. The model leaves out the integrator's offset current after init, which still sets the transistors' start (design review R25). It stays in signoff/pending.
 
-The start of the loop is not clean yet. tb_lock prints the lowest V3 or V4 after init at -146.6, -118.6 and -147.6 mV at tt, ss_cold and ff_hot (down to -204.2 mV over the mismatch samples), Vh 55.7, 525.5 and 62.6 mV from its settled preset at the first reference edge, and tb_bias_start a start 5.9 us after a 100 ns ramp at ss_cold. These stay open in signoff/pending with the review's findings R24 to R27, R31 to R34 and R36.
+The start of the loop is not clean yet. tb_lock prints the lowest V3 or V4 after init at -146.4, -118.7 and -148.7 mV at tt, ss_cold and ff_hot (down to -204.2 mV over the mismatch samples), Vh 55.7, 525.6 and 62.6 mV from its settled preset at the first reference edge, and tb_bias_start a start 5.9 us after a 100 ns ramp at ss_cold. These stay open in signoff/pending with the review's findings R24 to R27, R31 to R34 and R36.
 
-Mismatch sample 2, thrown 1.5% slow at a frame start in the run of commit 40a2681, locked in 18.08 us with a locked error of 0.068% and a ripple of 0.819%, the largest ripple of the run.
+Each lock time and locked error above is for the one reference phase that its run took, with the first reference edge at tb_lock's 10 us, and the lock time moves with that phase by several us at tt. On the phase_gen of commit 40a2681 a VCO rise a few ns before the REF rise of a frame after lock threw the clock more than 1% off at tt without mismatch, so the lock time, the locked error and the hold rows failed for such a phase. Mismatch sample 2 of that commit's run met the same event. The present frame logic mends it, and the phases that we ran at tt and at the ff_wcs crossing meet every row (Crossings and Reference phases below). Phases that we have not run are not known.
 
-signoff passes two of the rows that we count as missed. The specification judges the supply step on single periods, and the worst single period after a step in tb_hold is 2.2 to 2.8% off at the three corners (the periods of the tb_hold waveforms, as in the datasheet's hold plot). signoff reads the bench's supply_step_pct, the mean period from 1 to 6 us after a step against the 5 us before it, which is 0.126% at worst (ss_cold). The power row covers the IP with its sequencer. tb_lock measures 3.69 uW on transistors at tt, and the sequencer adds 2.57 uW from the flow's power run (doc/sequencer.md), about 6.3 uW in all against 5 uW. Both rows are listed in signoff/pending.
+signoff passes two of the rows that we count as missed. The specification judges the supply step on single periods, and the worst single period after a step in tb_hold is 2.2 to 2.8% off at the three corners (the periods of the tb_hold waveforms, as in the datasheet's hold plot). signoff reads the bench's supply_step_pct, the mean period from 1 to 6 us after a step against the 5 us before it, which is 0.441% at worst (ss_cold). The power row covers the IP with its sequencer. tb_lock measures 3.69 uW on transistors at tt, and the sequencer adds 2.57 uW from the flow's power run (doc/sequencer.md), about 6.3 uW in all against 5 uW. Both rows are listed in signoff/pending.
 
 REFD and the frame logic are held reset while loop_en is low, so the loop's start no longer depends on their power-up state. The divider that gives ref4 has no reset, which can move loop_en's rise by one reference period.
 

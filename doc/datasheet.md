@@ -80,7 +80,7 @@ The noise of the ramp current dominates. It is about three times the shot noise 
 
 ## Plots
 
-The plots are made by `make plots RUN=FOLDER` (doc/plots.py). The lock, VCO and hold plots come from the `signoff run` of signoff/peatagclock.toml in the .ci/run of commit 02c7cdd on a clean clone, and the model plots from `make model-sweep` (doc/model_sweep.md). The whole-circuit benches simulate tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics, and tb_vco the schematics of vco and bias_core.
+The plots are made by `make plots RUN=FOLDER` (doc/plots.py). The lock, VCO and hold plots come from the `signoff run` of signoff/peatagclock.toml in the .ci/run of commit 859fde1 on a clean clone, and the model plots from `make model-sweep` (doc/model_sweep.md). The whole-circuit benches simulate tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics, and tb_vco the schematics of vco and bias_core.
 
 ### Lock
 
@@ -100,7 +100,7 @@ The four points at which tb_vco measures the frequency at each corner: the ends 
 
 The period error of every clock period from the assertion of hold, in the tb_hold runs. The first 50 us are the hold drift, and the dotted lines mark the 30 mV supply step up and back down.
 
-The worst single period after a step is off by 2.2% to 2.8% at the three corners, long after the step up and short after the step down. The supply-step figure of tb_hold compares the mean period over the 5 us before a step with the mean from 1 us to 6 us after it, so it reads 0.07% to 0.36% in the same runs.
+The worst single period after a step is off by 2.2% to 2.8% at the three corners, long after the step up and short after the step down. The supply-step figure of tb_hold compares the mean period over the 5 us before a step with the mean from 1 us to 6 us after it, so the worse of up and down reads 0.08% to 0.44% at the three corners in the same runs.
 
 ### Model lock time
 
@@ -122,37 +122,37 @@ The drawn blocks, from `make layout-pictures` (layout/picture.py):
 
 ## Results
 
-The table is spec/table.md of the `signoff run` of signoff/peatagclock.toml in the .ci/run of commit 02c7cdd on a clean clone. Transistor rows run tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics (signoff labels every row of this configuration "on the schematic"), model_agreement compares the model with one tb_lock run at each corner, and the sequencer rows come from its RTL and its routed flow database.
+The table is spec/table.md of the `signoff run` of signoff/peatagclock.toml in the .ci/run of commit 859fde1 on a clean clone. Transistor rows run tvc_source, cap_quad and ifdd_core as extracted layouts and the other blocks as schematics (signoff labels every row of this configuration "on the schematic"), model_agreement compares the model with one tb_lock run at each corner, and the sequencer rows come from its RTL and its routed flow database.
 
 Two rows read differently from signoff's table, which gives both as met. hold_supply_step is judged on single periods, and the worst single period after a step is 2.2 to 2.8% off at the three corners (see the hold plot), while the bench's figure is the mean period from 1 to 6 us after a step. The power row covers the IP with its sequencer (see power by block). Both stay in signoff/pending.
 
-REFD and the frame logic are held reset while loop_en is low, so the lock times do not depend on their power-up state. Mismatch sample 2, thrown 1.5% slow at a frame start in the run of commit 40a2681, locked in 18.08 us with a locked error of 0.068%.
+REFD and the frame logic are held reset while loop_en is low, so the lock times do not depend on their power-up state. Each lock time and locked error is for the one reference phase that its run took, and the lock time moves with that phase by several us at tt. On the phase_gen of commit 40a2681 a VCO rise a few ns before the REF rise of a frame after lock threw the clock more than 1% off at tt without mismatch, also in mismatch sample 2. The present frame logic mends it, and the reference phases in the README's runs meet every row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | function_typical | at least 1 | 1 | | tt | 1 | 1 | met |
 | function_corners | at least 1 | 1 | | every corner | 1 | 1 | met |
-| lock_time | at most 45 | 23.98 | us | ss_cold | 14.246 | 23.981 | met |
-| locked_error | at most 0.5 | 0.0829 | % | tt | 0.0169 | 0.0829 | met |
-| locked_error_mismatch | at most 1.0 | 0.4761 | % | tt sample 6 | 0.0287 | 0.4761 | met |
-| loop_ripple | at most 1.0 | 0.0700 | % | ff_hot | 0.0230 | 0.0700 | met |
+| lock_time | at most 45 | 23.98 | us | ss_cold | 14.203 | 23.982 | met |
+| locked_error | at most 0.5 | 0.0355 | % | ff_hot | 0.0141 | 0.0355 | met |
+| locked_error_mismatch | at most 1.0 | 0.4010 | % | tt sample 6 | 0.0034 | 0.4010 | met |
+| loop_ripple | at most 1.0 | 0.0264 | % | ff_hot | 0.0138 | 0.0264 | met |
 | bias_start | at least 1 | 1 | | every corner and ramp | 1 | 1 | met |
-| amp_stability | at least 45 | 73.72 | deg | tt | 73.72 | 80.7 | met |
+| amp_stability | at least 45 | 73.82 | deg | tt | 73.82 | 80.62 | met |
 | vco_covers_low | at most 1.0 | 0.673 | MHz | ff_hot | 0.512 | 0.673 | met |
 | vco_covers_high | at least 1.0 | 1.437 | MHz | ss_cold | 1.437 | 1.557 | met |
 | power | at most 5 | about 6.3, 3.686 on transistors and 2.57 from the flow | uW | tt | | | missed with the sequencer, pending |
-| hold_drift | at most 1.0 | 0.0800 | % | tt | 0.0617 | 0.0800 | met |
-| hold_supply_step | at most 1.0 | 2.2 to 2.8 on single periods (mean from 1 to 6 us 0.1264) | % | every corner | 0.0541 | 0.1264 | missed on single periods, pending |
-| model_agreement | at most 15 | 36.27 | % | tt | 9.91 | 36.27 | missed, pending |
+| hold_drift | at most 1.0 | 0.1086 | % | ff_hot | 0.0604 | 0.1086 | met |
+| hold_supply_step | at most 1.0 | 2.2 to 2.8 on single periods (mean from 1 to 6 us 0.4407) | % | every corner | 0.0846 | 0.4407 | missed on single periods, pending |
+| model_agreement | at most 15 | 36.25 | % | tt | 9.92 | 36.25 | missed, pending |
 | sequencer_bench | at most 0 | 0 | | RTL | | | met |
 | sequencer_reset | at most 0 | 0 | | RTL | | | met |
 | sequencer_setup_slack | at least 0 | 318.41 | ns | slow | | | met |
 | sequencer_hold_slack | at least 0 | 0.1126 | ns | fast | | | met |
 | sequencer_route | at most 0 | 0 | | | | | met |
-| locked_error_stretch | at most 0.05 | 0.0829 | % | tt | | | missed (stretch) |
+| locked_error_stretch | at most 0.05 | 0.0295 | % | tt | | | met (stretch) |
 | power_stretch | at most 2.5 | 3.686 | uW | tt | | | missed (stretch) |
 
-tb_stability's guard follower has a margin of 73.7, 80.7 and 74.8 degrees at tt, ss_cold and ff_hot, and its preset follower 91.9, 91.4 and 92.3 degrees.
+tb_stability's guard follower has a margin of 73.8, 80.6 and 74.9 degrees at tt, ss_cold and ff_hot, and its preset follower 91.9, 91.4 and 92.3 degrees.
 
 The drawn blocks' own configurations ended SIGNOFF PASS in the same .ci/run.
 

@@ -100,6 +100,6 @@ The pair's gate and the switches add about 76 fF to C3 and C4, so beta is 0.45 t
 | ss_cold | 21.60, 23.98 | 13.51, 17.37 | 8.09, 6.61 | 9.9 |
 | ff_hot | 10.43, 14.25 | 4.85, 8.66 | 5.58, 5.59 | 26.8 |
 
-In the .ci/run of commit 02c7cdd the model locks 2 to 7 us sooner than the transistors. loop_en rises within 0.15 us of tb_lock's at tt and ff_hot and 1.5 us later at ss_cold, where the transistors' first periods are 64% fast while bias_core settles (design review R27). The loop part differs because the transistors' first windows push the clock the wrong way, by the integrator's state after init (design review R25), which the model leaves out by design (doc/failures.md, model). model_agreement stays unmet on this circuit.
+In the .ci/run of commit 859fde1 the model locks 2 to 7 us sooner than the transistors. loop_en rises within 0.15 us of tb_lock's at tt and ff_hot and 1.5 us later at ss_cold, where the transistors' first periods are 64% fast while bias_core settles (design review R27). The loop part differs because the transistors' first windows push the clock the wrong way, by the integrator's state after init (design review R25), which the model leaves out by design (doc/failures.md, model). model_agreement stays unmet on this circuit.
 
 doc/model_sweep.md lists the model over presets from 0.7 to 1.3 MHz, duty cycles of 38, 50 and 63% and a 1 ms wait, on the same block figures, with the frame rules above. The duty cycle moves no lock time. Every preset locks within 32 us at every corner, and the 1 ms wait gives 11.9, 19.3 and 12.2 us at tt, ss_cold and ff_hot. No transistor run has checked these cases.
